@@ -1,0 +1,36 @@
+# invar-twin build and checks
+
+CONFIG := signoff/invar_twin.toml
+RTL := rtl/invar_twin_phase.sv rtl/invar_twin_sar.sv rtl/invar_twin_delay_decode.sv \
+       rtl/invar_twin_skew_lms.sv rtl/invar_twin_ctrl.sv rtl/invar_twin_cosim.sv
+COSIM := build/rtl/invar_twin_cosim.so
+
+.PHONY: all rtl typical test signoff corners layout cal datasheet clean
+
+all: rtl
+
+rtl: $(COSIM)
+
+# vlnggen names its library only after a .v source, so the .sv build leaves a bare .so.
+# ngspice exits 0 even when Verilator fails, so the rename is what stops make.
+$(COSIM): $(RTL)
+	rm -rf build/rtl && mkdir -p build/rtl
+	cd build/rtl && ngspice vlnggen -- --top-module invar_twin_cosim $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	cd build/rtl && mv .so invar_twin_cosim.so || { cat vlnggen.log; exit 1; }
+
+typical: $(COSIM)
+	signoff sim $(CONFIG) converter --corner tt --out build/typical
+
+test:
+	python3 -m pytest -v tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+corners layout cal datasheet:
+	@echo "make $@: not built yet; see signoff/pending for what is open" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,110 @@
+* Whole converter, DC staircase on both channels
+
+.include ../spice/channel.spice
+.include ../spice/converter.spice
+
+* supplies and references through their source resistance
+VDD vdd_src 0 {vdd}
+RDD vdd_src vdd 0.5
+VRP vrefp_src 0 {vrefp}
+VRN vrefn_src 0 {vrefn}
+RRP vrefp_src vrefp 10
+RRN vrefn_src vrefn 10
+
+* 160 MHz clock, 100 ohm driver
+.param tclk=6.25n tpower=50n tpend=1175n tstop=1205n
+VCLK clk_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {tclk/2-t_edge} {tclk})
+RCLK clk_src clk 100
+
+* staircase input, 50 ohm a side, 1 ns edges
+* codes 16 to 241 in steps of 15, with 66 and 189 after the 64 LSB step
+* levels at (c - 127.5) x 6.25 mV, changed midway between the two channels' samples
+VCM incm 0 {vcm}
+VINP vinp_src incm pwl(0n -0.348438 96.875n -0.348438 97.875n -0.301563 159.375n -0.301563 160.375n -0.254688
++ 221.875n -0.254688 222.875n -0.207813 284.375n -0.207813 285.375n -0.192188 346.875n -0.192188
++ 347.875n -0.160938 409.375n -0.160938 410.375n -0.114063 471.875n -0.114063 472.875n -0.067187
++ 534.375n -0.067187 535.375n -0.020312 596.875n -0.020312 597.875n 0.026563 659.375n 0.026563
++ 660.375n 0.073438 721.875n 0.073438 722.875n 0.120312 784.375n 0.120312 785.375n 0.167187
++ 846.875n 0.167187 847.875n 0.192188 909.375n 0.192188 910.375n 0.214062 971.875n 0.214062
++ 972.875n 0.260937 1034.38n 0.260937 1035.38n 0.307813 1096.88n 0.307813 1097.88n 0.354688)
+VINN vinn_src incm pwl(0n 0.348438 96.875n 0.348438 97.875n 0.301563 159.375n 0.301563 160.375n 0.254688
++ 221.875n 0.254688 222.875n 0.207813 284.375n 0.207813 285.375n 0.192188 346.875n 0.192188
++ 347.875n 0.160938 409.375n 0.160938 410.375n 0.114063 471.875n 0.114063 472.875n 0.067187
++ 534.375n 0.067187 535.375n 0.020312 596.875n 0.020312 597.875n -0.026563 659.375n -0.026563
++ 660.375n -0.073438 721.875n -0.073438 722.875n -0.120313 784.375n -0.120313 785.375n -0.167188
++ 846.875n -0.167188 847.875n -0.192188 909.375n -0.192188 910.375n -0.214063 971.875n -0.214063
++ 972.875n -0.260937 1034.38n -0.260937 1035.38n -0.307813 1096.88n -0.307813 1097.88n -0.354688)
+RSP vinp_src vinp 50
+RSN vinn_src vinn 50
+
+* reset for four cycles, calibration frozen
+VRST rst_src 0 pwl(0 0 {4*tclk+1n} 0 {4*tclk+1.1n} {vdd})
+VCAL cal_src 0 0
+
+XCONV vinp vinn clk trk_req1 strobe_en1 up1_0 up1_1 up1_2 up1_3 up1_4 up1_5 up1_6
++ dn1_0 dn1_1 dn1_2 dn1_3 dn1_4 dn1_5 dn1_6 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 b1_0 b1_1 b1_2 b1_3 comp1
++ trk_req2 strobe_en2 up2_0 up2_1 up2_2 up2_3 up2_4 up2_5 up2_6 dn2_0 dn2_1 dn2_2 dn2_3 dn2_4 dn2_5 dn2_6
++ t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 b2_0 b2_1 b2_2 b2_3 comp2 vrefp vrefn vdd 0 converter
+
+* controller input pins, dfxtp_1 D pin
+CIC1 comp1 0 2f
+CIC2 comp2 0 2f
+
+* controller inputs
+ACKIN [clk rst_src cal_src comp1 comp2] [dclk drst dcal dcomp1 dcomp2] in_bridge
+.model in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+
+* controller, outputs delayed by t_logic
+* d_cosim takes each vector's highest bit first
+ACTRL [dcomp2 dcomp1 dcal drst dclk]
++ [dl6 dl5 dl4 dl3 dl2 dl1 dl0 dqvalid dqch dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 db2_3 db2_2 db2_1 db2_0
++ dt2_6 dt2_5 dt2_4 dt2_3 dt2_2 dt2_1 dt2_0 db1_3 db1_2 db1_1 db1_0 dt1_6 dt1_5 dt1_4 dt1_3 dt1_2
++ dt1_1 dt1_0 dd2_6 dd2_5 dd2_4 dd2_3 dd2_2 dd2_1 dd2_0 du2_6 du2_5 du2_4 du2_3 du2_2 du2_1 du2_0
++ dd1_6 dd1_5 dd1_4 dd1_3 dd1_2 dd1_1 dd1_0 du1_6 du1_5 du1_4 du1_3 du1_2 du1_1 du1_0 dse2 dse1 dtrk2
++ dtrk1] controller
+.model controller d_cosim(simulation="$ROOT/build/rtl/invar_twin_cosim.so" delay={t_logic})
+
+* controller outputs into the blocks' own input stages, t_edge edges
+AOUT [dtrk1 dtrk2 dse1 dse2
++ du1_0 du1_1 du1_2 du1_3 du1_4 du1_5 du1_6 dd1_0 dd1_1 dd1_2 dd1_3 dd1_4 dd1_5 dd1_6
++ du2_0 du2_1 du2_2 du2_3 du2_4 du2_5 du2_6 dd2_0 dd2_1 dd2_2 dd2_3 dd2_4 dd2_5 dd2_6
++ dt1_0 dt1_1 dt1_2 dt1_3 dt1_4 dt1_5 dt1_6 db1_0 db1_1 db1_2 db1_3
++ dt2_0 dt2_1 dt2_2 dt2_3 dt2_4 dt2_5 dt2_6 db2_0 db2_1 db2_2 db2_3]
++ [trk_req1 trk_req2 strobe_en1 strobe_en2
++ up1_0 up1_1 up1_2 up1_3 up1_4 up1_5 up1_6 dn1_0 dn1_1 dn1_2 dn1_3 dn1_4 dn1_5 dn1_6
++ up2_0 up2_1 up2_2 up2_3 up2_4 up2_5 up2_6 dn2_0 dn2_1 dn2_2 dn2_3 dn2_4 dn2_5 dn2_6
++ t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 b1_0 b1_1 b1_2 b1_3
++ t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 b2_0 b2_1 b2_2 b2_3] out_bridge
+.model out_bridge dac_bridge(out_low=0 out_high={vdd} t_rise={t_edge} t_fall={t_edge})
+
+* output word, read back for the staircase check
+AWORD [dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dqch dqvalid] [q0 q1 q2 q3 q4 q5 q6 q7 qch qvalid] word_bridge
+.model word_bridge dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
+RQ0 q0 0 1meg
+RQ1 q1 0 1meg
+RQ2 q2 0 1meg
+RQ3 q3 0 1meg
+RQ4 q4 0 1meg
+RQ5 q5 0 1meg
+RQ6 q6 0 1meg
+RQ7 q7 0 1meg
+RQCH qch 0 1meg
+RQV qvalid 0 1meg
+
+.save v(vinp_src) v(vinn_src) v(clk) v(xconv.xch1.trk) v(xconv.xch2.trk) v(xconv.xch1.strobe) v(xconv.xch2.strobe)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(qch) v(qvalid) i(VDD) i(VRP) i(VRN)
+.tran 50p {tstop}
+
+* power over 18 whole frames, and the reference current
+.meas tran power_mw avg par('-1000*(v(vdd_src)*i(VDD)+v(vrefp_src)*i(VRP)+v(vrefn_src)*i(VRN))') from={tpower} to={tpend}
+.meas tran iref_ua avg par('-1e6*i(VRP)') from={tpower} to={tpend}
+
+.control
+run
+
+* waveforms for the post script
+set wr_singlescale
+set wr_vecnames
+wrdata converter.dat v(vinp_src) v(vinn_src) v(clk) v(xconv.xch1.trk) v(xconv.xch2.trk) v(xconv.xch1.strobe) v(xconv.xch2.strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(qch) v(qvalid)
+.endc
+.end

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numeric models of the estimator. A second reading of the plan and the specification added cases S1 to S4. The table keeps each finding, its severity, the fix, and the testbench or run that covers it. "Waits" means the part that covers it is not built yet and the case stands in the open-items list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 30 23
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A tone locked at exactly 15.1 MHz gives each channel only 160 phases, and the estimator's balance point then sits up to 21 ps from zero depending on the start phase. Dropping the pair that straddles an iteration boundary biases it by up to 8 ps more.
+     - The calibration testbench uses the coherent bin nearest 15.1 MHz (3867 cycles in 8192 samples). The estimator counts 4096 complete pairs an iteration, including the pair whose later channel 2 word falls in the next iteration.
+     - The pair accounting is in the controller RTL now. The calibration testbench, the locked-tone sweep and the SNDR tests wait.
+   * - R2
+     - serious
+     - No gate of clk, track and strobe enable opens the switch at the start of cycle 2 only, so the sampling instant would follow the controller's registers or the track window would be cut.
+     - The controller requests track in cycles 9 and 0, and a transistor flop in the clock buffer retimes it to cycles 0 and 1.
+     - Converter testbench: prints each channel's sampling-edge delay from clk and the strobes counted in each frame (8).
+   * - R3
+     - serious
+     - At ss_cold a transmission gate to a 0.9 V common mode cannot turn on, so bottom plates could not return to vcm.
+     - Split-capacitor switching. Each capacitor is two halves held on vrefp and vrefn while tracking, and every switch connects only to a reference.
+     - Converter testbench at ss_cold and ss_hot (function_corners), run in CI.
+   * - R4
+     - serious
+     - The controller's output path eats the DAC's half cycle, and d_cosim switches with no delay, so no testbench would see it.
+     - The d_cosim model carries the corner's t_logic as output delay and the bridges its t_edge. The strobe is the falling clock edge delayed by t_sd in the clock buffer.
+     - Converter testbench at every corner. The flow's output constraints wait (see S3).
+   * - R5
+     - serious
+     - Delay weights set by device width drift between corners, about 8.5 ps at the 15 to 16 carry at ss_cold.
+     - Every weight is a count of identical unit instances on stage outputs with equal edge rates.
+     - Delay-line testbench at every corner (delay_monotonic, delay_max_step, delay_range).
+   * - R6
+     - serious
+     - The preamplifier's input capacitance against a cap-low array gives a 3.15% top-plate parasitic at ff_cold and a 3.6 LSB gain error.
+     - The preamplifier's Cgd is neutralised by cross-coupled devices, and the budget is held at every corner with ff_cold as the worst.
+     - Converter testbench prints each channel's gain error and runs at ff_cold. The input capacitance is 43 to 44.5 fF a side against a 35 fF share, which is open.
+   * - R7
+     - serious
+     - CI came to about 43 minutes on 8 cores.
+     - One code-stepping transient for the delay curve, the 3 mV bound for the offset difference in the calibration testbench, and each testbench timed when first run.
+     - The testbench times and the CI wall time in the README. The converter testbench runs longer than 8 minutes at tt and is reported there.
+   * - R8
+     - minor
+     - Levels at (c - 128) x 6.25 mV sit on code thresholds.
+     - Levels at (c - 127.5) x 6.25 mV and ideal code floor(128 + vin / 6.25 mV).
+     - pytest of the staircase check, in which an ideal converter scores 0.
+   * - R9
+     - minor
+     - Taking the complement for the negative array turns "neither up nor dn" into both, which shorts vrefp to vrefn.
+     - The negative array takes up and dn swapped, and the controller never raises both.
+     - Assertion in the SAR register, printed as an error line in the converter run's log. The converter testbench prints the mean vrefp current (iref_ua).
+   * - R10
+     - minor
+     - No bootstrap can keep every terminal pair within vdd, because the gate reaches vin + vdd.
+     - The rule is gate to channel and drain to source.
+     - Sampler testbench prints the largest gate and drain stress over the switch and bootstrap devices. A 1.85 V transient at the start of track at tt is open.
+   * - S1
+     - serious
+     - Slow DAC and preamplifier settling misses the hardest decisions after the 64 LSB step, yet no staircase level lies there, so a 38 dB converter passes both function rows.
+     - Staircase levels at codes 66 and 189, and a project row that holds the fitted error to 1.25 LSB at all five corners.
+     - Converter testbench and the row function_linearity_corners. The model's settling term waits for the model.
+   * - S2
+     - serious
+     - With no signal the loop walks its code at random, about 44 codes rms after 0.5 s.
+     - The estimator also sums abs(e1) + abs(e2) and holds the code when that sum is below a threshold (a mean of 8 LSB).
+     - In the controller RTL now. The logic testbench case that holds the code through noise waits.
+   * - S3
+     - serious
+     - The routed controller is never held to the interface delays that the converter relies on, so positive slack can hide a shrunk settling window.
+     - Comparator inputs constrained to arrive at T/2 + t_sd + 1.5 ns, and clock-to-output delay held between t_sd and t_logic at each corner, in the slack rows.
+     - Waits for the flow.
+   * - S4
+     - serious
+     - The clock paths have no mismatch run, so a 40 ps sigma between the channels' instants would pass every row.
+     - A fixed-seed mismatch testbench of both complete clock paths at code 64, with three sigma of the difference held to 80 ps.
+     - See the clock_skew row.

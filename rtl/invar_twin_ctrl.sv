@@ -1,0 +1,125 @@
+// invar-twin controller
+
+module invar_twin_ctrl #(
+    parameter int PAIRS        = 4096,
+    parameter int ACTIVITY_MIN = 65536
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cal_en,
+    input  logic       comp_ch1,
+    input  logic       comp_ch2,
+    output logic       track_ch1,
+    output logic       track_ch2,
+    output logic       strobe_en_ch1,
+    output logic       strobe_en_ch2,
+    output logic [6:0] up_ch1,
+    output logic [6:0] dn_ch1,
+    output logic [6:0] up_ch2,
+    output logic [6:0] dn_ch2,
+    output logic [6:0] therm_ch1,
+    output logic [3:0] bin_ch1,
+    output logic [6:0] therm_ch2,
+    output logic [3:0] bin_ch2,
+    output logic [7:0] dout,
+    output logic       dout_ch,
+    output logic       dout_valid,
+    output logic [6:0] lms_code
+);
+
+  logic [3:0] cycle_ch1;
+  logic [3:0] cycle_ch2;
+  logic [7:0] word_ch1;
+  logic [7:0] word_ch2;
+  logic       word_done_ch1;
+  logic       word_done_ch2;
+
+  // Generate the frame phases
+  invar_twin_phase phase (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .cycle_ch1(cycle_ch1),
+      .cycle_ch2(cycle_ch2)
+  );
+
+  // Convert on both channels
+  invar_twin_sar sar_ch1 (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .cycle    (cycle_ch1),
+      .comp     (comp_ch1),
+      .track    (track_ch1),
+      .strobe_en(strobe_en_ch1),
+      .up       (up_ch1),
+      .dn       (dn_ch1),
+      .word     (word_ch1),
+      .word_done(word_done_ch1)
+  );
+
+  invar_twin_sar sar_ch2 (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .cycle    (cycle_ch2),
+      .comp     (comp_ch2),
+      .track    (track_ch2),
+      .strobe_en(strobe_en_ch2),
+      .up       (up_ch2),
+      .dn       (dn_ch2),
+      .word     (word_ch2),
+      .word_done(word_done_ch2)
+  );
+
+  // Interleave the words
+  // The two channels close their words five cycles apart, so they never collide here.
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      dout       <= 8'd0;
+      dout_ch    <= 1'b0;
+      dout_valid <= 1'b0;
+    end else begin
+      dout_valid <= word_done_ch1 | word_done_ch2;
+      if (word_done_ch1) begin
+        dout    <= word_ch1;
+        dout_ch <= 1'b0;
+      end else if (word_done_ch2) begin
+        dout    <= word_ch2;
+        dout_ch <= 1'b1;
+      end
+    end
+  end
+
+  // Run the skew loop on the output stream
+  invar_twin_skew_lms #(
+      .PAIRS       (PAIRS),
+      .ACTIVITY_MIN(ACTIVITY_MIN)
+  ) skew_lms (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .cal_en    (cal_en),
+      .word      (dout),
+      .word_ch   (dout_ch),
+      .word_valid(dout_valid),
+      .code      (lms_code)
+  );
+
+  // Decode the delay codes
+  // Channel 2 stays at mid-code. The loop moves lms_code in channel 1 cycle 8 and the decoded
+  // lines follow in cycle 9, while that delay line is idle between its sampling edge (cycle 2)
+  // and its next track edge (cycle 0).
+  invar_twin_delay_decode delay_ch1 (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .code (lms_code),
+      .therm(therm_ch1),
+      .bin  (bin_ch1)
+  );
+
+  invar_twin_delay_decode delay_ch2 (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .code (7'd64),
+      .therm(therm_ch2),
+      .bin  (bin_ch2)
+  );
+
+endmodule

@@ -1,0 +1,101 @@
+// Skew estimator and sign-LMS loop
+
+module invar_twin_skew_lms #(
+    parameter int PAIRS        = 4096,
+    parameter int ACTIVITY_MIN = 65536
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cal_en,
+    input  logic [7:0] word,
+    input  logic       word_ch,
+    input  logic       word_valid,
+    output logic [6:0] code
+);
+
+  localparam int COUNT_BITS    = $clog2(PAIRS);
+  localparam int BALANCE_BITS  = $clog2(255 * PAIRS + 1) + 1;
+  localparam int ACTIVITY_BITS = $clog2(2 * 255 * PAIRS + 1);
+  localparam logic [31:0] ACTIVITY_FLOOR = ACTIVITY_MIN;
+
+  logic [7:0] before_word;
+  logic       before_seen;
+  logic [7:0] held_word;
+  logic       pair_open;
+  logic [7:0] distance_before;
+  logic [7:0] distance_after;
+  logic       pair_done;
+
+  logic signed [BALANCE_BITS-1:0] balance;
+  logic [ACTIVITY_BITS-1:0]       activity;
+  logic [COUNT_BITS-1:0]          pair_count;
+  logic                           iteration_done;
+
+  function automatic logic [7:0] distance(input logic [7:0] a, input logic [7:0] b);
+    return (a > b) ? a - b : b - a;
+  endfunction
+
+  // Pair each channel 1 word with its channel 2 neighbours
+  // The pair closes on the next channel 2 word, even when that word opens a new iteration.
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      before_word     <= 8'd0;
+      before_seen     <= 1'b0;
+      held_word       <= 8'd0;
+      pair_open       <= 1'b0;
+      distance_before <= 8'd0;
+      distance_after  <= 8'd0;
+      pair_done       <= 1'b0;
+    end else begin
+      pair_done <= 1'b0;
+
+      if (word_valid && word_ch) begin
+        before_word <= word;
+        before_seen <= 1'b1;
+        if (pair_open) begin
+          distance_after <= distance(held_word, word);
+          pair_done      <= 1'b1;
+          pair_open      <= 1'b0;
+        end
+      end else if (word_valid && !word_ch && before_seen) begin
+        held_word       <= word;
+        distance_before <= distance(word, before_word);
+        pair_open       <= 1'b1;
+      end
+    end
+  end
+
+  // Accumulate over one iteration and step the code
+  // Positive balance means channel 1 samples late, so its delay code steps down.
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      balance        <= '0;
+      activity       <= '0;
+      pair_count     <= '0;
+      iteration_done <= 1'b0;
+      code           <= 7'd64;
+    end else if (iteration_done) begin
+      iteration_done <= 1'b0;
+      balance        <= '0;
+      activity       <= '0;
+
+      // Step only when enabled and the input is busy
+      // A quiet input would let noise on the last bits walk the code at random.
+      if (cal_en && 32'(activity) >= ACTIVITY_FLOOR) begin
+        if (balance > 0 && code != 7'd0) code <= code - 7'd1;
+        else if (balance < 0 && code != 7'd127) code <= code + 7'd1;
+      end
+    end else if (pair_done) begin
+      // Add the pair and close the iteration on its last one
+      balance  <= balance + BALANCE_BITS'(distance_before) - BALANCE_BITS'(distance_after);
+      activity <= activity + ACTIVITY_BITS'(distance_before) + ACTIVITY_BITS'(distance_after);
+      if (pair_count == COUNT_BITS'(PAIRS - 1)) begin
+        pair_count     <= '0;
+        iteration_done <= 1'b1;
+      end else begin
+        pair_count <= pair_count + 1'b1;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Sampler tracking bandwidth from input steps during track."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+STEP_MIN_V = 0.005
+STEP_EDGE_S = 0.2e-9
+FLAT_SPAN_S = 1e-9
+SETTLE_WINDOW_S = 7e-9
+FINAL_SPAN_S = 1e-9
+
+
+class BenchDataError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns time, topp, topn, inp, inn from an ngspice wrdata file."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchDataError(f"cannot read {path}: {error}") from None
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0] == "time":
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchDataError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+        if len(values) != 5 or not all(map(math.isfinite, values)):
+            raise BenchDataError(f"{path}:{number}: expected 5 finite columns, got {len(values)}")
+        rows.append(values)
+    if len(rows) < 100:
+        raise BenchDataError(f"{path}: only {len(rows)} rows")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchDataError(f"{path}: time is not increasing")
+    return table
+
+
+def find_steps(time, source):
+    """Times at which a flat input source jumps by more than STEP_MIN_V within STEP_EDGE_S."""
+    steps = []
+    index = 0
+    while index < len(time) - 1:
+        ahead = np.searchsorted(time, time[index] + STEP_EDGE_S)
+        behind = np.searchsorted(time, time[index] - FLAT_SPAN_S)
+        flat = time[index] - time[0] >= FLAT_SPAN_S and abs(source[index] - source[behind]) < STEP_MIN_V / 5
+        if flat and ahead < len(time) and abs(source[ahead] - source[index]) > STEP_MIN_V:
+            steps.append(time[index])
+            index = np.searchsorted(time, time[index] + SETTLE_WINDOW_S)
+        else:
+            index += 1
+    return steps
+
+
+def crossing(time, error, level):
+    """First time at which the normalised error falls to level, interpolated."""
+    below = np.nonzero(error <= level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise BenchDataError(f"the settling error never crosses {level:.3g}")
+    after = below[0]
+    before = after - 1
+    share = (error[before] - level) / (error[before] - error[after])
+    return time[before] + share * (time[after] - time[before])
+
+
+def time_constant(time, output, start):
+    """Tracking time constant of one step, from the e^-1 and e^-3 points of its settling."""
+    window = (time >= start) & (time <= start + SETTLE_WINDOW_S)
+    final = (time >= start + SETTLE_WINDOW_S - FINAL_SPAN_S) & window
+    if window.sum() < 20 or final.sum() < 3:
+        raise BenchDataError(f"too few points after the step at {start * 1e9:.3f} ns")
+    initial = np.interp(start, time, output)
+    settled = float(np.median(output[final]))
+    if abs(settled - initial) < STEP_MIN_V / 2:
+        raise BenchDataError(f"the output moved only {abs(settled - initial) * 1e3:.2f} mV at {start * 1e9:.3f} ns")
+    error = (settled - output[window]) / (settled - initial)
+    first = crossing(time[window], error, math.exp(-1))
+    third = crossing(time[window], error, math.exp(-3))
+    return (third - first) / 2
+
+
+def bandwidths(table):
+    """Bandwidth in MHz for each step on each side, keyed by side and input level."""
+    time = table[:, 0]
+    found = {}
+    for side, output, source in (("p", table[:, 1], table[:, 3]), ("n", table[:, 2], table[:, 4])):
+        steps = find_steps(time, source)
+        if not steps:
+            raise BenchDataError(f"no input step found on side {side}")
+        for start in steps:
+            level = float(np.interp(start + SETTLE_WINDOW_S, time, source))
+            tau = time_constant(time, output, start)
+            found[(side, round(level, 2))] = 1 / (2 * math.pi * tau) / 1e6
+    return found
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "sampler.dat")
+    print(f"sampler_bandwidth: reading {path}", file=sys.stderr)
+    try:
+        found = bandwidths(read_table(path))
+    except BenchDataError as error:
+        print(f"sampler_bandwidth: error: {error}", file=sys.stderr)
+        return 1
+    if len(found) < 6:
+        print(f"sampler_bandwidth: error: {len(found)} steps found, 6 expected", file=sys.stderr)
+        return 1
+
+    for (side, level), value in sorted(found.items()):
+        name = f"bandwidth_{side}_{int(round(level * 100)):03d}_mhz"
+        print(f"{name} = {value:.2f}")
+    print(f"bandwidth_mhz = {min(found.values()):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

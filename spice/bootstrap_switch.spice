@@ -1,0 +1,38 @@
+* Bootstrapped sampling switch pair
+
+* One side: switch and its bootstrap
+* trk high tracks, trkb is its complement
+.subckt bootstrap_side vin vout trk trkb vdd vss
+* main switch, 120 ohm at ss_cold with vin 1.3 V
+* inner drains on the top plate keep its junction small
+XMS vout g vin vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* bootstrap capacitor, 10x the switch gate load
+XCB cbp cbn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* discharge bottom plate in hold
+XMN1 cbn trkb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* recharge top plate in hold, off once g rises above vdd
+XMP1 cbp g vdd cbp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* top plate onto the switch gate in track
+XMPT g pg cbp cbp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input onto the bottom plate, gate bootstrapped
+XMN3 vin g cbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold pg one vdd below cbp while tracking
+XMN4 pg g cbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up pull of pg before g rises
+XMN5 pg trk cbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pg to vdd in hold keeps MPT off
+XMP2 pg trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate discharge stack, three high
+* MNPA's gate on cbp and MNPB's on vdd share the 2.9 V of a boosted gate in track
+XMNPA g cbp mida vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNPB mida vdd midb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNOFF midb trkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wiring of the gate net, 3 fF estimated
+CWG g vss 3f
+.ends bootstrap_side
+
+* Differential pair, one bootstrap per side
+.subckt bootstrap_switch inp inn outp outn trk trkb vdd vss
+XP inp outp trk trkb vdd vss bootstrap_side
+XN inn outn trk trkb vdd vss bootstrap_side
+.ends bootstrap_switch

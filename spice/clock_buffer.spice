@@ -1,0 +1,71 @@
+* Sampling and strobe clock buffer
+
+* Inverter
+.subckt clock_buffer_inv in out vdd vss wn=0.42 wp=0.84 l=0.15
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends clock_buffer_inv
+
+* Two-input NOR
+.subckt clock_buffer_nor a b out vdd vss wn=0.42 wp=1.68
+XMPA mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMPB out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMNA out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMNB out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends clock_buffer_nor
+
+* Two-input NAND
+.subckt clock_buffer_nand a b out vdd vss wn=0.84 wp=0.84
+XMPA out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMPB out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMNA out a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMNB mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends clock_buffer_nand
+
+* Transmission gate
+.subckt clock_buffer_tg a b en enb vdd vss
+* minimum devices, the flop nodes carry one inverter gate each
+XMN a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP a enb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends clock_buffer_tg
+
+.subckt clock_buffer clk trk_req strobe_en dl_in dl_out trk trkb strobe vdd vss
+
+* Local clock phases
+* the first inverter is sized for the bench source and a short clock wire
+XCK1 clk ckb vdd vss clock_buffer_inv wn=1 wp=2
+XCK2 ckb ck vdd vss clock_buffer_inv wn=1 wp=2
+
+* Retiming flop, master-slave on rising clk
+XTGM trk_req master ckb ck vdd vss clock_buffer_tg
+XIM1 master masterb vdd vss clock_buffer_inv
+XIM2 masterb masterfb vdd vss clock_buffer_inv
+XTGMF masterfb master ck ckb vdd vss clock_buffer_tg
+XTGS masterb slave ck ckb vdd vss clock_buffer_tg
+XIS1 slave slaveb vdd vss clock_buffer_inv
+XIS2 slaveb slavefb vdd vss clock_buffer_inv
+XTGSF slavefb slave ckb ck vdd vss clock_buffer_tg
+* sized as the delay line's unloaded stages, so its first tap sees their edge
+XIQ slave dl_in vdd vss clock_buffer_inv wn=1.5 wp=1.5
+
+* Track buffer, non-overlapping
+* trk falls straight from dl_out, and trkb rises only once trk has fallen (and back again)
+XIA dl_out dlb vdd vss clock_buffer_inv wn=1 wp=2
+XIB dlb dlt vdd vss clock_buffer_inv wn=0.42 wp=0.84
+XNT dlb trkb trkpre vdd vss clock_buffer_nor wn=0.84 wp=3
+XNB dlt trk trkbpre vdd vss clock_buffer_nor
+XIT1 trkpre trkmid vdd vss clock_buffer_inv wn=1 wp=2
+* final stages drive the bootstrap pair's trk and trkb gates
+XIT2 trkmid trk vdd vss clock_buffer_inv wn=3 wp=6
+XIB1 trkbpre trkbmid vdd vss clock_buffer_inv wn=1 wp=2
+XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=3 wp=6
+
+* Strobe delay from the falling clk edge
+* long-channel inverters follow the controller's logic delay over corners, and t_sd stays below t_logic
+XSD1 ckb sd1 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.5
+XSD2 sd1 sd2 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.5
+XSTN sd2 strobe_en strobeb vdd vss clock_buffer_nand
+* drives one comparator strobe input
+XSTO strobeb strobe vdd vss clock_buffer_inv wn=1 wp=2
+
+.ends clock_buffer

@@ -1,0 +1,58 @@
+* Preamp and double-tail latch comparator
+
+.subckt comparator inp inn strobe outp outn vdd vss
+
+* Bias reference
+XRB vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=130 ; 9 uA at tt, keeps the tail under 60 uA at ff_cold
+XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L=0.5 to match the tail
+XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 5x reference, wide for headroom at ss_cold
+
+* Preamplifier
+XM1 pre_n inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; area set by offset, kept small for top-plate load
+XM2 pre_p inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; area set by offset, kept small for top-plate load
+XRL1 vdd pre_n vss sky130_fd_pr__res_high_po w=0.35 l=24 ; 0.55 V drop at tt, area for 0.5 mV offset
+XRL2 vdd pre_p vss sky130_fd_pr__res_high_po w=0.35 l=24 ; 0.55 V drop at tt, area for 0.5 mV offset
+
+* Miller neutralization
+* Each input drives an off device on the opposite output, source tied to drain, whose two overlaps
+* cancel the input device's Cgd across the gain. It also lowers the large-signal top-plate charge.
+XMN1 pre_p inp pre_p vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; nulls the gain term at ff_cold
+XMN2 pre_n inn pre_n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; nulls the gain term at ff_cold
+
+* Strobe inverter
+XMSN strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; early enable of the second stage
+XMSP strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reset edge is not critical
+
+* Latch first stage
+XMLT ltail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow enough that the second stage is enabled mid-integration
+XML1 di_p pre_p ltail vss sky130_fd_pr__nfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 8 mV pair offset, 0.7 mV at the input
+XML2 di_n pre_n ltail vss sky130_fd_pr__nfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 8 mV pair offset, 0.7 mV at the input
+XMR1 di_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset within the 3.1 ns low phase
+XMR2 di_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset within the 3.1 ns low phase
+
+* Latch second stage
+XMPT ptail strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the latch PMOS for fast regeneration
+XMP1 lat_p lat_n ptail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x NMOS for balanced regeneration
+XMP2 lat_n lat_p ptail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x NMOS for balanced regeneration
+XMN3 lat_p lat_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, offset divided by both gains
+XMN4 lat_n lat_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, offset divided by both gains
+XMI1 lat_p di_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; holds the latch low in reset, light on di
+XMI2 lat_n di_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; holds the latch low in reset, light on di
+
+* Set and reset inverters
+XMSN1 set_b lat_p vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; light load on the latch
+XMSP1 set_b lat_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on the latch
+XMSN2 reset_b lat_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; light load on the latch
+XMSP2 reset_b lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on the latch
+
+* Output NAND latch
+XMQP1 outp set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives 12 fF
+XMQP2 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives 12 fF
+XMQN1 outp set_b qs_p vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
+XMQN2 qs_p outn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
+XMQP3 outn reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives 12 fF
+XMQP4 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives 12 fF
+XMQN3 outn reset_b qs_n vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
+XMQN4 qs_n outp vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
+
+.ends comparator

@@ -1,0 +1,117 @@
+"""Tests of the sampler bandwidth extraction."""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import sampler_bandwidth as sb  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "sampler_bandwidth.py")
+
+
+def synthetic(taus_p, taus_n, step=0.02):
+    """Three track steps a side, each settling with its own time constant."""
+    time = np.arange(0, 130e-9, 5e-12)
+    starts = [30e-9, 70e-9, 110e-9]
+    levels = [0.5, 0.9, 1.3]
+    columns = []
+    for taus, sign in ((taus_p, 1), (taus_n, -1)):
+        source = np.full_like(time, levels[0] - sign * step / 2)
+        output = source.copy()
+        for start, level, tau in zip(starts, levels, taus):
+            before = level - sign * step / 2
+            after = level + sign * step / 2
+            # level change by a slow ramp before the step, as in the deck
+            ramp = (time > start - 25e-9) & (time < start - 5e-9)
+            source[ramp] = np.interp(time[ramp], [start - 25e-9, start - 5e-9], [source[ramp][0], before])
+            output[ramp] = source[ramp]
+            hold = (time >= start - 5e-9) & (time < start)
+            source[hold] = before
+            output[hold] = before
+            later = time >= start
+            source[later] = after
+            output[later] = after - (after - before) * np.exp(-(time[later] - start) / tau)
+        columns.append((output, source))
+    (out_p, src_p), (out_n, src_n) = columns
+    return np.column_stack([time, out_p, out_n, src_p, src_n])
+
+
+def write(path, table):
+    with open(path, "w") as handle:
+        handle.write(" time v(topp) v(topn) v(inp_src) v(inn_src)\n")
+        for row in table:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_known_time_constant():
+    tau = 0.5e-9
+    found = sb.bandwidths(synthetic([tau] * 3, [tau] * 3))
+    assert len(found) == 6
+    for value in found.values():
+        assert value == pytest.approx(1 / (2 * math.pi * tau) / 1e6, rel=0.02)
+
+
+def test_factor_of_two_is_seen():
+    slow = sb.bandwidths(synthetic([1e-9] * 3, [1e-9] * 3))
+    fast = sb.bandwidths(synthetic([0.5e-9] * 3, [0.5e-9] * 3))
+    ratio = min(fast.values()) / min(slow.values())
+    assert ratio == pytest.approx(2.0, rel=0.03)
+
+
+@pytest.mark.parametrize("order", [[0.4e-9, 0.8e-9, 0.4e-9], [0.8e-9, 0.4e-9, 0.4e-9], [0.4e-9, 0.4e-9, 0.8e-9]])
+def test_worst_level_is_picked_in_any_order(order, tmp_path):
+    write(tmp_path / "sampler.dat", synthetic(order, [0.4e-9] * 3))
+    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    worst = [line for line in done.stdout.splitlines() if line.startswith("bandwidth_mhz")]
+    assert float(worst[0].split("=")[1]) == pytest.approx(1 / (2 * math.pi * 0.8e-9) / 1e6, rel=0.02)
+
+
+def test_worst_side_is_picked(tmp_path):
+    write(tmp_path / "sampler.dat", synthetic([0.4e-9] * 3, [0.4e-9, 0.4e-9, 0.9e-9]))
+    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "bandwidth_n_131_mhz" not in done.stdout
+    worst = float(done.stdout.split("bandwidth_mhz =")[1])
+    assert worst == pytest.approx(1 / (2 * math.pi * 0.9e-9) / 1e6, rel=0.02)
+
+
+def test_falling_and_rising_steps_agree():
+    # the n side steps down while the p side steps up
+    found = sb.bandwidths(synthetic([0.6e-9] * 3, [0.6e-9] * 3))
+    rising = [value for (side, _), value in found.items() if side == "p"]
+    falling = [value for (side, _), value in found.items() if side == "n"]
+    assert np.allclose(rising, falling, rtol=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "bandwidth_mhz" not in done.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    table = synthetic([0.5e-9] * 3, [0.5e-9] * 3)
+    write(tmp_path / "sampler.dat", table)
+    text = (tmp_path / "sampler.dat").read_text().splitlines()
+    text[500] = "1.0e-9 nan 0.5 0.5"
+    (tmp_path / "sampler.dat").write_text("\n".join(text))
+    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "bandwidth_mhz" not in done.stdout
+
+
+def test_output_that_does_not_follow_fails():
+    table = synthetic([0.5e-9] * 3, [0.5e-9] * 3)
+    table[:, 1] = 0.9
+    with pytest.raises(sb.BenchDataError):
+        sb.bandwidths(table)

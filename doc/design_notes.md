@@ -1,0 +1,39 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs at the corner named.
+
+## Bootstrapped switch
+
+**Gate-discharge device over-stressed.** With a single protection NMOS (gate at vdd) above the discharge device, the protection device's drain-to-source voltage reached 2.0 V at tt while tracking a 1.3 V input, because its source cannot rise above vdd less a threshold while the boosted gate sits near 2.9 V. The stack is now three high. The top device's gate is on the bootstrap capacitor's top plate, so its source follows the boosted gate, and the largest drain-to-source voltage in the stack fell to 1.30 V.
+
+**Track-start transient above vdd.** At the start of track the capacitor's top plate is pushed about 20 mV above vdd while the switch gate dips about 30 mV below ground, so the top-plate PMOS sees 1.85 V for about 40 ps at tt (3% over vdd). A faster bottom-plate discharge device lowered it from 1.88 V. It is still open and printed by the sampler testbench as `gate_stress_max_v`.
+
+**Tracking bandwidth short of its budget at ss.** A 12 um switch gave 171 MHz at ss_hot, which met the 160 MHz limit but not the 250 MHz budget. The switch resistance dominated the 0.9 ns time constant, so the switch was widened to 20 um with a 350 fF bootstrap capacitor, which gave 214 MHz at ss_hot. The DAC's bottom-plate drivers are in the tracking path too, and are the next place to look.
+
+## Delay line and clock buffer
+
+**Solver scatter read as non-monotonic codes.** With default transient tolerances the 128 sampling-edge delays scattered by 5 to 10 ps, which gave negative steps that the circuit does not have. The delay-line testbench runs with reltol 1e-4 and trtol 1, which brought the scatter to about 0.1 ps at about six times the run time (20 minutes a corner).
+
+**Timestep too small at a clock breakpoint.** A maximum step below the print step stopped ngspice at a clock breakpoint. The maximum step is left equal to the print step.
+
+**Strobe delay above the logic delay.** The first strobe chain of four long-channel inverters gave t_sd = 0.78 ns at tt, above the 0.75 ns t_logic, so strobe enable could have cut a strobe short. Two inverters give 0.45 ns at tt. At ss_cold t_sd is 0.70 ns against the planned 1.0 ns, which leaves about 2.1 ns of DAC settling instead of 2.4 ns.
+
+## Comparator
+
+**Decisions of the wrong sign.** The first-stage tail of the double-tail latch (4/0.15) emptied both integration nodes before the inverted strobe had enabled the second stage, so coupling from those nodes, not the input, decided. A weaker and longer first-stage tail (1/0.5) and a wider strobe-inverter NMOS fixed it.
+
+**Miller capacitance on the top plates.** The preamplifier's input capacitance was 120 fF at ff_cold, mostly Cgd multiplied by the gain. A cross-coupled device on each side, gate on the input and drain tied to source on the opposite output, cancels the gain term. The input capacitance is now 43 to 44.5 fF a side, still above the 35 fF share of the top-plate budget, because the input pair's area is set by offset.
+
+**Timestep too small at ff.** With a 2 ps transient step, ngspice stopped at the strobe's falling edge at both ff corners. The comparator testbench uses 4 ps.
+
+## Controller and co-simulation
+
+**Output vector too wide for the shim.** The d_cosim shim of vlnggen handles no port wider than 32 bits, so a 71-bit output vector failed to compile. The wrapper now has three output ports, declared in the order in which Verilator lists them, so the SPICE bracket still reads as one vector from bit 70 down to bit 0.
+
+**Assertion hung ngspice.** A failing `assert ... else $error` left ngspice waiting on a lock, because the shim frees the Verilator context after setup. The assertion now prints a line that begins with `Error:`, which ngspice passes to its log and the sign-off log scan reports.
+
+**Assertion at the reset edge.** In Icarus, up and dn are unknown at the first edge, so the up-and-dn check fired. It is gated by rst_n.
+
+## Measurement scripts
+
+**Hold-time level change read as a step.** The sampler bandwidth script took the input's change of level during hold for a tracking step and found no output movement. The testbench now moves the level with a 25 ns ramp in hold, and the script takes a step only where the source was flat for the nanosecond before.
