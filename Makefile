@@ -19,8 +19,10 @@ $(COSIM): $(RTL)
 		|| { cat vlnggen.log; exit 1; }
 	cd build/rtl && mv .so invar_twin_cosim.so || { cat vlnggen.log; exit 1; }
 
+# Both channels' codes against the ideal come from the post script's log.
 typical: $(COSIM)
 	signoff sim $(CONFIG) converter --corner tt --out build/typical
+	cat build/typical/spec/converter/tt/post.log
 
 test:
 	python3 -m pytest -v tests

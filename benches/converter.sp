@@ -12,7 +12,7 @@ RRP vrefp_src vrefp 10
 RRN vrefn_src vrefn 10
 
 * 160 MHz clock, 100 ohm driver
-.param tclk=6.25n tpower=50n tpend=1175n tstop=1205n
+.param tclk=6.25n tstop=1205n
 VCLK clk_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {tclk/2-t_edge} {tclk})
 RCLK clk_src clk 100
 
@@ -92,15 +92,18 @@ RQCH qch 0 1meg
 RQV qvalid 0 1meg
 
 .save v(vinp_src) v(vinn_src) v(clk) v(xconv.xch1.trk) v(xconv.xch2.trk) v(xconv.xch1.strobe) v(xconv.xch2.strobe)
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(qch) v(qvalid) i(VDD) i(VRP) i(VRN)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(qch) v(qvalid) v(vdd_src) v(vrefp_src) v(vrefn_src)
++ i(VDD) i(VRP) i(VRN)
 .tran 50p {tstop}
-
-* power over 18 whole frames, and the reference current
-.meas tran power_mw avg par('-1000*(v(vdd_src)*i(VDD)+v(vrefp_src)*i(VRP)+v(vrefn_src)*i(VRN))') from={tpower} to={tpend}
-.meas tran iref_ua avg par('-1e6*i(VRP)') from={tpower} to={tpend}
 
 .control
 run
+
+* power over 18 whole frames from 50 ns, and the mean vrefp current
+let psupply = -1000 * (v(vdd_src) * i(VDD) + v(vrefp_src) * i(VRP) + v(vrefn_src) * i(VRN))
+let irefp = -1e6 * i(VRP)
+meas tran power_mw avg psupply from=50n to=1175n
+meas tran iref_ua avg irefp from=50n to=1175n
 
 * waveforms for the post script
 set wr_singlescale

@@ -77,7 +77,7 @@ def words(data):
 
 
 def samples(data, vdd):
-    """Each word with the input it sampled: (channel, vin, code, ideal)."""
+    """Each word with the input it sampled: (channel, vin, code, ideal, sampling instant)."""
     time = data["time"]
     falls = {channel: crossings(time, data[f"trk{channel}"], vdd / 2, False) for channel in (1, 2)}
     vin = data["vinp"] - data["vinn"]
@@ -92,7 +92,7 @@ def samples(data, vdd):
         if np.ptp(vin[span]) > STABLE_LSB * LSB_V:
             raise BenchDataError(f"channel {channel} sampled at {instant * 1e9:.2f} ns while the input moved")
         level = float(np.interp(instant, time, vin))
-        found.append((channel, level, code, ideal_code(level)))
+        found.append((channel, level, code, ideal_code(level), instant))
     return found
 
 
@@ -106,22 +106,22 @@ def fit_errors(ideal, codes):
     return float(np.max(np.abs(codes - (gain * ideal + offset)))), float(gain), float(offset)
 
 
-def timing(data, vdd):
-    """Sampling edge delay after clk, and strobes counted between a channel's sampling edges."""
+def timing(data, vdd, instants):
+    """Sampling edge delay after clk, and the strobes of each conversion, over the edges that own a word."""
     time = data["time"]
     rises = crossings(time, data["clk"], vdd / 2, True)
     found = {}
     for channel in (1, 2):
-        falls = crossings(time, data[f"trk{channel}"], vdd / 2, False)
-        if len(falls) < 2:
-            raise BenchDataError(f"channel {channel} sampled fewer than twice")
+        mine = sorted(instants[channel])
         delays = []
-        for fall in falls:
-            earlier = rises[rises < fall]
-            if len(earlier):
-                delays.append(fall - earlier[-1])
+        counts = []
         strobes = crossings(time, data[f"strobe{channel}"], vdd / 2, True)
-        counts = [int(np.sum((strobes > first) & (strobes < second))) for first, second in zip(falls[:-1], falls[1:])]
+        for instant in mine:
+            earlier = rises[rises < instant]
+            if not len(earlier):
+                raise BenchDataError(f"no clk edge before the sampling edge at {instant * 1e9:.2f} ns")
+            delays.append(instant - earlier[-1])
+            counts.append(int(np.sum((strobes > instant) & (strobes < instant + 10 * CLOCK_PERIOD_S))))
         found[channel] = (float(np.mean(delays)), min(counts), max(counts))
     return found
 
@@ -136,7 +136,7 @@ def analyse(data, vdd):
         mine = [entry for entry in taken if entry[0] == channel]
         if not mine:
             raise BenchDataError(f"channel {channel} gave no word")
-        errors = [abs(code - ideal) for _, _, code, ideal in mine]
+        errors = [abs(code - ideal) for _, _, code, ideal, _ in mine]
         fitted, gain, offset = fit_errors([entry[3] for entry in mine], [entry[2] for entry in mine])
         worst_raw = max(worst_raw, max(errors))
         worst_fit = max(worst_fit, fitted)
@@ -148,7 +148,8 @@ def analyse(data, vdd):
         table += mine
     figures["code_error_max_lsb"] = worst_raw
     figures["linearity_error_max_lsb"] = worst_fit
-    for channel, (delay, fewest, most) in timing(data, vdd).items():
+    instants = {channel: [entry[4] for entry in taken if entry[0] == channel] for channel in (1, 2)}
+    for channel, (delay, fewest, most) in timing(data, vdd, instants).items():
         figures[f"edge_delay_ch{channel}_ns"] = delay * 1e9
         figures[f"strobes_min_ch{channel}"] = fewest
         figures[f"strobes_max_ch{channel}"] = most
@@ -170,7 +171,7 @@ def main():
         return 1
 
     print("channel   vin_mV   ideal   code   error")
-    for channel, level, code, ideal in sorted(table, key=lambda entry: (entry[1], entry[0])):
+    for channel, level, code, ideal, _ in sorted(table, key=lambda entry: (entry[1], entry[0])):
         print(f"{channel:7d} {level * 1e3:8.2f} {ideal:7d} {code:6d} {code - ideal:7d}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -74,7 +74,7 @@ def test_ideal_converter_scores_zero():
     assert figures["linearity_error_max_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["words_ch1"] == len(LEVEL_CODES)
     assert figures["words_ch2"] == len(LEVEL_CODES)
-    assert sorted(ideal for _, _, _, ideal in table if ideal) == sorted(LEVEL_CODES * 2)
+    assert sorted(ideal for _, _, _, ideal, _ in table) == sorted(LEVEL_CODES * 2)
 
 
 def test_levels_sit_at_code_centres():
@@ -120,6 +120,30 @@ def test_timing_figures():
     assert figures["edge_delay_ch2_ns"] == pytest.approx(EDGE_DELAY * 1e9, abs=0.06)
     assert figures["strobes_min_ch1"] == 8
     assert figures["strobes_max_ch2"] == 8
+
+
+def test_strobes_are_counted_per_conversion():
+    columns = record()
+    # an eighth strobe lost in the third frame of channel 1
+    time = columns["time"]
+    fall = 2 * 10 * PERIOD + 7 * PERIOD + EDGE_DELAY
+    start = fall - EDGE_DELAY + 7.5 * PERIOD + 0.5e-9
+    columns["strobe1"][(time >= start) & (time < start + 3e-9)] = 0
+    figures, _ = sc.analyse(columns, VDD)
+    assert figures["strobes_min_ch1"] == 7
+    assert figures["strobes_max_ch1"] == 8
+    assert figures["strobes_min_ch2"] == 8
+
+
+def test_power_up_edge_is_not_a_conversion():
+    columns = record()
+    # the flop's output falls once at power-up, before any word
+    early = columns["time"] < 0.7e-9
+    columns["trk1"][early] = VDD
+    columns["trk2"][early] = VDD
+    figures, _ = sc.analyse(columns, VDD)
+    assert figures["strobes_min_ch1"] == 8
+    assert figures["strobes_min_ch2"] == 8
 
 
 def test_swapped_channel_bit_fails():
