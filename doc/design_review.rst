@@ -81,4 +81,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The clock paths have no mismatch run, so a 40 ps sigma between the channels' instants would pass every row.
      - A fixed-seed mismatch testbench of both complete clock paths at code 64, with three sigma of the difference held to 80 ps.
-     - See the clock_skew row.
+     - Clock-skew testbench, 10 fixed-seed samples at tt, and the project row clock_skew_mismatch (three sigma at most 80 ps).

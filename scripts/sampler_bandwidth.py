@@ -11,7 +11,6 @@ STEP_MIN_V = 0.005
 STEP_EDGE_S = 0.2e-9
 FLAT_SPAN_S = 1e-9
 SETTLE_WINDOW_S = 7e-9
-FINAL_SPAN_S = 1e-9
 
 
 class BenchDataError(Exception):
@@ -63,30 +62,43 @@ def find_steps(time, source):
 
 
 def crossing(time, error, level):
-    """First time at which the normalised error falls to level, interpolated."""
+    """First time at which the normalised error falls to level, interpolated, or None."""
     below = np.nonzero(error <= level)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise BenchDataError(f"the settling error never crosses {level:.3g}")
+    if len(below) == 0:
+        return None
     after = below[0]
+    if after == 0:
+        raise BenchDataError(f"the settling error starts below {level:.3g}")
     before = after - 1
     share = (error[before] - level) / (error[before] - error[after])
     return time[before] + share * (time[after] - time[before])
 
 
-def time_constant(time, output, start):
-    """Tracking time constant of one step, from the e^-1 and e^-3 points of its settling."""
+def time_constant(time, output, source, start):
+    """Tracking time constant of one step, toward the level that the source settles to.
+
+    The e^-1 and e^-3 points of the settling give it where both fall in the window. A switch
+    too slow to reach them is timed from the error left at the window's end.
+    """
     window = (time >= start) & (time <= start + SETTLE_WINDOW_S)
-    final = (time >= start + SETTLE_WINDOW_S - FINAL_SPAN_S) & window
-    if window.sum() < 20 or final.sum() < 3:
+    if window.sum() < 20:
         raise BenchDataError(f"too few points after the step at {start * 1e9:.3f} ns")
+    final = np.interp(start + SETTLE_WINDOW_S, time, source)
+    step = final - np.interp(start - STEP_EDGE_S, time, source)
+    if abs(step) < STEP_MIN_V:
+        raise BenchDataError(f"the source stepped only {abs(step) * 1e3:.2f} mV at {start * 1e9:.3f} ns")
     initial = np.interp(start, time, output)
-    settled = float(np.median(output[final]))
-    if abs(settled - initial) < STEP_MIN_V / 2:
-        raise BenchDataError(f"the output moved only {abs(settled - initial) * 1e3:.2f} mV at {start * 1e9:.3f} ns")
-    error = (settled - output[window]) / (settled - initial)
+    if abs(final - initial) < abs(step) / 2:
+        raise BenchDataError(f"the output was already within half a step of its final level at {start * 1e9:.3f} ns")
+    error = (final - output[window]) / (final - initial)
     first = crossing(time[window], error, math.exp(-1))
     third = crossing(time[window], error, math.exp(-3))
-    return (third - first) / 2
+    if first is not None and third is not None:
+        return (third - first) / 2
+    left = float(np.mean(error[-5:]))
+    if left >= 1:
+        return math.inf
+    return SETTLE_WINDOW_S / -math.log(left)
 
 
 def bandwidths(table):
@@ -99,7 +111,7 @@ def bandwidths(table):
             raise BenchDataError(f"no input step found on side {side}")
         for start in steps:
             level = float(np.interp(start + SETTLE_WINDOW_S, time, source))
-            tau = time_constant(time, output, start)
+            tau = time_constant(time, output, source, start)
             found[(side, round(level, 2))] = 1 / (2 * math.pi * tau) / 1e6
     return found
 

@@ -8,10 +8,10 @@ XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.5
 XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 5x reference, wide for headroom at ss_cold
 
 * Preamplifier
-XM1 pre_n inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; area set by offset, kept small for top-plate load
-XM2 pre_p inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; area set by offset, kept small for top-plate load
-XRL1 vdd pre_n vss sky130_fd_pr__res_high_po w=0.35 l=24 ; 0.55 V drop at tt, area for 0.5 mV offset
-XRL2 vdd pre_p vss sky130_fd_pr__res_high_po w=0.35 l=24 ; 0.55 V drop at tt, area for 0.5 mV offset
+XM1 pre_n inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; area set by offset, four fingers halve the output junction
+XM2 pre_p inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; area set by offset, four fingers halve the output junction
+XRL1 vdd pre_n vss sky130_fd_pr__res_high_po w=0.35 l=14 ; 0.5 ns output time constant, so the preamp recovers from the 64 LSB step before the next strobe
+XRL2 vdd pre_p vss sky130_fd_pr__res_high_po w=0.35 l=14 ; 0.5 ns output time constant, so the preamp recovers from the 64 LSB step before the next strobe
 
 * Miller neutralization
 * Each input drives an off device on the opposite output, source tied to drain, whose two overlaps

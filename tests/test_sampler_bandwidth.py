@@ -110,8 +110,22 @@ def test_garbled_file_fails(tmp_path):
     assert "bandwidth_mhz" not in done.stdout
 
 
-def test_output_that_does_not_follow_fails():
+def test_output_that_does_not_follow_reads_near_zero():
     table = synthetic([0.5e-9] * 3, [0.5e-9] * 3)
     table[:, 1] = 0.9
+    found = sb.bandwidths(table)
+    assert max(value for (side, _), value in found.items() if side == "p") < 1.0
+    assert min(value for (side, _), value in found.items() if side == "n") > 300
+
+
+def test_slow_switch_is_timed_from_what_is_left():
+    # 5 ns never reaches e^-3 inside the 7 ns window
+    found = sb.bandwidths(synthetic([5e-9] * 3, [0.5e-9] * 3))
+    slow = [value for (side, _), value in found.items() if side == "p"]
+    assert np.allclose(slow, 1 / (2 * math.pi * 5e-9) / 1e6, rtol=0.05)
+
+
+def test_source_without_step_fails():
+    table = synthetic([0.5e-9] * 3, [0.5e-9] * 3)
     with pytest.raises(sb.BenchDataError):
-        sb.bandwidths(table)
+        sb.time_constant(table[:, 0], table[:, 1], np.full(len(table), 0.9), 30e-9)

@@ -24,6 +24,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Miller capacitance on the top plates.** The preamplifier's input capacitance was 120 fF at ff_cold, mostly Cgd multiplied by the gain. A cross-coupled device on each side, gate on the input and drain tied to source on the opposite output, cancels the gain term. The input capacitance is now 43 to 44.5 fF a side, still above the 35 fF share of the top-plate budget, because the input pair's area is set by offset.
 
+**Preamplifier too slow to recover after the 64 LSB step.** The first whole-converter run at tt read 63 for the level of code 66 and 192 for code 189, which left 1.37 LSB after the gain and offset fit against the 1.25 LSB limit (2.54 LSB at ss_cold). A short testbench of the switch, DAC and comparator showed the top plates settled to +2.6 mV while the preamplifier output was still -37 mV. The 0.2 V a side of the step saturates the preamplifier, and its 22 kohm loads on about 50 fF (1.1 ns) could not recover in the 2.1 to 2.8 ns before the next strobe. The loads were cut to 14 um (about 0.5 ns with four-finger input devices), which decides that case correctly at tt and ss_cold. The preamplifier gain fell from about 10 to about 6, and the offset sigma rose from 2.11 to 2.38 mV over 30 samples at tt.
+
 **Timestep too small at ff.** With a 2 ps transient step, ngspice stopped at the strobe's falling edge at both ff corners. The comparator testbench uses 4 ps.
 
 ## Controller and co-simulation
@@ -35,5 +37,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Assertion at the reset edge.** In Icarus, up and dn are unknown at the first edge, so the up-and-dn check fired. It is gated by rst_n.
 
 ## Measurement scripts
+
+**A switch that does not track stopped the sampler script.** With the bootstrap capacitor a tenth of its size, the output at ss_hot moved only 1.4 mV after a step and the script stopped with an error, which is no measurement. The script now settles each step toward the level that the source settles to, and times a switch too slow to reach e^-3 inside the window from the error left at its end, so such a switch reads as a bandwidth near zero.
 
 **Hold-time level change read as a step.** The sampler bandwidth script took the input's change of level during hold for a tracking step and found no output movement. The testbench now moves the level with a 25 ns ramp in hold, and the script takes a step only where the source was flat for the nanosecond before.
