@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The preamplifier's input capacitance against a cap-low array gives a 3.15% top-plate parasitic at ff_cold and a 3.6 LSB gain error.
      - The preamplifier's Cgd is neutralised by cross-coupled devices, and the budget is held at every corner with ff_cold as the worst.
-     - Converter testbench prints each channel's gain error and runs at ff_cold. The input capacitance is 43 to 44.5 fF a side against a 35 fF share, which is open.
+     - Converter testbench prints each channel's gain error and runs at ff_cold, where the schematic run gave 3.1% and a raw error of 3 LSB (row 4 LSB). The preamplifier's input capacitance is 43 to 44.5 fF a side against a 35 fF share of the budget, which is open.
    * - R7
      - serious
      - CI came to about 43 minutes on 8 cores.
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - Slow DAC and preamplifier settling misses the hardest decisions after the 64 LSB step, yet no staircase level lies there, so a 38 dB converter passes both function rows.
      - Staircase levels at codes 66 and 189, and a project row that holds the fitted error to 1.25 LSB at all five corners.
-     - Converter testbench and the row function_linearity_corners. The model's settling term waits for the model.
+     - Converter testbench and the row function_linearity_corners. The case was seen at tt (code 66 read 63) and fixed by faster preamplifier recovery. At ss_cold it still reads 63 and the row is open at 1.70 LSB. The model's settling term waits for the model.
    * - S2
      - serious
      - With no signal the loop walks its code at random, about 44 codes rms after 0.5 s.

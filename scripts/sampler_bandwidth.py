@@ -7,42 +7,18 @@ import sys
 
 import numpy as np
 
+import wrdata
+from wrdata import BenchDataError
+
 STEP_MIN_V = 0.005
 STEP_EDGE_S = 0.2e-9
 FLAT_SPAN_S = 1e-9
 SETTLE_WINDOW_S = 7e-9
 
 
-class BenchDataError(Exception):
-    pass
-
-
 def read_table(path):
-    """Columns time, topp, topn, inp, inn from an ngspice wrdata file."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise BenchDataError(f"cannot read {path}: {error}") from None
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0] == "time":
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchDataError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-        if len(values) != 5 or not all(map(math.isfinite, values)):
-            raise BenchDataError(f"{path}:{number}: expected 5 finite columns, got {len(values)}")
-        rows.append(values)
-    if len(rows) < 100:
-        raise BenchDataError(f"{path}: only {len(rows)} rows")
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise BenchDataError(f"{path}: time is not increasing")
-    return table
+    """Columns time, topp, topn, inp_src, inn_src."""
+    return wrdata.read_table(path, 5)
 
 
 def find_steps(time, source):

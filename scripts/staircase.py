@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+import wrdata
+from wrdata import BenchDataError
+
 LSB_V = 1.6 / 256
 CLOCK_PERIOD_S = 6.25e-9
 COLUMNS = ["time", "vinp", "vinn", "clk", "trk1", "trk2", "strobe1", "strobe2",
@@ -18,33 +21,8 @@ SAMPLE_AGE_MIN = 4
 SAMPLE_AGE_MAX = 12
 
 
-class BenchDataError(Exception):
-    pass
-
-
 def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise BenchDataError(f"cannot read {path}: {error}") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0] == "time":
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchDataError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
-        if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
-            raise BenchDataError(f"{path}:{number}: expected {len(COLUMNS)} finite columns, got {len(values)}")
-        rows.append(values)
-    if len(rows) < 100:
-        raise BenchDataError(f"{path}: only {len(rows)} rows")
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise BenchDataError(f"{path}: time is not increasing")
+    table = wrdata.read_table(path, len(COLUMNS))
     return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 
 
