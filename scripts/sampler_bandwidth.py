@@ -65,7 +65,12 @@ def time_constant(time, output, source, start):
         raise BenchDataError(f"the source stepped only {abs(step) * 1e3:.2f} mV at {start * 1e9:.3f} ns")
     initial = np.interp(start, time, output)
     if abs(final - initial) < abs(step) / 2:
-        raise BenchDataError(f"the output was already within half a step of its final level at {start * 1e9:.3f} ns")
+        # An output that did not follow the last level may sit near this one by chance.
+        # It still tracks nothing if it ends the window away from the final level.
+        left = float(np.mean(np.abs(final - output[window][-5:]))) / abs(step)
+        if left <= math.exp(-3):
+            raise BenchDataError(f"the output was already near its final level at {start * 1e9:.3f} ns, so its settling can't be timed")
+        return math.inf if left >= 1 else SETTLE_WINDOW_S / -math.log(left)
     error = (final - output[window]) / (final - initial)
     first = crossing(time[window], error, math.exp(-1))
     third = crossing(time[window], error, math.exp(-3))

@@ -129,3 +129,14 @@ def test_source_without_step_fails():
     table = synthetic([0.5e-9] * 3, [0.5e-9] * 3)
     with pytest.raises(sb.BenchDataError):
         sb.time_constant(table[:, 0], table[:, 1], np.full(len(table), 0.9), 30e-9)
+
+
+def test_stuck_output_near_the_final_level_reads_slow():
+    # a switch that tracks nothing, stuck 5 mV from the level it should reach
+    table = synthetic([0.5e-9] * 3, [0.5e-9] * 3)
+    time = table[:, 0]
+    start = 110e-9
+    later = time >= start - 1e-9
+    table[later, 1] = 1.31 - 0.005
+    tau = sb.time_constant(time, table[:, 1], table[:, 3], start)
+    assert tau == pytest.approx(7e-9 / math.log(4), rel=0.05)

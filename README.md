@@ -16,7 +16,40 @@ The converter calibrates its own timing skew in the background with no reference
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `.ci/run` on a clean clone (signoff 1.6c, 2026-12-20). Every block was simulated from its schematic with estimated wire loads, since no block is drawn yet. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| comparator_decision | at most 1.5 ns | 0.5388 ns | ss_cold, schematic | met |
+| comparator_offset_sigma | at most 3 mV | 2.378 mV | tt, sigma of 30 samples, schematic | met |
+| delay_monotonic | at least 0 ps | 1.742 ps | ff_cold, schematic | met |
+| delay_max_step | at most 5 ps | 3.27 ps | ss_cold, schematic | met |
+| delay_range | at least 200 ps | 240 ps | ff_cold, schematic | met |
+| sampler_bandwidth | at least 160 MHz | 196.5 MHz | ss_cold, schematic | met |
+| residual_skew_late | at most 8 ps | not run | | open, part not built |
+| residual_skew_early | at most 8 ps | not run | | open, part not built |
+| sndr | at least 43 dB | not run | | open, part not built |
+| model_delay_agreement | at most 3 ps | not run | | open, part not built |
+| power | at most 1.5 mW | 0.3902 mW | tt, schematic | met |
+| function_typical | at most 1.25 LSB | 0.4802 LSB | tt, schematic | met |
+| function_corners | at most 4 LSB | 3 LSB | tt, schematic | met |
+| logic_bench | at most 0 | not run | | open, part not built |
+| logic_bench_checks | at least 1000 | not run | | open, part not built |
+| logic_reset | at most 0 | not run | | open, part not built |
+| flow_route | at most 0 | not run | | open, part not built |
+| flow_setup_slow | at least 0 ns | not run | | open, part not built |
+| flow_hold_slow | at least 0 ns | not run | | open, part not built |
+| flow_setup_fast | at least 0 ns | not run | | open, part not built |
+| flow_hold_fast | at least 0 ns | not run | | open, part not built |
+| sndr_stretch | at least 46 dB (stretch) | not run | | open, part not built |
+| residual_skew_late_stretch | at most 4 ps (stretch) | not run | | open, part not built |
+| residual_skew_early_stretch | at most 4 ps (stretch) | not run | | open, part not built |
+| function_linearity_corners | at most 1.25 LSB | 1.696 LSB | ss_cold, schematic | missed, open |
+| clock_skew_mismatch | at most 80 ps | 32.85 ps | tt, 3sigma of 10 samples, schematic | met |
+
+That run ended in SIGNOFF FAIL on its planted-fault check alone. With the bootstrap capacitor a tenth of its size, the sampler script stopped at ss_cold instead of reporting a bandwidth, and signoff counts no error as a catch. The script was changed after that run (see doc/design_notes.md). The sampler testbench was then run at all five corners on a copy with the fault planted, whose runs the changed script reads as 0.13 to 13 MHz (each a miss), and on the project, which meets the row at 196 to 584 MHz. That check was made bench by bench, not in a whole CI run.
+
+The converter gives 8 strobes a conversion on both channels at every corner. Its sampling edge comes 0.59 ns (ff_cold) to 1.24 ns (ss_cold) after clk at code 64. The gain error is 2.0% to 3.1% a channel, largest at ff_cold, where the top-plate parasitic is largest against the cap-low array. The sampler testbench prints the largest gate and drain stress over the bootstrap devices, 1.85 V at tt for about 40 ps at the start of track, which is open. All of these are from the designing runs named in doc/design_notes.md and the CI run above.
 
 ## Sign-off
 
@@ -65,4 +98,19 @@ CI runs `.ci/run`, which installs what it needs, builds, runs `make test` and th
 
 The skew estimator sums |e1| - |e2| over 4096 complete pairs an iteration in a 21-bit signed register, and steps channel 1's code down when the sum is positive and up when it is negative. It also sums |e1| + |e2| and holds the code when that sum is below 65536 (a mean distance of 8 LSB), so that the code does not wander while no signal is present.
 
-RUN_SECTION
+## Run times
+
+Each testbench was timed when it first ran at tt on this 8-core machine, as one ngspice run a core (`signoff sim`, schematic). CI's wall time is that of `.ci/run` on a clean clone.
+
+| Testbench | Time at tt | Note |
+|---|---|---|
+| comparator | about 4 s | |
+| offset | about 5 s a sample | 30 fixed-seed samples |
+| sampler | 69 s | |
+| clock_skew | 2 to 3 min a sample | 10 fixed-seed samples |
+| delay_line | about 20 min | reltol 1e-4 resolves 0.1 ps steps over 128 codes |
+| converter | 40 to 46 min | about 1,050 transistors and the controller over 1.2 us, with all five corners running at once |
+
+The converter testbench is over the plan's 8 minutes a corner. It is kept whole rather than split by level range because the function rows fit gain and offset over every level of a channel in one run.
+
+The whole CI run (build, tests and `signoff run` at all five corners, with the planted fault) took 3,984 s on 8 cores, above the 30 minutes aimed at. The five converter corners and five delay-line corners fill the eight cores first, so the ff converter corners start after about 20 minutes.

@@ -38,6 +38,6 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Measurement scripts
 
-**A switch that does not track stopped the sampler script.** With the bootstrap capacitor a tenth of its size, the output at ss_hot moved only 1.4 mV after a step and the script stopped with an error, which is no measurement. The script now settles each step toward the level that the source settles to, and times a switch too slow to reach e^-3 inside the window from the error left at its end, so such a switch reads as a bandwidth near zero.
+**A switch that does not track stopped the sampler script.** With the bootstrap capacitor a tenth of its size, the output at ss_hot moved only 1.4 mV after a step and the script stopped with an error, which is no measurement. The script now settles each step toward the level that the source settles to, and times a switch too slow to reach e^-3 inside the window from the error left at its end, so such a switch reads as a bandwidth near zero. In the first whole CI run the same fault stopped the script again at ss_cold, because the stuck output happened to sit within half a step of the next level. Such an output is now timed from what is left of the step at the window's end.
 
 **Hold-time level change read as a step.** The sampler bandwidth script took the input's change of level during hold for a tracking step and found no output movement. The testbench now moves the level with a 25 ns ramp in hold, and the script takes a step only where the source was flat for the nanosecond before.
