@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - No bootstrap can keep every terminal pair within vdd, because the gate reaches vin + vdd.
      - The rule is gate to channel and drain to source.
-     - Sampler testbench prints the largest gate and drain stress over the switch and bootstrap devices. A 1.85 V transient at the start of track at tt is open.
+     - Sampler testbench prints the largest gate and drain stress over the switch and bootstrap devices. A transient at the start of track of 1.85 V at tt and 2.01 V at ff (over vdd at both) is open.
    * - S1
      - serious
      - Slow DAC and preamplifier settling misses the hardest decisions after the 64 LSB step, yet no staircase level lies there, so a 38 dB converter passes both function rows.

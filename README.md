@@ -49,7 +49,7 @@ The figures below come from one run of `.ci/run` on a clean clone (signoff 1.6c,
 
 That run ended in SIGNOFF FAIL on its planted-fault check alone. With the bootstrap capacitor a tenth of its size, the sampler script stopped at ss_cold instead of reporting a bandwidth, and signoff counts no error as a catch. The script was changed after that run (see doc/design_notes.md). The sampler testbench was then run at all five corners on a copy with the fault planted, whose runs the changed script reads as 0.13 to 13 MHz (each a miss), and on the project, which meets the row at 196 to 584 MHz. That check was made bench by bench, not in a whole CI run.
 
-The converter gives 8 strobes a conversion on both channels at every corner. Its sampling edge comes 0.59 ns (ff_cold) to 1.24 ns (ss_cold) after clk at code 64. The gain error is 2.0% to 3.1% a channel, largest at ff_cold, where the top-plate parasitic is largest against the cap-low array. The sampler testbench prints the largest gate and drain stress over the bootstrap devices, 1.85 V at tt for about 40 ps at the start of track, which is open. All of these are from the designing runs named in doc/design_notes.md and the CI run above.
+The converter gives 8 strobes a conversion on both channels at every corner. Its sampling edge comes 0.59 ns (ff_cold) to 1.24 ns (ss_cold) after clk at code 64. The gain error is 2.0% to 3.1% a channel, largest at ff_cold, where the top-plate parasitic is largest against the cap-low array. The sampler testbench prints the largest gate and drain stress over the bootstrap devices. It is a transient of about 40 ps at the start of track, 1.85 V at tt (vdd 1.8 V) and 2.01 V at ff_cold and ff_hot (vdd 1.98 V), so it exceeds vdd at those three corners and is open. It stays within vdd at the ss corners (1.68 V). These figures are all from the CI run above.
 
 ## Sign-off
 

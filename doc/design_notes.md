@@ -6,7 +6,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Gate-discharge device over-stressed.** With a single protection NMOS (gate at vdd) above the discharge device, the protection device's drain-to-source voltage reached 2.0 V at tt while tracking a 1.3 V input, because its source cannot rise above vdd less a threshold while the boosted gate sits near 2.9 V. The stack is now three high. The top device's gate is on the bootstrap capacitor's top plate, so its source follows the boosted gate, and the largest drain-to-source voltage in the stack fell to 1.30 V.
 
-**Track-start transient above vdd.** At the start of track the capacitor's top plate is pushed about 20 mV above vdd while the switch gate dips about 30 mV below ground, so the top-plate PMOS sees 1.85 V for about 40 ps at tt (3% over vdd). A faster bottom-plate discharge device lowered it from 1.88 V. It is still open and printed by the sampler testbench as `gate_stress_max_v`.
+**Track-start transient above vdd.** At the start of track the capacitor's top plate is pushed about 20 mV above vdd while the switch gate dips about 30 mV below ground, so the top-plate PMOS sees 1.85 V for about 40 ps at tt (3% over vdd) and 2.01 V at both ff corners (2% over their 1.98 V). A faster bottom-plate discharge device lowered it from 1.88 V. It is still open and printed by the sampler testbench as `gate_stress_max_v`.
 
 **Tracking bandwidth short of its budget at ss.** A 12 um switch gave 171 MHz at ss_hot, which met the 160 MHz limit but not the 250 MHz budget. The switch resistance dominated the 0.9 ns time constant, so the switch was widened to 20 um with a 350 fF bootstrap capacitor, which gave 214 MHz at ss_hot. The DAC's bottom-plate drivers are in the tracking path too, and are the next place to look.
 
