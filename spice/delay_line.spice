@@ -10,6 +10,12 @@ XMS node ctl cap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMC vss cap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends delay_line_unit
 
+* Dummy unit at a row end, every terminal on vss
+.subckt delay_line_dummy vss
+XMS vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends delay_line_dummy
+
 * Inverter stage
 .subckt delay_line_inv in out vdd vss wn=1 wp=2
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -28,25 +34,6 @@ XI5 mid4 tap5 vdd vss delay_line_inv wn=1 wp=3.5
 XI6 tap5 mid6 vdd vss delay_line_inv wn=1.5 wp=1.5
 XI7 mid6 tap7 vdd vss delay_line_inv wn=1 wp=3.5
 XI8 tap7 out vdd vss delay_line_inv wn=1.5 wp=1.5
-
-* Wiring, estimated
-* each tap runs past its 32 units, about 70 um of metal 1
-CWTAP1 tap1 vss 7f
-CWTAP3 tap3 vss 7f
-CWTAP5 tap5 vss 7f
-CWTAP7 tap7 vss 7f
-* each code line reaches all four taps, about 150 um
-CWT0 t0 vss 15f
-CWT1 t1 vss 15f
-CWT2 t2 vss 15f
-CWT3 t3 vss 15f
-CWT4 t4 vss 15f
-CWT5 t5 vss 15f
-CWT6 t6 vss 15f
-CWB0 b0 vss 15f
-CWB1 b1 vss 15f
-CWB2 b2 vss 15f
-CWB3 b3 vss 15f
 
 * Units, 32 places on each tap
 * Every segment puts four units on each tap, and the bits are spread the same way,
@@ -196,5 +183,15 @@ XB3D1 tap7 b3 vss delay_line_unit
 
 * dummy unit keeps tap7 at 32 positions
 XDUMMY tap7 vss vss delay_line_unit
+
+* drawn row-end dummies, two on each tap's row
+XEND1A vss delay_line_dummy
+XEND1B vss delay_line_dummy
+XEND3A vss delay_line_dummy
+XEND3B vss delay_line_dummy
+XEND5A vss delay_line_dummy
+XEND5B vss delay_line_dummy
+XEND7A vss delay_line_dummy
+XEND7B vss delay_line_dummy
 
 .ends delay_line
