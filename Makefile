@@ -7,7 +7,7 @@ COSIM := build/rtl/invar_twin_cosim.so
 
 .PHONY: all rtl typical test signoff corners layout cal datasheet clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(COSIM)
 
@@ -30,7 +30,13 @@ test:
 signoff: all
 	signoff run $(CONFIG)
 
-corners layout cal datasheet:
+# Every cell is drawn from its script, checked and extracted into build/layout.
+LAYOUT_CELLS := delay_line bootstrap_switch
+
+layout:
+	sh layout/build.sh $(LAYOUT_CELLS)
+
+corners cal datasheet:
 	@echo "make $@: not built yet; see signoff/pending for what is open" >&2
 	@exit 1
 

@@ -51,8 +51,8 @@ proc via1 {x y {dir v}} {
 }
 
 proc via2 {x y} {
-    pad metal2 $x $y 0.41 0.41
-    pad metal3 $x $y 0.41 0.41
+    pad metal2 $x $y 0.32 0.41
+    pad metal3 $x $y 0.37 0.37
     pad via2 $x $y 0.32 0.32
 }
 
@@ -143,4 +143,199 @@ proc finish {outdir} {
     close $report
     cd $here
     puts "magic drc $::top: $count"
+}
+
+# Row of MOS devices with a routing channel above and below
+# Each device is a dict: type (nfet or pfet), w (a finger), l, nf, sd (one net a
+# contact column, left to right), gate, body. Contact columns, rings and the
+# lower gate strap drop on metal2 to metal3 tracks below the row, and the upper
+# gate contacts rise to tracks above it. A net on both sides is joined by a
+# metal2 column in a gap between devices. Nets whose spans do not overlap share
+# a track. The nets in edge run out to the left of x0, each to its own column
+# (x0 - 1.0, x0 - 1.8, ...), on the lower side where they have one. Returns a dict
+# of net places for the caller.
+proc mos_row {x0 ybot devices {edge {}} {gap 2.2}} {
+    set places [dict create]
+    set drops {}
+    set rises {}
+    set gaps {}
+
+    # Place
+    set x $x0
+    set ytop $ybot
+    foreach dev $devices {
+        dict with dev {}
+        set reach [expr {$type eq "pfet" ? 0.32 : 0.275}]
+        if {$nf == 1} {
+            set pitch [expr {$l + 0.29}]
+        } else {
+            set pitch [expr {max($l + 0.29, 0.48)}]
+        }
+        set half_columns [expr {$nf * $pitch / 2.0}]
+        set hx [expr {$half_columns + 0.57}]
+        set hy [expr {($w + 2 * $reach + 1.02) / 2.0}]
+        set cx [expr {$x + $hx}]
+        set cy [expr {$ybot + $hy}]
+        device ${type}_01v8 $cx $cy w $w l $l nf $nf guard 1 viagl 100
+        set ytop [expr {max($ytop, $cy + $hy)}]
+
+        # Contact columns
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xc [expr {$cx - $half_columns + $k * $pitch}]
+            via1 $xc $cy
+            lappend drops [list [lindex $sd $k] $xc $cy]
+        }
+
+        # Gates: a single finger has both contacts, more alternate from the bottom
+        set ygt [expr {$cy + $w / 2.0 + $reach}]
+        set ygb [expr {$cy - $w / 2.0 - $reach}]
+        set tops {}
+        set bottoms {}
+        for {set i 0} {$i < $nf} {incr i} {
+            set xg [expr {$cx - $half_columns + ($i + 0.5) * $pitch}]
+            if {$nf == 1 || $l >= 0.26} {
+                lappend tops $xg
+                lappend bottoms $xg
+            } elseif {$i % 2 == 0} {
+                lappend bottoms $xg
+            } else {
+                lappend tops $xg
+            }
+        }
+        set gate_width [expr {max(0.37, $l - 0.04)}]
+        foreach xg $bottoms {
+            pad metal1 $xg $ygb $gate_width 0.23
+        }
+        if {[llength $tops] == 1} {
+            via1 [lindex $tops 0] $ygt h
+            lappend rises [list $gate [lindex $tops 0] $ygt]
+        } else {
+            hwire metal1 $ygt [lindex $tops 0] [lindex $tops end] 0.23
+            set xm [expr {$cx - $pitch / 2.0}]
+            via1 $xm $ygt h
+            lappend rises [list $gate $xm $ygt]
+        }
+        if {$nf > 1} {
+            # Lower strap leaves under the ring's right side, which has no metal1
+            set xexit [expr {$cx + $hx + 0.45}]
+            hwire metal1 $ygb [lindex $bottoms 0] $xexit 0.23
+            via1 $xexit $ygb h
+            lappend drops [list $gate $xexit $ygb]
+        }
+
+        # Ring to its net through the ring's left metal1
+        set xr [expr {$cx - $hx}]
+        set yr [expr {$ybot + 0.5}]
+        via1 $xr $yr
+        lappend drops [list $body $xr $yr]
+
+        lappend gaps [expr {$cx + $hx}]
+        set x [expr {$cx + $hx + $gap}]
+    }
+
+    # Nets on both sides, joined in the first free gap after their first upper contact
+    set below_nets [lsort -unique [lmap drop $drops {lindex $drop 0}]]
+    set used [dict create]
+    set joins [dict create]
+    foreach rise $rises {
+        lassign $rise net xd
+        if {[lsearch $below_nets $net] < 0 || [dict exists $joins $net]} continue
+        foreach start $gaps {
+            if {$start < $xd} continue
+            set count [expr {[dict exists $used $start] ? [dict get $used $start] : 0}]
+            if {$count < 2} {
+                dict set used $start [expr {$count + 1}]
+                dict set joins $net [expr {$start + 0.95 + $count * 0.6}]
+                break
+            }
+        }
+        if {![dict exists $joins $net]} {
+            error "mos_row: no gap left to join $net"
+        }
+    }
+
+    # Spans of each net on each side
+    set spans [dict create]
+    foreach {side list} [list below $drops above $rises] {
+        foreach item $list {
+            lassign $item net xd
+            dict lappend spans $side,$net $xd
+        }
+    }
+    dict for {net xj} $joins {
+        dict lappend spans below,$net $xj
+        dict lappend spans above,$net $xj
+    }
+    set index 0
+    foreach net $edge {
+        set side [expr {[dict exists $spans below,$net] ? "below" : "above"}]
+        set xcolumn [expr {$x0 - 1.0 - $index * 0.8}]
+        dict lappend spans $side,$net $xcolumn
+        dict set places $net column $xcolumn
+        dict set places $net edge $side
+        incr index
+    }
+
+    # Tracks, packed left edge first
+    set tracks [dict create below {} above {}]
+    set order {}
+    dict for {key xs} $spans {
+        lappend order [list $key [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set track_of [dict create]
+    foreach item [lsort -real -index 1 $order] {
+        lassign $item key xmin xmax
+        set side [lindex [split $key ,] 0]
+        set ends [dict get $tracks $side]
+        set chosen -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] < $xmin - 1.0} {
+                set chosen $t
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $xmax
+        } else {
+            lset ends $chosen $xmax
+        }
+        dict set tracks $side $ends
+        dict set track_of $key $chosen
+    }
+
+    # Draw tracks and their drops
+    dict for {key xs} $spans {
+        lassign [split $key ,] side net
+        set t [dict get $track_of $key]
+        if {$side eq "below"} {
+            set y [expr {$ybot - 0.9 - $t * 0.7}]
+            set list $drops
+        } else {
+            set y [expr {$ytop + 0.9 + $t * 0.7}]
+            set list $rises
+        }
+        foreach item $list {
+            lassign $item name xd yd
+            if {$name ne $net} continue
+            vwire metal2 $xd $y $yd 0.2
+            via2 $xd $y
+        }
+        set xmin [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set xmax [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        hwire metal3 $y $xmin $xmax 0.4
+        dict set places $net $side [list $y $xmin $xmax]
+    }
+    dict for {net xj} $joins {
+        set ylow [lindex [dict get $places $net below] 0]
+        set yhigh [lindex [dict get $places $net above] 0]
+        vwire metal2 $xj $ylow $yhigh 0.2
+        via2 $xj $ylow
+        via2 $xj $yhigh
+    }
+    set ylow [expr {$ybot - 0.9 - ([llength [dict get $tracks below]] - 1) * 0.7 - 0.2}]
+    set yhigh [expr {$ytop + 0.9 + ([llength [dict get $tracks above]] - 1) * 0.7 + 0.2}]
+    set xlow [expr {$x0 - 1.0 - [llength $edge] * 0.8}]
+    dict set places _extent [list $xlow $ylow [expr {$x - $gap}] $yhigh]
+    return $places
 }

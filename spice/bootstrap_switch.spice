@@ -27,8 +27,6 @@ XMP2 pg trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMNPA g cbp mida vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNPB mida vdd midb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNOFF midb trkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wiring of the gate net, 3 fF estimated
-CWG g vss 3f
 .ends bootstrap_side
 
 * Differential pair, one bootstrap per side
