@@ -31,7 +31,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 # Every cell is drawn from its script, checked and extracted into build/layout.
-LAYOUT_CELLS := delay_line bootstrap_switch clock_buffer
+LAYOUT_CELLS := delay_line bootstrap_switch clock_buffer clock_core
 
 layout:
 	sh layout/build.sh $(LAYOUT_CELLS)

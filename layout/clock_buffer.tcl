@@ -65,7 +65,7 @@ set track_row [concat \
     [inv trkbmid trkb 3 6]]
 
 # Supplies take the same two columns in both rows
-set flop_edge {vdd vss clk trk_req dl_in strobe_en strobe}
+set flop_edge {vdd vss clk trk_req strobe_en strobe dl_in}
 set track_edge {vdd vss dl_out trk trkb}
 
 # Each row is a cell of its own
