@@ -5,7 +5,7 @@ RTL := rtl/invar_twin_phase.sv rtl/invar_twin_sar.sv rtl/invar_twin_delay_decode
        rtl/invar_twin_skew_lms.sv rtl/invar_twin_ctrl.sv rtl/invar_twin_cosim.sv
 COSIM := build/rtl/invar_twin_cosim.so
 
-.PHONY: all rtl typical test signoff corners layout cal datasheet clean
+.PHONY: all rtl typical test signoff corners layout layout-cells cal datasheet clean
 
 all: rtl layout
 
@@ -35,6 +35,10 @@ LAYOUT_CELLS := delay_line bootstrap_switch clock_buffer clock_core
 
 layout:
 	sh layout/build.sh $(LAYOUT_CELLS)
+
+# Drawing alone, for planted layout faults that the sign-off checks must catch
+layout-cells:
+	sh layout/build.sh --draw-only $(LAYOUT_CELLS)
 
 corners cal datasheet:
 	@echo "make $@: not built yet; see signoff/pending for what is open" >&2

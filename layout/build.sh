@@ -8,6 +8,11 @@ rcfile=$kit/magic/sky130A.magicrc
 mkdir -p $out
 failed=0
 summary=""
+draw_only=0
+if [ "${1:-}" = "--draw-only" ]; then
+    draw_only=1
+    shift
+fi
 
 fail() {
     echo "layout: $1: $2" >&2
@@ -25,6 +30,7 @@ for cell in "$@"; do
         fail $cell "drawing stopped, see $out/$cell.draw.log"
         continue
     fi
+    [ $draw_only = 1 ] && continue
     magic_errors=$(sed -n 's/^errors //p' $out/$cell.magic_drc.txt)
     [ "$magic_errors" = 0 ] || fail $cell "$magic_errors Magic DRC errors, see $out/$cell.magic_drc.txt"
 
@@ -66,6 +72,12 @@ for cell in "$@"; do
     summary="$summary$(printf '%-18s %6s %8s %9s %7s %10s' $cell "$magic_errors" "$klayout_errors" $lvs $devices $wiring)
 "
 done
+
+if [ $draw_only = 1 ]; then
+    [ $failed = 0 ] || exit 1
+    echo "layout: drawn, not checked"
+    exit 0
+fi
 
 echo
 printf '%-18s %6s %8s %9s %7s %10s\n' cell magic klayout lvs devices wiring_fF

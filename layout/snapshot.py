@@ -6,7 +6,7 @@ import sys
 import klayout.lay as lay
 
 
-def snapshot(gds, png, width=1600, height=1000):
+def snapshot(gds, png, width=1000, height=640):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.max_hier()

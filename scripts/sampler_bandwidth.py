@@ -98,22 +98,28 @@ def bandwidths(table):
 
 
 def main():
+    """Figures of each table named on the command line (default sampler.dat), one channel a table."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "sampler.dat")
-    print(f"sampler_bandwidth: reading {path}", file=sys.stderr)
-    try:
-        found = bandwidths(read_table(path))
-    except BenchDataError as error:
-        print(f"sampler_bandwidth: error: {error}", file=sys.stderr)
-        return 1
-    if len(found) < 6:
-        print(f"sampler_bandwidth: error: {len(found)} steps found, 6 expected", file=sys.stderr)
-        return 1
+    names = sys.argv[1:] or ["sampler.dat"]
+    figures = []
+    for name in names:
+        path = os.path.join(folder, name)
+        print(f"sampler_bandwidth: reading {path}", file=sys.stderr)
+        try:
+            found = bandwidths(read_table(path))
+        except BenchDataError as error:
+            print(f"sampler_bandwidth: error: {error}", file=sys.stderr)
+            return 1
+        if len(found) < 6:
+            print(f"sampler_bandwidth: error: {len(found)} steps found in {name}, 6 expected", file=sys.stderr)
+            return 1
+        prefix = "" if len(names) == 1 else os.path.splitext(name)[0] + "_"
+        for (side, level), value in sorted(found.items()):
+            figures.append((f"bandwidth_{prefix}{side}_{int(round(level * 100)):03d}_mhz", value))
 
-    for (side, level), value in sorted(found.items()):
-        name = f"bandwidth_{side}_{int(round(level * 100)):03d}_mhz"
+    for name, value in figures:
         print(f"{name} = {value:.2f}")
-    print(f"bandwidth_mhz = {min(found.values()):.2f}")
+    print(f"bandwidth_mhz = {min(value for _, value in figures):.2f}")
     return 0
 
 

@@ -140,3 +140,25 @@ def test_stuck_output_near_the_final_level_reads_slow():
     table[later, 1] = 1.31 - 0.005
     tau = sb.time_constant(time, table[:, 1], table[:, 3], start)
     assert tau == pytest.approx(7e-9 / math.log(4), rel=0.05)
+
+
+@pytest.mark.parametrize("slow", ["ch1.dat", "ch2.dat"])
+def test_worst_channel_is_picked(slow, tmp_path):
+    for name in ("ch1.dat", "ch2.dat"):
+        tau = 0.9e-9 if name == slow else 0.4e-9
+        write(tmp_path / name, synthetic([0.4e-9] * 3, [0.4e-9, tau, 0.4e-9]))
+    done = subprocess.run([sys.executable, SCRIPT, "ch1.dat", "ch2.dat"],
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert f"bandwidth_{slow[:3]}_n_089_mhz" in done.stdout
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures[f"bandwidth_{slow[:3]}_n_089_mhz"]) == pytest.approx(1 / (2 * math.pi * 0.9e-9) / 1e6, rel=0.02)
+    assert float(figures["bandwidth_mhz"]) == pytest.approx(1 / (2 * math.pi * 0.9e-9) / 1e6, rel=0.02)
+
+
+def test_missing_second_channel_fails(tmp_path):
+    write(tmp_path / "ch1.dat", synthetic([0.5e-9] * 3, [0.5e-9] * 3))
+    done = subprocess.run([sys.executable, SCRIPT, "ch1.dat", "ch2.dat"],
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "bandwidth" not in done.stdout
