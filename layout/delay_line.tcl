@@ -172,7 +172,7 @@ for {set row 0} {$row < 4} {incr row} {
     rect nwell [expr {$xa - 1.06}] [expr {$ybot + 3.8}] [expr {$xb + 1.06}] [expr {$ytop + 0.27}]
 
     # Rails
-    hwire metal1 $ybot $xstrap_vss [expr {$xb + 0.79}] 0.3
+    hwire metal1 $ybot $xstrap_vss $xu 0.3
     ptap_rail [expr {$xu - 0.3}] $xend $ybot
     via1 $xstrap_vss $ybot h
     hwire metal1 $ytop $xstrap_vdd [expr {$xb + 0.79}] 0.3
