@@ -30,7 +30,14 @@ test:
 signoff: all
 	signoff run $(CONFIG)
 
-corners layout cal datasheet:
+# Every bench at every corner, with the comparators' and clock paths' mismatch runs and the
+# delay sweep over ten mismatch samples at tt, in one table.
+CORES ?= $(shell nproc)
+corners: $(COSIM)
+	signoff sim benches/corners.toml converter offset clock_skew delay_line comparator sampler -j $(CORES) --out build/corners
+	cat build/corners/spec/table.md
+
+layout cal datasheet:
 	@echo "make $@: not built yet; see signoff/pending for what is open" >&2
 	@exit 1
 

@@ -59,17 +59,18 @@ CDACN2 outn2 0 2p
 CSTB1 strobe1 0 20f
 CSTB2 strobe2 0 20f
 
-* Sampling instants, second frame
-* each instant is the mean of the two switch gates falling through the level
-.meas tran gp2 when v(xsw2.xp.g)={level} fall=1 td={tstart + 12*tper}
-.meas tran gn2 when v(xsw2.xn.g)={level} fall=1 td={tstart + 12*tper}
-.meas tran gp1 when v(xsw1.xp.g)={level} fall=1 td={tstart + 17*tper}
-.meas tran gn1 when v(xsw1.xn.g)={level} fall=1 td={tstart + 17*tper}
-.meas tran skew_ps param='((gp1 + gn1)/2 - (gp2 + gn2)/2 - 5*tper) * 1e12'
+* Sampling instants, first frame of each channel
+* Channel 1 requests track first, so its first instant comes five cycles before channel 2's.
+* Each instant is the mean of the two switch gates falling through the level.
+.meas tran gp1 when v(xsw1.xp.g)={level} fall=1 td={tstart + 6*tper}
+.meas tran gn1 when v(xsw1.xn.g)={level} fall=1 td={tstart + 6*tper}
+.meas tran gp2 when v(xsw2.xp.g)={level} fall=1 td={tstart + 11*tper}
+.meas tran gn2 when v(xsw2.xn.g)={level} fall=1 td={tstart + 11*tper}
+.meas tran skew_ps param='((gp1 + gn1)/2 - (gp2 + gn2)/2 + 5*tper) * 1e12'
 
 * Tolerances as in the delay sweep, so solver scatter stays well under a picosecond
-.options reltol=1e-4 trtol=1
-.tran 200p {tstart + 19*tper}
+.options reltol=1e-4 trtol=1 klu
+.tran 200p {tstart + 13*tper}
 .save v(xsw1.xp.g) v(xsw1.xn.g) v(xsw2.xp.g) v(xsw2.xn.g)
 
 .end

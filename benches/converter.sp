@@ -3,37 +3,49 @@
 .include ../spice/channel.spice
 .include ../spice/converter.spice
 
-* supplies and references through their source resistance
+* supply through its source resistance
 VDD vdd_src 0 {vdd}
 RDD vdd_src vdd 0.5
+
+* References from an off-chip source, 100 nF at the package and a 2 nH bond wire to each pad
 VRP vrefp_src 0 {vrefp}
 VRN vrefn_src 0 {vrefn}
-RRP vrefp_src vrefp 10
-RRN vrefn_src vrefn 10
+RRPS vrefp_src vrefp_board 1
+RRNS vrefn_src vrefn_board 1
+CRPB vrefp_board 0 100n
+CRNB vrefn_board 0 100n
+LRP vrefp_board vrefp_wire 2n
+LRN vrefn_board vrefn_wire 2n
+RRP vrefp_wire vrefp 0.5
+RRN vrefn_wire vrefn 0.5
 
 * 160 MHz clock, 100 ohm driver
-.param tclk=6.25n tstop=1205n
+.param tclk=6.25n tstop=710n
+.csparam vref_high = {vrefp}
+.csparam vref_low = {vrefn}
 VCLK clk_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {tclk/2-t_edge} {tclk})
 RCLK clk_src clk 100
 
 * staircase input, 50 ohm a side, 1 ns edges
-* codes 16 to 241 in steps of 15, with 66 and 189 after the 64 LSB step
-* levels at (c - 127.5) x 6.25 mV, changed midway between the two channels' samples
+* Each channel takes every other level of codes 16 to 241 in steps of 15, and both take 66 and 189,
+* the levels decided right after the 64 LSB step. The level changes midway between consecutive
+* samples, which alternate between channel 2 and channel 1 every 31.25 ns from 50 ns.
+* levels at (c - 127.5) x 6.25 mV: 16 31 46 61 66 66 76 91 106 121 136 151 166 181 189 189 196 211 226 241
 VCM incm 0 {vcm}
-VINP vinp_src incm pwl(0n -0.348438 96.875n -0.348438 97.875n -0.301563 159.375n -0.301563 160.375n -0.254688
-+ 221.875n -0.254688 222.875n -0.207813 284.375n -0.207813 285.375n -0.192188 346.875n -0.192188
-+ 347.875n -0.160938 409.375n -0.160938 410.375n -0.114063 471.875n -0.114063 472.875n -0.067187
-+ 534.375n -0.067187 535.375n -0.020312 596.875n -0.020312 597.875n 0.026563 659.375n 0.026563
-+ 660.375n 0.073438 721.875n 0.073438 722.875n 0.120312 784.375n 0.120312 785.375n 0.167187
-+ 846.875n 0.167187 847.875n 0.192188 909.375n 0.192188 910.375n 0.214062 971.875n 0.214062
-+ 972.875n 0.260937 1034.38n 0.260937 1035.38n 0.307813 1096.88n 0.307813 1097.88n 0.354688)
-VINN vinn_src incm pwl(0n 0.348438 96.875n 0.348438 97.875n 0.301563 159.375n 0.301563 160.375n 0.254688
-+ 221.875n 0.254688 222.875n 0.207813 284.375n 0.207813 285.375n 0.192188 346.875n 0.192188
-+ 347.875n 0.160938 409.375n 0.160938 410.375n 0.114063 471.875n 0.114063 472.875n 0.067187
-+ 534.375n 0.067187 535.375n 0.020312 596.875n 0.020312 597.875n -0.026563 659.375n -0.026563
-+ 660.375n -0.073438 721.875n -0.073438 722.875n -0.120313 784.375n -0.120313 785.375n -0.167188
-+ 846.875n -0.167188 847.875n -0.192188 909.375n -0.192188 910.375n -0.214063 971.875n -0.214063
-+ 972.875n -0.260937 1034.38n -0.260937 1035.38n -0.307813 1096.88n -0.307813 1097.88n -0.354688)
+VINP vinp_src incm pwl(0n -0.348438 65.625n -0.348438 66.625n -0.301563 96.875n -0.301563 97.875n -0.254688 128.125n -0.254688
++ 129.125n -0.207813 159.375n -0.207813 160.375n -0.192188 190.625n -0.192188 191.625n -0.192188 221.875n -0.192188
++ 222.875n -0.160938 253.125n -0.160938 254.125n -0.114063 284.375n -0.114063 285.375n -0.0671875 315.625n -0.0671875
++ 316.625n -0.0203125 346.875n -0.0203125 347.875n 0.0265625 378.125n 0.0265625 379.125n 0.0734375 409.375n 0.0734375
++ 410.375n 0.120313 440.625n 0.120313 441.625n 0.167188 471.875n 0.167188 472.875n 0.192188 503.125n 0.192188
++ 504.125n 0.192188 534.375n 0.192188 535.375n 0.214063 565.625n 0.214063 566.625n 0.260937 596.875n 0.260937
++ 597.875n 0.307813 628.125n 0.307813 629.125n 0.354688)
+VINN vinn_src incm pwl(0n 0.348438 65.625n 0.348438 66.625n 0.301563 96.875n 0.301563 97.875n 0.254688 128.125n 0.254688
++ 129.125n 0.207813 159.375n 0.207813 160.375n 0.192188 190.625n 0.192188 191.625n 0.192188 221.875n 0.192188
++ 222.875n 0.160938 253.125n 0.160938 254.125n 0.114063 284.375n 0.114063 285.375n 0.0671875 315.625n 0.0671875
++ 316.625n 0.0203125 346.875n 0.0203125 347.875n -0.0265625 378.125n -0.0265625 379.125n -0.0734375 409.375n -0.0734375
++ 410.375n -0.120313 440.625n -0.120313 441.625n -0.167188 471.875n -0.167188 472.875n -0.192188 503.125n -0.192188
++ 504.125n -0.192188 534.375n -0.192188 535.375n -0.214063 565.625n -0.214063 566.625n -0.260937 596.875n -0.260937
++ 597.875n -0.307813 628.125n -0.307813 629.125n -0.354688)
 RSP vinp_src vinp 50
 RSN vinn_src vinn 50
 
@@ -93,17 +105,27 @@ RQV qvalid 0 1meg
 
 .save v(vinp_src) v(vinn_src) v(clk) v(xconv.xch1.trk) v(xconv.xch2.trk) v(xconv.xch1.strobe) v(xconv.xch2.strobe)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(qch) v(qvalid) v(vdd_src) v(vrefp_src) v(vrefn_src)
-+ i(VDD) i(VRP) i(VRN)
-.tran 50p {tstop}
++ i(VDD) i(VRP) i(VRN) v(xconv.xch1.xdac.vrp) v(xconv.xch1.xdac.vrn)
+* KLU and a 200 ps largest step, so the run fits its CPU budget
+.options klu
+.tran 200p {tstop}
 
 .control
 run
 
-* power over 18 whole frames from 50 ns, and the mean vrefp current
+* power over 10 whole frames from 50 ns, and the mean vrefp current
 let psupply = -1000 * (v(vdd_src) * i(VDD) + v(vrefp_src) * i(VRP) + v(vrefn_src) * i(VRN))
 let irefp = -1e6 * i(VRP)
-meas tran power_mw avg psupply from=50n to=1175n
-meas tran iref_ua avg irefp from=50n to=1175n
+meas tran power_mw avg psupply from=50n to=675n
+meas tran iref_ua avg irefp from=50n to=675n
+
+* lowest filtered references seen by the arrays, less their source levels
+meas tran vrp_low min v(xconv.xch1.xdac.vrp) from=50n to=675n
+meas tran vrn_high max v(xconv.xch1.xdac.vrn) from=50n to=675n
+let vrefp_droop_mv = (vref_high - vrp_low) * 1000
+let vrefn_rise_mv = (vrn_high - vref_low) * 1000
+echo "vrefp_droop_mv = $&vrefp_droop_mv"
+echo "vrefn_rise_mv = $&vrefn_rise_mv"
 
 * waveforms for the post script
 set wr_singlescale

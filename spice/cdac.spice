@@ -46,20 +46,24 @@ XMN out in vrefn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0
 .ends ref_driver
 
 * Logic inverter on vdd
-.subckt ctl_inv in out vdd vss
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+.subckt ctl_inv in out vdd vss wn=0.75 wp=1.5
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends ctl_inv
 
 * Drivers of one bit, both arrays
 * up moves the positive array's vrefn half to vrefp, dn its vrefp half to vrefn
 * The negative array takes up and dn swapped
-.subckt cdac_drivers up dn botpa botpb botna botnb vrefp vrefn vdd vss wn=0.42 wp=0.42
-XIU up upb vdd vss ctl_inv
-XID dn dnb vdd vss ctl_inv
-XDPA dn botpa vrefp vrefn vss ref_driver wn={wn} wp={wp}
+* The controller's wires see only the first inverter of each pair, so every bit's edge is
+* set here and not by the route's load.
+.subckt cdac_drivers up dn botpa botpb botna botnb vrefp vrefn vdd vss wn=0.42 wp=0.42 wbn=0.75 wbp=1.5
+XIU up upb vdd vss ctl_inv wn={wbn} wp={wbp}
+XID dn dnb vdd vss ctl_inv wn={wbn} wp={wbp}
+XIU2 upb upl vdd vss ctl_inv wn={wbn} wp={wbp}
+XID2 dnb dnl vdd vss ctl_inv wn={wbn} wp={wbp}
+XDPA dnl botpa vrefp vrefn vss ref_driver wn={wn} wp={wp}
 XDPB upb botpb vrefp vrefn vss ref_driver wn={wn} wp={wp}
-XDNA up botna vrefp vrefn vss ref_driver wn={wn} wp={wp}
+XDNA upl botna vrefp vrefn vss ref_driver wn={wn} wp={wp}
 XDNB dnb botnb vrefp vrefn vss ref_driver wn={wn} wp={wp}
 .ends cdac_drivers
 
@@ -68,68 +72,74 @@ XDNB dnb botnb vrefp vrefn vss ref_driver wn={wn} wp={wp}
 .subckt cdac topp topn up0 up1 up2 up3 up4 up5 up6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 vrefp vrefn vdd vss
 
 * bit 6, 64 LSB
-XD6 up6 dn6 pa6 pb6 na6 nb6 vrefp vrefn vdd vss cdac_drivers wn=6 wp=16
+* local inverters sized for two 22 um driver gates, about 80 fF
+XD6 up6 dn6 pa6 pb6 na6 nb6 vrp vrn vdd vss cdac_drivers wn=6 wp=16 wbn=2 wbp=4
 XCpa6 topp pa6 mim_x64
 XCpb6 topp pb6 mim_x64
 XCna6 topn na6 mim_x64
 XCnb6 topn nb6 mim_x64
 
 * bit 5, 32 LSB
-XD5 up5 dn5 pa5 pb5 na5 nb5 vrefp vrefn vdd vss cdac_drivers wn=3 wp=8
+XD5 up5 dn5 pa5 pb5 na5 nb5 vrp vrn vdd vss cdac_drivers wn=3 wp=8 wbn=1 wbp=2
 XCpa5 topp pa5 mim_x32
 XCpb5 topp pb5 mim_x32
 XCna5 topn na5 mim_x32
 XCnb5 topn nb5 mim_x32
 
 * bit 4, 16 LSB
-XD4 up4 dn4 pa4 pb4 na4 nb4 vrefp vrefn vdd vss cdac_drivers wn=1.5 wp=4
+XD4 up4 dn4 pa4 pb4 na4 nb4 vrp vrn vdd vss cdac_drivers wn=1.5 wp=4
 XCpa4 topp pa4 mim_x16
 XCpb4 topp pb4 mim_x16
 XCna4 topn na4 mim_x16
 XCnb4 topn nb4 mim_x16
 
 * bit 3, 8 LSB
-XD3 up3 dn3 pa3 pb3 na3 nb3 vrefp vrefn vdd vss cdac_drivers wn=0.75 wp=2
+XD3 up3 dn3 pa3 pb3 na3 nb3 vrp vrn vdd vss cdac_drivers wn=0.75 wp=2
 XCpa3 topp pa3 mim_x8
 XCpb3 topp pb3 mim_x8
 XCna3 topn na3 mim_x8
 XCnb3 topn nb3 mim_x8
 
 * bit 2, 4 LSB
-XD2 up2 dn2 pa2 pb2 na2 nb2 vrefp vrefn vdd vss cdac_drivers wn=0.42 wp=1
+XD2 up2 dn2 pa2 pb2 na2 nb2 vrp vrn vdd vss cdac_drivers wn=0.42 wp=1
 XCpa2 topp pa2 mim_x4
 XCpb2 topp pb2 mim_x4
 XCna2 topn na2 mim_x4
 XCnb2 topn nb2 mim_x4
 
 * bit 1, 2 LSB
-XD1 up1 dn1 pa1 pb1 na1 nb1 vrefp vrefn vdd vss cdac_drivers wn=0.42 wp=0.5
+XD1 up1 dn1 pa1 pb1 na1 nb1 vrp vrn vdd vss cdac_drivers wn=0.42 wp=0.5
 XCpa1 topp pa1 mim_x2
 XCpb1 topp pb1 mim_x2
 XCna1 topn na1 mim_x2
 XCnb1 topn nb1 mim_x2
 
 * bit 0, 1 LSB
-XD0 up0 dn0 pa0 pb0 na0 nb0 vrefp vrefn vdd vss cdac_drivers wn=0.42 wp=0.42
+XD0 up0 dn0 pa0 pb0 na0 nb0 vrp vrn vdd vss cdac_drivers wn=0.42 wp=0.42
 XCpa0 topp pa0 mim_x1
 XCpb0 topp pb0 mim_x1
 XCna0 topn na0 mim_x1
 XCnb0 topn nb0 mim_x1
 
 * dummy LSB, halves held on their references
-XDPAD vss pad vrefp vrefn vss ref_driver
-XDPBD vdd pbd vrefp vrefn vss ref_driver
-XDNAD vss nad vrefp vrefn vss ref_driver
-XDNBD vdd nbd vrefp vrefn vss ref_driver
+XDPAD vss pad vrp vrn vss ref_driver
+XDPBD vdd pbd vrp vrn vss ref_driver
+XDNAD vss nad vrp vrn vss ref_driver
+XDNBD vdd nbd vrp vrn vss ref_driver
 XCPAD topp pad mim_x1
 XCPBD topp pbd mim_x1
 XCNAD topn nad mim_x1
 XCNBD topn nbd mim_x1
 
-* reference decoupling, about 3 pF a rail
-* NMOS on vrefp and PMOS on vrefn keep both channels inverted
-XDCP vss vrefp vss vss sky130_fd_pr__nfet_01v8 w=180 l=2 nf=30 ad=26.1 as=27.84 pd=188.7 ps=201.28
-XDCN vdd vrefn vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=2 nf=30 ad=26.1 as=27.84 pd=188.7 ps=201.28
+* Reference filter, 20 ohm into 40 pF a rail
+* The first move draws about 0.24 pC, a 6 mV droop that recovers with a 0.8 ns time constant.
+* With the other channel's filter in parallel the 20 ohm also damps a 2 nH bond wire.
+XRFP vrefp vrp sky130_fd_pr__res_generic_po w=4.8 l=2
+XRFN vrefn vrn sky130_fd_pr__res_generic_po w=4.8 l=2
+* NMOS on vrp inverts at 1.3 V
+XDCP vss vrp vss vss sky130_fd_pr__nfet_01v8 w=2700 l=2 nf=450 ad=391.5 as=392.4 pd=2830 ps=2836
+* PMOS accumulates with its well at vss and 0.5 V on the gate, so vrn sees no supply noise
+XDCN vss vrn vss vss sky130_fd_pr__pfet_01v8 w=2700 l=2 nf=450 ad=391.5 as=392.4 pd=2830 ps=2836
 
 * top-plate routing across the array, 10 fF estimated
 CWP topp vss 10f
