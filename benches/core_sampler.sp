@@ -4,9 +4,9 @@ Core sampler tracking bandwidth through the drawn clock paths
 .include ../spice/comparator.spice
 
 * Bench timing
-* Cycle k starts at the rising clk edge tstart + k*tper. Channel 2 requests track in
-* cycles 9 and 0 of its frame, channel 1 five cycles later, so channel 2 tracks from the
-* edges of cycles 10, 20 and 30 and channel 1 from those of cycles 15, 25 and 35.
+* Cycle k starts at the rising clk edge tstart + k*tper, and channel 2's frame at k = 1.
+* Channel 2 requests track in cycles 9 and 0 of its frame, channel 1 five cycles later,
+* so channel 2 tracks from the edges of k = 1, 11 and 21 and channel 1 from k = 6, 16 and 26.
 * Each input steps 3 ns into its channel's window and changes level by slow ramps in hold.
 .param tper = 6.25n
 .param frame = {10*tper}
@@ -25,9 +25,9 @@ VCLK clksrc 0 pulse(0 {vdd} {tstart} {t_edge} {t_edge} {tper/2 - t_edge} {tper})
 RCLK clksrc clk 100
 
 * Controller outputs, t_logic after a rising edge
-VREQ2 req2src 0 pulse(0 {vdd} {tstart + 9*tper + t_logic} {t_edge} {t_edge} {2*tper - t_edge} {frame})
+VREQ2 req2src 0 pulse(0 {vdd} {tstart + t_logic} {t_edge} {t_edge} {2*tper - t_edge} {frame})
 RREQ2 req2src ch2_trk_req {rdrv}
-VREQ1 req1src 0 pulse(0 {vdd} {tstart + 14*tper + t_logic} {t_edge} {t_edge} {2*tper - t_edge} {frame})
+VREQ1 req1src 0 pulse(0 {vdd} {tstart + 5*tper + t_logic} {t_edge} {t_edge} {2*tper - t_edge} {frame})
 RREQ1 req1src ch1_trk_req {rdrv}
 
 * Strobes idle
@@ -62,10 +62,10 @@ RB22 codeoff ch2_b2 {rdrv}
 RB23 codeoff ch2_b3 {rdrv}
 
 * Inputs, 20 mV steps at 0.5, 0.9 and 1.3 V, 50 ohm per side
-VIN2P in2p_src 0 pwl(0 0.49 66.5n 0.49 66.55n 0.51 85n 0.51 110n 0.89 129n 0.89 129.05n 0.91 147.5n 0.91 172.5n 1.29 191.5n 1.29 191.55n 1.31)
-VIN2N in2n_src 0 pwl(0 1.31 66.5n 1.31 66.55n 1.29 85n 1.29 110n 0.91 129n 0.91 129.05n 0.89 147.5n 0.89 172.5n 0.51 191.5n 0.51 191.55n 0.49)
-VIN1P in1p_src 0 pwl(0 0.49 97.75n 0.49 97.8n 0.51 115n 0.51 140n 0.89 160.25n 0.89 160.3n 0.91 177.5n 0.91 202.5n 1.29 222.75n 1.29 222.8n 1.31)
-VIN1N in1n_src 0 pwl(0 1.31 97.75n 1.31 97.8n 1.29 115n 1.29 140n 0.91 160.25n 0.91 160.3n 0.89 177.5n 0.89 202.5n 0.51 222.75n 0.51 222.8n 0.49)
+VIN2P in2p_src 0 pwl(0 0.49 10.25n 0.49 10.3n 0.51 30n 0.51 55n 0.89 72.75n 0.89 72.8n 0.91 92.5n 0.91 117.5n 1.29 135.25n 1.29 135.3n 1.31)
+VIN2N in2n_src 0 pwl(0 1.31 10.25n 1.31 10.3n 1.29 30n 1.29 55n 0.91 72.75n 0.91 72.8n 0.89 92.5n 0.89 117.5n 0.51 135.25n 0.51 135.3n 0.49)
+VIN1P in1p_src 0 pwl(0 0.49 41.5n 0.49 41.55n 0.51 61n 0.51 86n 0.89 104n 0.89 104.05n 0.91 123.5n 0.91 148.5n 1.29 166.5n 1.29 166.55n 1.31)
+VIN1N in1n_src 0 pwl(0 1.31 41.5n 1.31 41.55n 1.29 61n 1.29 86n 0.91 104n 0.91 104.05n 0.89 123.5n 0.89 148.5n 0.51 166.5n 0.51 166.55n 0.49)
 RS1P in1p_src ch1_inp 50
 RS1N in1n_src ch1_inn 50
 RS2P in2p_src ch2_inp 50
@@ -95,7 +95,7 @@ CL2N cmp2n 0 12f
 
 .options klu
 .save v(ch1_topp) v(ch1_topn) v(ch2_topp) v(ch2_topn) v(in1p_src) v(in1n_src) v(in2p_src) v(in2n_src)
-.tran 5p 232n
+.tran 20p 175n
 
 .control
 run
