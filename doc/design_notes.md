@@ -41,3 +41,23 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **A switch that does not track stopped the sampler script.** With the bootstrap capacitor a tenth of its size, the output at ss_hot moved only 1.4 mV after a step and the script stopped with an error, which is no measurement. The script now settles each step toward the level that the source settles to, and times a switch too slow to reach e^-3 inside the window from the error left at its end, so such a switch reads as a bandwidth near zero. In the first whole CI run the same fault stopped the script again at ss_cold, because the stuck output happened to sit within half a step of the next level. Such an output is now timed from what is left of the step at the window's end.
 
 **Hold-time level change read as a step.** The sampler bandwidth script took the input's change of level during hold for a tracking step and found no output movement. The testbench now moves the level with a 25 ns ramp in hold, and the script takes a step only where the source was flat for the nanosecond before.
+
+## Layout
+
+The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one for the core, from the kit's device generators. `make layout` draws every cell into build/layout, checks it with Magic's full rules and the kit's KLayout deck, extracts it, and compares it with its schematic in netgen. The picture shows the core, with channel 1 left of the clock axis and channel 2 right of it.
+
+![Drawn clock core](clock_core.png)
+
+**Tap rails joined only through the substrate.** The metal 1 rail under each row of delay-line units stopped 1.3 um short of the rail of the row's inverters, so the units' vss reached the rest of vss only through the substrate taps. Magic joins such nets through the substrate, so netgen matched, but the sign-off LVS of clock_core reported every row as fed through the substrate. The inverter rail now runs on to the units' rail.
+
+**Netgen compared the inverters at their default sizes.** netgen took the subcircuit defaults (wn=1, wp=2) for all eight delay-line stages and reported property errors on every stage. The LVS step of `make layout` first flattens the schematic with each instance's parameters (layout/flat_schematic.py) and compares the flat netlist.
+
+**Guard-ring contacts overlapping at the corners.** A generated guard ring with its metal 1 row on two sides puts two rows of contacts on top of each other at the corner, which breaks the contact width and spacing rules. Every ring now has its metal 1 row on the left side only, and the rows of rings share a metal 1 rail that crosses the rings.
+
+**Unused poly contacts below the metal 1 area rule.** The generator puts a poly contact at both ends of a single-finger gate, and the unwired one has 0.067 um2 of metal 1 against the 0.083 um2 minimum. Each unwired contact gets a 0.37 um wide metal 1 pad.
+
+**Inverter wells too close.** The two pfets of each delay-line row were drawn in separate wells 0.97 um apart, against the 1.27 um well spacing. Both pfets of a row now sit in one well.
+
+**Shared routing tracks shorted nets.** Nets whose spans do not overlap share a track, so a track that was extended afterwards (to reach the bootstrap capacitor or a strap of the switch pair) ran into the next net on it, which shorted cbn to vdd and trkb to cbn. Every port net now gets its own track out to a column at the cell's left edge, and both plates of the bootstrap capacitor are reached on metal 4.
+
+**Strobe delay doubled by wiring.** The extracted clock buffer has 29 fF of wiring on ckb and 6 to 7 fF on each node of the strobe delay chain (sd1, sd2), against about 5 fF of gate load on each. In the delay line testbench at ss_cold (extracted delay line, clock buffer and switch, before the shorter sweep) t_sd was 1.81 ns against 0.70 ns on the schematic, which is above the 1.5 ns t_logic of that corner, so strobe enable could cut the last strobe short. The sampling edge at code 127 came 2.94 ns after clk in the same run, against the 2.0 ns budget in the timing table of invar-twin architecture (Conversion timing), because each tap carries about 28 fF of wiring against the 7 fF estimated. Both are open.
