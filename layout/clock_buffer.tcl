@@ -35,19 +35,21 @@ proc nand {a b out mid wn wp} {
         [list type nfet w $wn l 0.15 nf 1 sd [list $mid vss] gate $b body vss]]
 }
 
-# Clock phases, retiming flop and strobe delay, in signal order
+# Clock phases, retiming flop and strobe delay
+# The flop is drawn from its output back, so dl_in stays short at the left edge,
+# and the strobe path ends at the right edge, where strobe and strobe_en leave.
 set flop_row [concat \
     [inv clk ckb 1 2] \
     [inv ckb ck 1 2] \
-    [tg trk_req master ckb ck] \
-    [inv master masterb 0.42 0.84] \
-    [inv masterb masterfb 0.42 0.84] \
-    [tg masterfb master ck ckb] \
-    [tg masterb slave ck ckb] \
-    [inv slave slaveb 0.42 0.84] \
-    [inv slaveb slavefb 0.42 0.84] \
-    [tg slavefb slave ckb ck] \
     [inv slave dl_in 1.5 1.5] \
+    [tg slavefb slave ckb ck] \
+    [inv slaveb slavefb 0.42 0.84] \
+    [inv slave slaveb 0.42 0.84] \
+    [tg masterb slave ck ckb] \
+    [tg masterfb master ck ckb] \
+    [inv masterb masterfb 0.42 0.84] \
+    [inv master masterb 0.42 0.84] \
+    [tg trk_req master ckb ck] \
     [inv ckb sd1 0.42 0.84 0.5] \
     [inv sd1 sd2 0.42 0.84 0.5] \
     [nand sd2 strobe_en strobeb strobe_mid 0.84 0.84] \
@@ -64,22 +66,24 @@ set track_row [concat \
     [inv trkbpre trkbmid 1 2] \
     [inv trkbmid trkb 3 6]]
 
-# Supplies take the same two columns in both rows
-set flop_edge {vdd vss clk trk_req strobe_en strobe dl_in}
-set track_edge {vdd vss dl_out trk trkb}
+# Supplies take the same two columns in both rows, and the core's metal4
+# runs down from dl_in and up from trk and trkb, so their columns differ
+set flop_edge {vdd vss clk dl_in}
+set flop_right {trk_req strobe_en strobe}
+set track_edge {vdd vss dl_out - trk trkb}
 
 # Each row is a cell of its own
-proc row_cell {name devices edge} {
+proc row_cell {name devices edge {right {}}} {
     set ::top $name
     cellname create $name
     load $name
-    set places [mos_row 0 0 $devices $edge]
+    set places [mos_row 0 0 $devices $edge $right]
     finish $::outdir
     return $places
 }
 set ::outdir $outdir
 set lower [row_cell clock_buffer_track $track_row $track_edge]
-set upper [row_cell clock_buffer_flop $flop_row $flop_edge]
+set upper [row_cell clock_buffer_flop $flop_row $flop_edge $flop_right]
 
 set ::top clock_buffer
 cellname create $::top

@@ -152,9 +152,10 @@ proc finish {outdir} {
 # gate contacts rise to tracks above it. A net on both sides is joined by a
 # metal2 column in a gap between devices. Nets whose spans do not overlap share
 # a track. The nets in edge run out to the left of x0, each to its own column
-# (x0 - 1.0, x0 - 1.8, ...), on the lower side where they have one. Returns a dict
-# of net places for the caller.
-proc mos_row {x0 ybot devices {edge {}} {gap 2.2}} {
+# (x0 - 1.0, x0 - 1.8, ...), and those in right to columns right of the row,
+# on the lower side where they have one. A "-" in edge keeps its column free.
+# Returns a dict of net places for the caller.
+proc mos_row {x0 ybot devices {edge {}} {right {}} {gap 2.2}} {
     set places [dict create]
     set drops {}
     set rises {}
@@ -266,14 +267,21 @@ proc mos_row {x0 ybot devices {edge {}} {gap 2.2}} {
         dict lappend spans below,$net $xj
         dict lappend spans above,$net $xj
     }
-    set index 0
-    foreach net $edge {
-        set side [expr {[dict exists $spans below,$net] ? "below" : "above"}]
-        set xcolumn [expr {$x0 - 1.0 - $index * 0.8}]
-        dict lappend spans $side,$net $xcolumn
-        dict set places $net column $xcolumn
-        dict set places $net edge $side
-        incr index
+    set xend [expr {$x - $gap}]
+    foreach {list start step} [list $edge [expr {$x0 - 1.0}] -0.8 $right [expr {$xend + 1.0}] 0.8] {
+        set index 0
+        foreach net $list {
+            if {$net eq "-"} {
+                incr index
+                continue
+            }
+            set side [expr {[dict exists $spans below,$net] ? "below" : "above"}]
+            set xcolumn [expr {$start + $index * $step}]
+            dict lappend spans $side,$net $xcolumn
+            dict set places $net column $xcolumn
+            dict set places $net edge $side
+            incr index
+        }
     }
 
     # Tracks, packed left edge first
@@ -336,6 +344,7 @@ proc mos_row {x0 ybot devices {edge {}} {gap 2.2}} {
     set ylow [expr {$ybot - 0.9 - ([llength [dict get $tracks below]] - 1) * 0.7 - 0.2}]
     set yhigh [expr {$ytop + 0.9 + ([llength [dict get $tracks above]] - 1) * 0.7 + 0.2}]
     set xlow [expr {$x0 - 1.0 - [llength $edge] * 0.8}]
-    dict set places _extent [list $xlow $ylow [expr {$x - $gap}] $yhigh]
+    set xhigh [expr {$xend + 1.0 + [llength $right] * 0.8}]
+    dict set places _extent [list $xlow $ylow $xhigh $yhigh]
     return $places
 }

@@ -8,7 +8,7 @@ load $::top
 
 # Floorplan
 set unit_pitch 2.4
-set row_pitch 11.5
+set row_pitch 13.0
 set units_per_row 34
 set track_pitch 0.7
 set codes {t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 b3}
