@@ -60,4 +60,4 @@ The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one 
 
 **Shared routing tracks shorted nets.** Nets whose spans do not overlap share a track, so a track that was extended afterwards (to reach the bootstrap capacitor or a strap of the switch pair) ran into the next net on it, which shorted cbn to vdd and trkb to cbn. Every port net now gets its own track out to a column at the cell's left edge, and both plates of the bootstrap capacitor are reached on metal 4.
 
-**Strobe delay doubled by wiring.** The extracted clock buffer has 29 fF of wiring on ckb and 6 to 7 fF on each node of the strobe delay chain (sd1, sd2), against about 5 fF of gate load on each. In the delay line testbench at ss_cold (extracted delay line, clock buffer and switch, before the shorter sweep) t_sd was 1.81 ns against 0.70 ns on the schematic, which is above the 1.5 ns t_logic of that corner, so strobe enable could cut the last strobe short. The sampling edge at code 127 came 2.94 ns after clk in the same run, against the 2.0 ns budget in the timing table of invar-twin architecture (Conversion timing), because each tap carries about 28 fF of wiring against the 7 fF estimated. Both are open.
+**Clock path delays doubled by wiring.** Each device of the clock buffer sits in its own guard ring and reaches shared routing channels above and below its row, so a local node carries 5 to 20 fF of wiring against 3 to 5 fF of gate load. In the first drawing ckb had 29 fF, dl_in 22 fF and strobe 24 fF. The delay line testbench of that time (extracted delay line, clock buffer and switch) gave t_sd = 1.81 ns at ss_cold against 0.70 ns on the schematic, above the 1.5 ns t_logic of that corner, so strobe enable could cut the last strobe short. The outputs that leave the buffer were then moved to the row ends (dl_in 6 fF, strobe 3.5 fF, ckb 21 fF). A copy of that testbench at a fixed code of 127, run on the final drawing, still gives t_sd = 1.02 ns at tt and 1.61 ns at ss_cold (extracted) against 0.45 and 0.70 ns (schematic), and a sampling edge 1.82 and 2.86 ns after clk against 0.89 and 1.32 ns. The taps of the delay line carry 25 fF of wiring each against the 7 fF estimated, which adds about 0.36 ns at tt. Both delays are open: the budget of the timing table in invar-twin architecture (Conversion timing) needs a denser clock buffer, with shared diffusion and local metal 1, or a strobe chain sized against the extracted loads.
