@@ -6,8 +6,10 @@ Core sampler tracking bandwidth through the drawn clock paths
 * Bench timing
 * Cycle k starts at the rising clk edge tstart + k*tper, and channel 2's frame at k = 1.
 * Channel 2 requests track in cycles 9 and 0 of its frame, channel 1 five cycles later,
-* so channel 2 tracks from the edges of k = 1, 11 and 21 and channel 1 from k = 6, 16 and 26.
-* Each input steps 3 ns into its channel's window and changes level by slow ramps in hold.
+* so channel 2 tracks from the edges of k = 1, 11, 21 ... and channel 1 from k = 6, 16, 26 ...
+* Each level is held for two windows: the first settles the top plates to it, and the input
+* steps 5 ns into the second, after the slowest clock path has opened the switch. Levels
+* change by slow ramps in hold.
 .param tper = 6.25n
 .param frame = {10*tper}
 .param tstart = 1n
@@ -62,10 +64,10 @@ RB22 codeoff ch2_b2 {rdrv}
 RB23 codeoff ch2_b3 {rdrv}
 
 * Inputs, 20 mV steps at 0.5, 0.9 and 1.3 V, 50 ohm per side
-VIN2P in2p_src 0 pwl(0 0.49 10.25n 0.49 10.3n 0.51 30n 0.51 55n 0.89 72.75n 0.89 72.8n 0.91 92.5n 0.91 117.5n 1.29 135.25n 1.29 135.3n 1.31)
-VIN2N in2n_src 0 pwl(0 1.31 10.25n 1.31 10.3n 1.29 30n 1.29 55n 0.91 72.75n 0.91 72.8n 0.89 92.5n 0.89 117.5n 0.51 135.25n 0.51 135.3n 0.49)
-VIN1P in1p_src 0 pwl(0 0.49 41.5n 0.49 41.55n 0.51 61n 0.51 86n 0.89 104n 0.89 104.05n 0.91 123.5n 0.91 148.5n 1.29 166.5n 1.29 166.55n 1.31)
-VIN1N in1n_src 0 pwl(0 1.31 41.5n 1.31 41.55n 1.29 61n 1.29 86n 0.91 104n 0.91 104.05n 0.89 123.5n 0.89 148.5n 0.51 166.5n 0.51 166.55n 0.49)
+VIN2P in2p_src 0 pwl(0 0.49 74.75n 0.49 74.8n 0.51 89.75n 0.51 114.75n 0.89 199.75n 0.89 199.8n 0.91 214.75n 0.91 239.75n 1.29 324.75n 1.29 324.8n 1.31)
+VIN2N in2n_src 0 pwl(0 1.31 74.75n 1.31 74.8n 1.29 89.75n 1.29 114.75n 0.91 199.75n 0.91 199.8n 0.89 214.75n 0.89 239.75n 0.51 324.75n 0.51 324.8n 0.49)
+VIN1P in1p_src 0 pwl(0 0.49 106n 0.49 106.05n 0.51 121n 0.51 146n 0.89 231n 0.89 231.05n 0.91 246n 0.91 271n 1.29 356n 1.29 356.05n 1.31)
+VIN1N in1n_src 0 pwl(0 1.31 106n 1.31 106.05n 1.29 121n 1.29 146n 0.91 231n 0.91 231.05n 0.89 246n 0.89 271n 0.51 356n 0.51 356.05n 0.49)
 RS1P in1p_src ch1_inp 50
 RS1N in1n_src ch1_inn 50
 RS2P in2p_src ch2_inp 50
@@ -95,7 +97,7 @@ CL2N cmp2n 0 12f
 
 .options klu
 .save v(ch1_topp) v(ch1_topn) v(ch2_topp) v(ch2_topn) v(in1p_src) v(in1n_src) v(in2p_src) v(in2n_src)
-.tran 20p 175n
+.tran 50p 364n
 
 .control
 run
