@@ -28,6 +28,28 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Timestep too small at ff.** With a 2 ps transient step, ngspice stopped at the strobe's falling edge at both ff corners. The comparator testbench uses 4 ps.
 
+## DAC and references
+
+**References settled only through an ideal resistor.** The converter testbench fed vrefp and vrefn through 10 ohm against about 3 pF of on-chip decoupling a rail, and the vrefn decoupling was a PMOS on vdd, which coupled supply noise into vrefn. Through a real pin (1 to 2 nH of bond wire) such a rail rings near 2 GHz. Each array now has its own reference filter, a 20 ohm poly resistor into 40 pF a rail (an inverted NMOS on vrefp, and on vrefn a PMOS in accumulation with its well on vss). With the other channel's filter in parallel the resistors damp a 2 nH bond wire, and the testbench now feeds each reference from an off-chip source with 100 nF at the package, 2 nH and 0.5 ohm. At tt (run lead-convB-tt, schematic) the codes were the same as with the ideal feed, and the largest excursions of the filtered rails over the run were 14 mV on vrefp and 36 mV on vrefn.
+
+**Largest bits driven straight from the controller's wires.** The bridges drove the MSB drivers' gates (about 40 fF) directly, while t_logic and t_edge were taken for a buf_2 into 30 fF. Every bit now has two local inverters in front of its drivers, sized up for bits 6 and 5, so the controller's wire sees one small gate.
+
+## Testbench run time
+
+**Converter testbench over its CPU budget.** The first converter testbench took 40 to 46 minutes a corner. Its 50 ps print step was also ngspice's largest internal step, the default Sparse solver took a third of the time, and both channels converted all 18 levels. The testbench now sets `.options klu` and a 200 ps step, and each channel converts its own 8 levels across the range plus the two levels after the 64 LSB step, in 10 frames instead of 18. At tt (schematic, one core each):
+
+| Run | CPU time | linearity_error_max_lsb | code_error_max_lsb | power_mw |
+|---|---|---|---|---|
+| first testbench, 18 levels, Sparse, 50 ps (last CI run) | 40 to 46 min wall | 0.4802 | 3 | 0.3902 |
+| same levels with KLU and 200 ps (lead-convA-tt) | 11.2 min | 0.4802 | 3 | 0.3851 |
+| each channel its own levels (lead-conv-tt) | 6.1 min | 0.4902 | 3 | 0.3796 |
+
+The solver change moved no code. The power moved by 1.3%, which is the integration of the supply current over a coarser grid. With its own levels each channel fits a different set, so the fitted figure changed by 0.01 LSB, and every code matched the ideal or the earlier error.
+
+**Delay sweep over its CPU budget.** The sweep stepped one code every two cycles through the whole clock path with the bootstrap switch and its DAC load, and took about 20 minutes a corner in CI. It now steps one code a cycle on the delay line alone, driven by an inverter of the clock buffer's output size and loaded by the track buffer's input stages, and times the falling edge, which is the sampling edge's polarity. At tt (schematic) it took 2.3 CPU-minutes against 6.7 for the earlier sweep run alone. The smallest step went from 1.975 to 2.038 ps, the largest from 2.581 to 2.423 ps and the range from 285.1 to 283.3 ps. The 127 steps differ by 0.11 ps rms and at most 0.36 ps between the two sweeps, which is the solver scatter of two sweeps, while the range is 0.6% shorter because the line's input edge now comes from the bench's driver.
+
+**Clock-skew testbench.** The mismatch run of both clock paths measured channel 1 in its second frame. It now takes each channel's first frame, which ends the run at 13 cycles instead of 19, with KLU. Over three fixed-seed samples at tt the skews moved from 2.50, 1.13 and 7.75 ps to 3.14, 1.60 and 8.11 ps, and the CPU time from 75 to 50 s a sample.
+
 ## Controller and co-simulation
 
 **Output vector too wide for the shim.** The d_cosim shim of vlnggen handles no port wider than 32 bits, so a 71-bit output vector failed to compile. The wrapper now has three output ports, declared in the order in which Verilator lists them, so the SPICE bracket still reads as one vector from bit 70 down to bit 0.
