@@ -1,26 +1,40 @@
 * Sampler tracking bandwidth and bootstrap stress
 
-* supplies and references, 10 ohm reference buffer outputs
+* Bench timing
+* Ten-cycle frame. Track is requested in cycles 1 and 2, so the retimed track is high in
+* cycles 2 and 3 and opens at the rise that starts cycle 4.
+.param tper = 6.25n
+.param frame = {10*tper}
+.param tstart = 1n
+.param rdrv = 300
+
+* Supplies and references, 10 ohm reference buffer outputs
 VDD vdd 0 {vdd}
 VRP vrefp_src 0 {vrefp}
 VRN vrefn_src 0 {vrefn}
 RRP vrefp_src vrefp 10
 RRN vrefn_src vrefn 10
 
-* input: 20 mV steps at 0.5, 0.9 and 1.3 V, one per frame, 50 ohm per side
-* levels change by slow ramps in hold
-* each step comes 3 ns into a 12.5 ns track phase
-VINP inp_src 0 pwl(0 0.49 65n 0.49 65.05n 0.51 85n 0.51 110n 0.89 127.5n 0.89 127.55n 0.91 145n 0.91 170n 1.29 190n 1.29 190.05n 1.31)
-VINN inn_src 0 pwl(0 1.31 65n 1.31 65.05n 1.29 85n 1.29 110n 0.91 127.5n 0.91 127.55n 0.89 145n 0.89 170n 0.51 190n 0.51 190.05n 0.49)
+* Clock and controller outputs, t_logic after a rising edge
+VCLK clk_src 0 pulse(0 {vdd} {tstart} {t_edge} {t_edge} {tper/2 - t_edge} {tper})
+RCLK clk_src clk 100
+VREQ req_src 0 pulse(0 {vdd} {tstart + tper + t_logic} {t_edge} {t_edge} {2*tper - t_edge} {frame})
+RREQ req_src trk_req {rdrv}
+VSEN sen_src 0 0
+RSEN sen_src strobe_en {rdrv}
+
+* Input steps
+* track windows start at 13.5, 76 and 138.5 ns, and each 20 mV step comes 5 ns later
+* levels of 0.5, 0.9 and 1.3 V change by slow ramps in hold, 50 ohm per side
+* each step goes the way that the top plate moved at the start of track, so a slow switch
+* is still short of the level when it steps and can always be timed
+VINP inp_src 0 pwl(0 0.51 18.5n 0.51 18.55n 0.49 35n 0.49 60n 0.89 81n 0.89 81.05n 0.91 97.5n 0.91 122.5n 1.29 143.5n 1.29 143.55n 1.31)
+VINN inn_src 0 pwl(0 1.29 18.5n 1.29 18.55n 1.31 35n 1.31 60n 0.91 81n 0.91 81.05n 0.89 97.5n 0.89 122.5n 0.51 143.5n 0.51 143.55n 0.49)
 RSP inp_src inp 50
 RSN inn_src inn 50
 
-* track windows 62 to 74.5, 124.5 to 137, 187 to 199.5 ns
-* 200 ohm stands for the clock buffer's output stage
-VTRK trk_src 0 pulse(0 {vdd} 62n {t_edge} {t_edge} 12.5n 62.5n)
-VTRKB trkb_src 0 pulse({vdd} 0 62n {t_edge} {t_edge} 12.5n 62.5n)
-RTRK trk_src trk 200
-RTRKB trkb_src trkb 200
+* Clock buffer with no delay line
+XCLK clk trk_req strobe_en dl dl trk trkb strobe vdd 0 clock_buffer
 
 XDUT inp inn topp topn trk trkb vdd 0 bootstrap_switch
 
@@ -29,50 +43,57 @@ VCTL ctl_src 0 0
 RCTL ctl_src ctl 500
 XDAC topp topn ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl vrefp vrefn vdd 0 cdac
 
-* comparator inputs on the top plates, strobe idle
-VSTB strobe 0 0
+* Comparator on the top plates, strobe held off by strobe enable
 XCMP topp topn strobe cmpp cmpn vdd 0 comparator
 CLP cmpp 0 12f
 CLN cmpn 0 12f
 
-.save v(topp) v(topn) v(inp) v(inn) v(inp_src) v(inn_src) v(xdut.xp.g) v(xdut.xp.cbp) v(xdut.xp.cbn) v(xdut.xp.pg) v(xdut.xp.mida) v(xdut.xp.midb) v(xdut.xn.g) v(xdut.xn.cbp) v(xdut.xn.cbn) v(xdut.xn.pg) v(xdut.xn.mida) v(xdut.xn.midb) v(vdd) i(VDD)
-.tran 5p 200n
+* Start as after a conversion
+* the retiming flop's slave latch has two operating points, so it is set to track off
+* the floating top plates are set to the common mode that the last conversion leaves
+.ic v(xclk.slaveb)=0 v(topp)={vcm} v(topn)={vcm}
+
+.options klu
+.save v(topp) v(topn) v(inp) v(inn) v(inp_src) v(inn_src) v(trk) v(trkb) v(vdd)
+.save v(xdut.xp.g) v(xdut.xp.cbp) v(xdut.xp.cbn) v(xdut.xp.pg) v(xdut.xp.mida) v(xdut.xp.midb)
+.save v(xdut.xn.g) v(xdut.xn.cbp) v(xdut.xn.cbn) v(xdut.xn.pg) v(xdut.xn.mida) v(xdut.xn.midb)
+.tran 5p 153n
 
 .control
 run
 
-* settling after each step, for the post script
+* Write the settling after each step, for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata sampler.dat v(topp) v(topn) v(inp_src) v(inn_src)
+wrdata sampler.dat v(topp) v(topn) v(inp_src) v(inn_src) v(trk)
 
-* stress across the bootstrap devices, both sides
-let gp = v(xdut.xp.g)
-let gn = v(xdut.xn.g)
-let gs_switch = vecmax(gp - v(inp))
-let gs_switch_n = vecmax(gn - v(inn))
-let gs_top = vecmax(v(xdut.xp.cbp) - v(xdut.xp.pg))
-let gs_top_n = vecmax(v(xdut.xn.cbp) - v(xdut.xn.pg))
-let gs_in = vecmax(gp - v(xdut.xp.cbn))
-let gs_in_n = vecmax(gn - v(xdut.xn.cbn))
-let gs_charge = vecmax(v(xdut.xp.cbp) - gp)
-let gs_charge_n = vecmax(v(xdut.xn.cbp) - gn)
-compose gs_all values gs_switch gs_switch_n gs_top gs_top_n gs_in gs_in_n gs_charge gs_charge_n
-let gate_stress_max_v = vecmax(gs_all)
-let ds_protect = vecmax(gp - v(xdut.xp.mida))
-let ds_protect_n = vecmax(gn - v(xdut.xn.mida))
-let ds_mid = vecmax(v(xdut.xp.mida) - v(xdut.xp.midb))
-let ds_mid_n = vecmax(v(xdut.xn.mida) - v(xdut.xn.midb))
-let ds_off = vecmax(v(xdut.xp.midb))
-let ds_off_n = vecmax(v(xdut.xn.midb))
-let ds_charge = vecmax(v(xdut.xp.cbp) - v(vdd))
-let ds_charge_n = vecmax(v(xdut.xn.cbp) - v(vdd))
-let ds_top = vecmax(v(xdut.xp.cbp) - gp)
-let ds_top_n = vecmax(v(xdut.xn.cbp) - gn)
-let ds_cap = vecmax(v(xdut.xp.cbp) - v(xdut.xp.cbn))
-let ds_cap_n = vecmax(v(xdut.xn.cbp) - v(xdut.xn.cbn))
-compose ds_all values ds_protect ds_protect_n ds_mid ds_mid_n ds_off ds_off_n ds_mid ds_mid_n ds_off ds_off_n ds_charge ds_charge_n ds_top ds_top_n ds_cap ds_cap_n
-let drain_stress_max_v = vecmax(ds_all)
-print gate_stress_max_v drain_stress_max_v
+* Collect every device's terminal voltages, both halves, over the whole run
+* the capacitors' plate voltages are counted with the drain-to-source list
+let gate_stress_max_v = 0
+let drain_stress_max_v = 0
+foreach side p n
+  let vin = v(in{$side})
+  let vout = v(top{$side})
+  let g = v(xdut.x{$side}.g)
+  let cbp = v(xdut.x{$side}.cbp)
+  let cbn = v(xdut.x{$side}.cbn)
+  let pg = v(xdut.x{$side}.pg)
+  let mida = v(xdut.x{$side}.mida)
+  let midb = v(xdut.x{$side}.midb)
+  let supply = v(vdd)
+  let on = v(trk)
+  let off = v(trkb)
+  compose gate_list values vecmax(abs(g-vin)) vecmax(abs(g-vout)) vecmax(abs(off-cbn)) vecmax(abs(off)) vecmax(abs(g-supply)) vecmax(abs(g-cbp)) vecmax(abs(pg-cbp)) vecmax(abs(pg-g)) vecmax(abs(g-cbn)) vecmax(abs(on-cbn)) vecmax(abs(on-pg)) vecmax(abs(on-supply)) vecmax(abs(cbp-mida)) vecmax(abs(supply-mida)) vecmax(abs(supply-midb)) vecmax(abs(off-midb))
+  compose drain_list values vecmax(abs(vout-vin)) vecmax(abs(cbn)) vecmax(abs(cbp-supply)) vecmax(abs(g-cbp)) vecmax(abs(vin-cbn)) vecmax(abs(pg-cbn)) vecmax(abs(pg-supply)) vecmax(abs(g-mida)) vecmax(abs(mida-midb)) vecmax(abs(midb)) vecmax(abs(cbp-cbn)) vecmax(abs(pg))
+  let gate_side = vecmax(gate_list)
+  let drain_side = vecmax(drain_list)
+  let gate_stress_max_v = gate_stress_max_v*(gate_stress_max_v ge gate_side) + gate_side*(gate_stress_max_v lt gate_side)
+  let drain_stress_max_v = drain_stress_max_v*(drain_stress_max_v ge drain_side) + drain_side*(drain_stress_max_v lt drain_side)
+end
+
+* Print the worst excess over vdd
+let worst = gate_stress_max_v*(gate_stress_max_v ge drain_stress_max_v) + drain_stress_max_v*(gate_stress_max_v lt drain_stress_max_v)
+let stress_excess_mv = (worst - mean(v(vdd)))*1000
+print gate_stress_max_v drain_stress_max_v stress_excess_mv
 .endc
 .end

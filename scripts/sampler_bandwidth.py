@@ -14,11 +14,35 @@ STEP_MIN_V = 0.005
 STEP_EDGE_S = 0.2e-9
 FLAT_SPAN_S = 1e-9
 SETTLE_WINDOW_S = 7e-9
+TRACK_LEAD_S = 1e-9
 
 
 def read_table(path):
-    """Columns time, topp, topn, inp_src, inn_src."""
-    return wrdata.read_table(path, 5)
+    """Columns time, topp, topn, inp_src, inn_src, trk."""
+    return wrdata.read_table(path, 6)
+
+
+def track_windows(time, track):
+    """Start and end times of each interval in which track is above half its swing."""
+    high = track > (track.max() + track.min()) / 2
+    if track.max() - track.min() < 0.5 or high[0]:
+        raise BenchDataError("track does not rise from low during the run")
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    windows = []
+    for rise in edges[~high[edges]]:
+        later = edges[edges > rise]
+        fall = time[later[0]] if len(later) else time[-1]
+        windows.append((time[rise], fall))
+    return windows
+
+
+def check_in_track(windows, start):
+    """Fail unless the step and its settling window lie inside one track window, after its lead."""
+    for rise, fall in windows:
+        if rise + TRACK_LEAD_S <= start and start + SETTLE_WINDOW_S <= fall:
+            return
+    raise BenchDataError(f"the step at {start * 1e9:.3f} ns does not fall {TRACK_LEAD_S * 1e9:.0f} ns or more into "
+                         f"a track window that lasts {SETTLE_WINDOW_S * 1e9:.0f} ns past it")
 
 
 def find_steps(time, source):
@@ -85,12 +109,14 @@ def time_constant(time, output, source, start):
 def bandwidths(table):
     """Bandwidth in MHz for each step on each side, keyed by side and input level."""
     time = table[:, 0]
+    windows = track_windows(time, table[:, 5])
     found = {}
     for side, output, source in (("p", table[:, 1], table[:, 3]), ("n", table[:, 2], table[:, 4])):
         steps = find_steps(time, source)
         if not steps:
             raise BenchDataError(f"no input step found on side {side}")
         for start in steps:
+            check_in_track(windows, start)
             level = float(np.interp(start + SETTLE_WINDOW_S, time, source))
             tau = time_constant(time, output, source, start)
             found[(side, round(level, 2))] = 1 / (2 * math.pi * tau) / 1e6
@@ -106,6 +132,7 @@ def main():
     except BenchDataError as error:
         print(f"sampler_bandwidth: error: {error}", file=sys.stderr)
         return 1
+    print(f"sampler_bandwidth: {len(found)} steps timed, each inside a track window", file=sys.stderr)
     if len(found) < 6:
         print(f"sampler_bandwidth: error: {len(found)} steps found, 6 expected", file=sys.stderr)
         return 1

@@ -14,11 +14,17 @@ import sampler_bandwidth as sb  # noqa: E402
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "sampler_bandwidth.py")
 
 
-def synthetic(taus_p, taus_n, step=0.02):
-    """Three track steps a side, each settling with its own time constant."""
+def synthetic(taus_p, taus_n, step=0.02, track_lead=3e-9, track_tail=9.5e-9):
+    """Three track steps a side, each settling with its own time constant.
+
+    Track rises track_lead before each step and falls track_tail after it.
+    """
     time = np.arange(0, 130e-9, 5e-12)
     starts = [30e-9, 70e-9, 110e-9]
     levels = [0.5, 0.9, 1.3]
+    track = np.zeros_like(time)
+    for start in starts:
+        track[(time >= start - track_lead) & (time < start + track_tail)] = 1.8
     columns = []
     for taus, sign in ((taus_p, 1), (taus_n, -1)):
         source = np.full_like(time, levels[0] - sign * step / 2)
@@ -38,12 +44,12 @@ def synthetic(taus_p, taus_n, step=0.02):
             output[later] = after - (after - before) * np.exp(-(time[later] - start) / tau)
         columns.append((output, source))
     (out_p, src_p), (out_n, src_n) = columns
-    return np.column_stack([time, out_p, out_n, src_p, src_n])
+    return np.column_stack([time, out_p, out_n, src_p, src_n, track])
 
 
 def write(path, table):
     with open(path, "w") as handle:
-        handle.write(" time v(topp) v(topn) v(inp_src) v(inn_src)\n")
+        handle.write(" time v(topp) v(topn) v(inp_src) v(inn_src) v(trk)\n")
         for row in table:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
@@ -102,7 +108,7 @@ def test_garbled_file_fails(tmp_path):
     table = synthetic([0.5e-9] * 3, [0.5e-9] * 3)
     write(tmp_path / "sampler.dat", table)
     text = (tmp_path / "sampler.dat").read_text().splitlines()
-    text[500] = "1.0e-9 nan 0.5 0.5"
+    text[500] = "2.5e-9 nan 0.49 1.31 0.5 0.0"
     (tmp_path / "sampler.dat").write_text("\n".join(text))
     done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                           capture_output=True, text=True)
@@ -140,3 +146,33 @@ def test_stuck_output_near_the_final_level_reads_slow():
     table[later, 1] = 1.31 - 0.005
     tau = sb.time_constant(time, table[:, 1], table[:, 3], start)
     assert tau == pytest.approx(7e-9 / math.log(4), rel=0.05)
+
+
+def test_track_windows_are_found():
+    table = synthetic([0.5e-9] * 3, [0.5e-9] * 3)
+    windows = sb.track_windows(table[:, 0], table[:, 5])
+    assert len(windows) == 3
+    for (rise, fall), start in zip(windows, [30e-9, 70e-9, 110e-9]):
+        assert rise == pytest.approx(start - 3e-9, abs=10e-12)
+        assert fall == pytest.approx(start + 9.5e-9, abs=10e-12)
+
+
+def test_step_too_soon_after_track_start_fails():
+    with pytest.raises(sb.BenchDataError, match="track window"):
+        sb.bandwidths(synthetic([0.5e-9] * 3, [0.5e-9] * 3, track_lead=0.5e-9))
+
+
+def test_track_ending_inside_the_settling_window_fails():
+    with pytest.raises(sb.BenchDataError, match="track window"):
+        sb.bandwidths(synthetic([0.5e-9] * 3, [0.5e-9] * 3, track_tail=5e-9))
+
+
+def test_track_that_never_rises_fails(tmp_path):
+    table = synthetic([0.5e-9] * 3, [0.5e-9] * 3)
+    table[:, 5] = 0.0
+    write(tmp_path / "sampler.dat", table)
+    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "track" in done.stderr
+    assert "bandwidth_mhz" not in done.stdout
