@@ -11,22 +11,29 @@ XCB cbp cbn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * discharge bottom plate in hold
 XMN1 cbn trkb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * recharge top plate in hold, off once g rises above vdd
-XMP1 cbp g vdd cbp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* wide, so it holds the top plate at vdd while g takes its first charge and the bottom plate floats
+XMP1 cbp g vdd cbp sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * top plate onto the switch gate in track
-XMPT g pg cbp cbp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* narrow, so g charges slowly enough for MP1 and MN3 to hold both plates
+XMPT g pg cbp cbp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input onto the bottom plate, gate bootstrapped
-XMN3 vin g cbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide, so the bottom plate follows the input as soon as g passes a threshold
+XMN3 vin g cbn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * hold pg one vdd below cbp while tracking
 XMN4 pg g cbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * start-up pull of pg before g rises
-XMN5 pg trk cbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN5 pg trk cbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pg to vdd in hold keeps MPT off
-XMP2 pg trk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 pg trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate discharge stack, three high
 * MNPA's gate on cbp and MNPB's on vdd share the 2.9 V of a boosted gate in track
 XMNPA g cbp mida vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNPB mida vdd midb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNOFF midb trkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* load on pg, 9 fF
+* pg sits a full vdd above g in hold, so the trk edge's kick through MN5 and MP2
+* is kept small by this load and by their minimum widths
+XCPG pg vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * wiring of the gate net, 3 fF estimated
 CWG g vss 3f
 .ends bootstrap_side
