@@ -15,7 +15,7 @@ XMN1 cbn trkb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 XMP1 cbp g vdd cbp sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * top plate onto the switch gate in track
 * narrow, so g charges slowly enough for MP1 and MN3 to hold both plates
-XMPT g pg cbp cbp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT g pg cbp cbp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * input onto the bottom plate, gate bootstrapped
 * wide, so the bottom plate follows the input as soon as g passes a threshold
 XMN3 vin g cbn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
