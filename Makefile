@@ -5,7 +5,7 @@ RTL := rtl/invar_twin_phase.sv rtl/invar_twin_sar.sv rtl/invar_twin_delay_decode
        rtl/invar_twin_skew_lms.sv rtl/invar_twin_ctrl.sv rtl/invar_twin_cosim.sv
 COSIM := build/rtl/invar_twin_cosim.so
 
-.PHONY: all rtl typical test signoff corners layout cal datasheet clean
+.PHONY: all rtl typical test signoff crossed corners layout cal datasheet clean
 
 all: rtl
 
@@ -29,6 +29,21 @@ test:
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Crossed corners, outside CI. Each testbench runs once at each corner and leaves its table in
+# build/crossed/BENCH/spec, and the target fails after the last one if any row was missed.
+# The delay line sweep is not run at these corners yet, and goes into CROSSED_BENCHES as delay_line.
+CROSSED_CONFIG := benches/crossed_corners.toml
+CROSSED_CORNERS := sf_cold,fs_cold,ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc
+CROSSED_BENCHES := comparator sampler
+CROSSED_JOBS := 2
+
+crossed:
+	status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+		signoff sim $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) --out build/crossed/$$bench || status=1; \
+	done; \
+	exit $$status
 
 corners layout cal datasheet:
 	@echo "make $@: not built yet; see signoff/pending for what is open" >&2

@@ -1,0 +1,47 @@
+# Crossed corners
+
+The locked corners move process, supply and temperature together, so a block that fails only with a skewed process, a low supply on fast devices or an RC corner against its process is not seen in CI. The crossed corners below cover those cases. They are run by hand, outside CI, and their results are recorded here.
+
+## Corners
+
+The configuration benches/crossed_corners.toml includes signoff/invar_twin.toml whole, so it has the same library, testbenches and rows, and it adds five corners. It lives outside signoff/ because CI runs every configuration there. Each corner takes vrefp, vrefn and vcm as every locked corner does, and t_logic and t_edge from the nearest locked corner by process and supply.
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors | t_logic and t_edge from |
+|---|---|---|---|---|---|
+| sf_cold | sf | 1.62 V | -40 C | typical | ss_cold |
+| fs_cold | fs | 1.62 V | -40 C | typical | ss_cold |
+| ff_hot_lowv | ff | 1.62 V | 85 C | low | ff_hot |
+| ss_cold_lowrc | ss | 1.62 V | -40 C | low | ss_cold |
+| ff_cold_highrc | ff | 1.98 V | -40 C | high | ff_cold |
+
+For ff_hot_lowv the process and the supply point to different locked corners. It takes ff_hot's faster logic and sharper edges, and keeps the locked ff corners' low resistors and capacitors, so it differs from ff_hot in supply alone.
+
+## Running them
+
+Run `make crossed` from the project's root. It runs each testbench in CROSSED_BENCHES once at each crossed corner with `signoff sim`, two runs at a time (`make crossed CROSSED_JOBS=1` runs one at a time), and leaves the runs and a table for each testbench in build/crossed/BENCH/spec. The target runs every testbench and then exits non-zero if any row was missed.
+
+The delay line sweep is not in CROSSED_BENCHES yet. To add it, append delay_line to that list, and fill in its rows in the table below.
+
+## Results
+
+The figures come from one `make crossed` run of the comparator and sampler testbenches on the schematics, kept in build/crossed. The ten runs took 238 s of CPU time in all, one run at a time, nearly all of it in the sampler runs.
+
+| Corner | Testbench | Figures | Rows |
+|---|---|---|---|
+| sf_cold | comparator | decision_ns 0.482 | comparator_decision met |
+| sf_cold | sampler | bandwidth_mhz 349.2, stress_excess_mv 99.4 | sampler_bandwidth met, bootstrap_stress missed |
+| sf_cold | delay_line | not run yet | delay_monotonic, delay_max_step, delay_range |
+| fs_cold | comparator | decision_ns 0.438 | comparator_decision met |
+| fs_cold | sampler | bandwidth_mhz 343.2, stress_excess_mv 73.9 | sampler_bandwidth met, bootstrap_stress missed |
+| fs_cold | delay_line | not run yet | delay_monotonic, delay_max_step, delay_range |
+| ff_hot_lowv | comparator | decision_ns 0.343 | comparator_decision met |
+| ff_hot_lowv | sampler | bandwidth_mhz 382.4, stress_excess_mv 52.8 | sampler_bandwidth met, bootstrap_stress missed |
+| ff_hot_lowv | delay_line | not run yet | delay_monotonic, delay_max_step, delay_range |
+| ss_cold_lowrc | comparator | decision_ns 0.542 | comparator_decision met |
+| ss_cold_lowrc | sampler | bandwidth_mhz 359.2, stress_excess_mv 110.8 | sampler_bandwidth met, bootstrap_stress missed |
+| ss_cold_lowrc | delay_line | not run yet | delay_monotonic, delay_max_step, delay_range |
+| ff_cold_highrc | comparator | decision_ns 0.235 | comparator_decision met |
+| ff_cold_highrc | sampler | bandwidth_mhz 393.7, stress_excess_mv 62.7 | sampler_bandwidth met, bootstrap_stress missed |
+| ff_cold_highrc | delay_line | not run yet | delay_monotonic, delay_max_step, delay_range |
+
+No block misses a row of the specification at a crossed corner. The bootstrap_stress row, a project row, is missed here as it is at every locked corner. At sf_cold, fs_cold and ss_cold_lowrc the figure is the clock buffer's trk dipping below ground as it starts to rise, which MP2 sees from gate to source. At ff_hot_lowv and ff_cold_highrc it is the bootstrap's own top-plate bump at the start of track, 3 and 9 mV beyond the clock buffer's overshoot on trkb. The design notes give the cause.
