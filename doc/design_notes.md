@@ -10,6 +10,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Tracking bandwidth short of its budget at ss.** A 12 um switch gave 171 MHz at ss_hot, which met the 160 MHz limit but not the 250 MHz budget. The switch resistance dominated the 0.9 ns time constant, so the switch was widened to 20 um with a 350 fF bootstrap capacitor, which gave 214 MHz at ss_hot. The DAC's bottom-plate drivers are in the tracking path too, and are the next place to look.
 
+**Bottom plate dragged below ground by the clock buffer's non-overlap.** The track-start transient above was found with trk and trkb switching together from ideal sources. Driven from the clock buffer, trkb falls about 150 ps before trk rises, so the bottom plate floats when MPT first connects the top plate to the switch gate. Charging the gate from the floating capacitor pulled both plates down, the bottom plate to about -0.4 V and pg with it through MN5, so MN5 and MP2 saw 2.20 V at tt and 2.39 V at ff_cold, 0.38 to 0.41 V over vdd at all five corners (sampler testbench, schematic). MP1 was widened from 3 to 16 um, so it holds the top plate at vdd while the gate takes its first charge. MPT was narrowed from 4 to 1.5 um, so the gate charges more slowly, and MN3 was widened from 4 to 8 um, so the bottom plate follows the input once g passes a threshold. The narrower MPT left pg with less capacitance against the kick that the trk edge couples into it, and pg sits a full vdd above g in hold, so MN5 and MP2 went to minimum width and pg got a 9 fF MIM load to ground. The largest excess fell to 53 to 111 mV, and the tracking bandwidth is 229 MHz at ss_hot, its worst corner.
+
+**Excess left by the clock buffer's edges.** What remains (sampler testbench, schematic: 55 mV at tt, 111 mV at ss_cold, 53 mV at ss_hot, 61 mV at ff_cold, 59 mV at ff_hot) is set by the drive. The clock buffer's output inverters kick trkb about 55 mV above vdd as it starts to fall, and trk 110 mV below ground at ss_cold as it starts to rise. MN1 and MNOFF (gate on trkb, source on ground) and MP2 (gate on trk, source on vdd) see that kick whole. In hold, eight device pairs sit at exactly vdd (pg to g and cbp to g among them), so any edge coupling takes them over it, and no sizing meets the bootstrap_stress row. At tt and the ss corners the figure is the drive's own overshoot. At the ff corners the top plate bumps up at the rise of trk while g still sits about 30 mV below ground from the fall of trkb, which reaches 8 to 13 mV beyond the drive's overshoot. The row is open.
+
 ## Delay line and clock buffer
 
 **Solver scatter read as non-monotonic codes.** With default transient tolerances the 128 sampling-edge delays scattered by 5 to 10 ps, which gave negative steps that the circuit does not have. The delay-line testbench runs with reltol 1e-4 and trtol 1, which brought the scatter to about 0.1 ps at about six times the run time (20 minutes a corner).
@@ -41,3 +45,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **A switch that does not track stopped the sampler script.** With the bootstrap capacitor a tenth of its size, the output at ss_hot moved only 1.4 mV after a step and the script stopped with an error, which is no measurement. The script now settles each step toward the level that the source settles to, and times a switch too slow to reach e^-3 inside the window from the error left at its end, so such a switch reads as a bandwidth near zero. In the first whole CI run the same fault stopped the script again at ss_cold, because the stuck output happened to sit within half a step of the next level. Such an output is now timed from what is left of the step at the window's end.
 
 **Hold-time level change read as a step.** The sampler bandwidth script took the input's change of level during hold for a tracking step and found no output movement. The testbench now moves the level with a 25 ns ramp in hold, and the script takes a step only where the source was flat for the nanosecond before.
+
+**First step of a run could not be timed.** With the top plates starting at the common mode, the first step at ss_cold came 4 ns after clk, while the top plate was still about 10 mV short of its level and moving against the step. The script found the output already at the final level and stopped. With the small bootstrap capacitor planted, the same happened at tt. The steps now come 5 ns into each track window, and each goes the way that the top plate moved at the start of track, so a slow switch is still short of the level when the input steps.
+
+**Retiming flop started in track.** The slave latch of the clock buffer's retiming flop has two operating points. With no initial condition the operating point had track high at tt, and a node set on the flop's output did not hold at ff_cold, so the switch tracked from time zero. The sampler testbench sets the latch's slaveb node to ground as an initial condition.
