@@ -10,7 +10,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Tracking bandwidth short of its budget at ss.** A 12 um switch gave 171 MHz at ss_hot, which met the 160 MHz limit but not the 250 MHz budget. The switch resistance dominated the 0.9 ns time constant, so the switch was widened to 20 um with a 350 fF bootstrap capacitor, which gave 214 MHz at ss_hot. The DAC's bottom-plate drivers are in the tracking path too, and are the next place to look.
 
-**Bottom plate dragged below ground by the clock buffer's non-overlap.** The track-start transient above was found with trk and trkb switching together from ideal sources. Driven from the clock buffer, trkb falls about 150 ps before trk rises, so the bottom plate floats when MPT first connects the top plate to the switch gate. Charging the gate from the floating capacitor pulled both plates down, the bottom plate to about -0.4 V and pg with it through MN5, so MN5 and MP2 saw 2.20 V at tt and 2.39 V at ff_cold, 0.38 to 0.41 V over vdd at all five corners (sampler testbench, schematic). MP1 was widened from 3 to 16 um, so it holds the top plate at vdd while the gate takes its first charge. MPT was narrowed from 4 to 1.5 um, so the gate charges more slowly, and MN3 was widened from 4 to 8 um, so the bottom plate follows the input once g passes a threshold. The narrower MPT left pg with less capacitance against the kick that the trk edge couples into it, and pg sits a full vdd above g in hold, so MN5 and MP2 went to minimum width and pg got a 9 fF MIM load to ground. The largest excess fell to 53 to 111 mV, and the tracking bandwidth is 229 MHz at ss_hot, its worst corner.
+**Bottom plate dragged below ground by the clock buffer's non-overlap.** The track-start transient above was found with trk and trkb switching together from ideal sources. Driven from the clock buffer, trkb falls about 150 ps before trk rises, so the bottom plate floats when MPT first connects the top plate to the switch gate. Charging the gate from the floating capacitor pulled both plates down, the bottom plate to about -0.4 V and pg with it through MN5, so MN5 and MP2 saw 2.20 V at tt and 2.39 V at ff_cold, 0.38 to 0.41 V over vdd at all five corners (sampler testbench, schematic). MP1 was widened from 3 to 16 um, so it holds the top plate at vdd while the gate takes its first charge. MPT was narrowed from 4 to 1.5 um, so the gate charges more slowly, and MN3 was widened from 4 to 8 um, so the bottom plate follows the input once g passes a threshold. The narrower MPT left pg with less capacitance against the kick that the trk edge couples into it, and pg sits a full vdd above g in hold, so MN5 and MP2 went to minimum width and pg got a 9 fF MIM load to ground. The largest excess fell to 53 to 111 mV, and the tracking bandwidth is 229 MHz at ss_hot, its worst corner. The whole converter reads as before, 0.48 LSB after the fit at tt and 1.70 LSB at ss_cold, with its sampling edge 0.80 and 1.24 ns after clk (converter testbench, schematic).
 
 **Excess left by the clock buffer's edges.** What remains (sampler testbench, schematic: 55 mV at tt, 111 mV at ss_cold, 53 mV at ss_hot, 61 mV at ff_cold, 59 mV at ff_hot) is set by the drive. The clock buffer's output inverters kick trkb about 55 mV above vdd as it starts to fall, and trk 110 mV below ground at ss_cold as it starts to rise. MN1 and MNOFF (gate on trkb, source on ground) and MP2 (gate on trk, source on vdd) see that kick whole. In hold, eight device pairs sit at exactly vdd (pg to g and cbp to g among them), so any edge coupling takes them over it, and no sizing meets the bootstrap_stress row. At tt and the ss corners the figure is the drive's own overshoot. At the ff corners the top plate bumps up at the rise of trk while g still sits about 30 mV below ground from the fall of trkb, which reaches 8 to 13 mV beyond the drive's overshoot. The row is open.
 
