@@ -10,6 +10,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Tracking bandwidth short of its budget at ss.** A 12 um switch gave 171 MHz at ss_hot, which met the 160 MHz limit but not the 250 MHz budget. The switch resistance dominated the 0.9 ns time constant, so the switch was widened to 20 um with a 350 fF bootstrap capacitor, which gave 214 MHz at ss_hot. The DAC's bottom-plate drivers are in the tracking path too, and are the next place to look.
 
+**Bottom plate dragged below ground by the clock buffer's non-overlap.** The track-start transient above was found with trk and trkb switching together from ideal sources. Driven from the clock buffer, trkb falls about 150 ps before trk rises, so the bottom plate floats when MPT first connects the top plate to the switch gate. Charging the gate from the floating capacitor pulled both plates down, the bottom plate to about -0.4 V and pg with it through MN5, so MN5 and MP2 saw 2.20 V at tt and 2.39 V at ff_cold, 0.38 to 0.41 V over vdd at all five corners (sampler testbench, schematic). MP1 was widened from 3 to 16 um, so it holds the top plate at vdd while the gate takes its first charge. MPT was narrowed from 4 to 1.5 um, so the gate charges more slowly, and MN3 was widened from 4 to 8 um, so the bottom plate follows the input once g passes a threshold. The narrower MPT left pg with less capacitance against the kick that the trk edge couples into it, and pg sits a full vdd above g in hold, so MN5 and MP2 went to minimum width and pg got a 9 fF MIM load to ground. The largest excess fell to 53 to 111 mV, and the tracking bandwidth is 229 MHz at ss_hot, its worst corner. The whole converter reads as before, 0.48 LSB after the fit at tt and 1.70 LSB at ss_cold, with its sampling edge 0.80 and 1.24 ns after clk (converter testbench, schematic).
+
+**Excess left by the clock buffer's edges.** What remains (sampler testbench, schematic: 55 mV at tt, 111 mV at ss_cold, 53 mV at ss_hot, 61 mV at ff_cold, 59 mV at ff_hot) is set by the drive. The clock buffer's output inverters kick trkb about 55 mV above vdd as it starts to fall, and trk 110 mV below ground at ss_cold as it starts to rise. MN1 and MNOFF (gate on trkb, source on ground) and MP2 (gate on trk, source on vdd) see that kick whole. In hold, eight device pairs sit at exactly vdd (pg to g and cbp to g among them), so any edge coupling takes them over it, and no sizing meets the bootstrap_stress row. At tt and the ss corners the figure is the drive's own overshoot. At the ff corners the top plate bumps up at the rise of trk while g still sits about 30 mV below ground from the fall of trkb, which reaches 8 to 13 mV beyond the drive's overshoot. The row is open.
+
 ## Delay line and clock buffer
 
 **Solver scatter read as non-monotonic codes.** With default transient tolerances the 128 sampling-edge delays scattered by 5 to 10 ps, which gave negative steps that the circuit does not have. The delay-line testbench runs with reltol 1e-4 and trtol 1, which brought the scatter to about 0.1 ps at about six times the run time (20 minutes a corner).
@@ -28,6 +32,28 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Timestep too small at ff.** With a 2 ps transient step, ngspice stopped at the strobe's falling edge at both ff corners. The comparator testbench uses 4 ps.
 
+## DAC and references
+
+**References settled only through an ideal resistor.** The converter testbench fed vrefp and vrefn through 10 ohm against about 3 pF of on-chip decoupling a rail, and the vrefn decoupling was a PMOS on vdd, which coupled supply noise into vrefn. Through a real pin (1 to 2 nH of bond wire) such a rail rings near 2 GHz. Each array now has its own reference filter, a 20 ohm poly resistor into 40 pF a rail (an inverted NMOS on vrefp, and on vrefn a PMOS in accumulation with its well on vss). With the other channel's filter in parallel the resistors damp a 2 nH bond wire, and the testbench now feeds each reference from an off-chip source with 100 nF at the package, 2 nH and 0.5 ohm. At tt (run lead-convB-tt, schematic) the codes were the same as with the ideal feed, and the largest excursions of the filtered rails over the run were 14 mV on vrefp and 36 mV on vrefn.
+
+**Largest bits driven straight from the controller's wires.** The bridges drove the MSB drivers' gates (about 40 fF) directly, while t_logic and t_edge were taken for a buf_2 into 30 fF. Every bit now has two local inverters in front of its drivers, sized up for bits 6 and 5, so the controller's wire sees one small gate.
+
+## Testbench run time
+
+**Converter testbench over its CPU budget.** The first converter testbench took 40 to 46 minutes a corner. Its 50 ps print step was also ngspice's largest internal step, the default Sparse solver took a third of the time, and both channels converted all 18 levels. The testbench now sets `.options klu` and a 200 ps step, and each channel converts its own 8 levels across the range plus the two levels after the 64 LSB step, in 10 frames instead of 18. At tt (schematic, one core each):
+
+| Run | CPU time | linearity_error_max_lsb | code_error_max_lsb | power_mw |
+|---|---|---|---|---|
+| first testbench, 18 levels, Sparse, 50 ps (last CI run) | 40 to 46 min wall | 0.4802 | 3 | 0.3902 |
+| same levels with KLU and 200 ps (lead-convA-tt) | 11.2 min | 0.4802 | 3 | 0.3851 |
+| each channel its own levels (lead-conv-tt) | 6.1 min | 0.4902 | 3 | 0.3796 |
+
+The solver change moved no code. The power moved by 1.3%, which is the integration of the supply current over a coarser grid. With its own levels each channel fits a different set, so the fitted figure changed by 0.01 LSB, and every code matched the ideal or the earlier error.
+
+**Delay sweep over its CPU budget.** The sweep stepped one code every two cycles through the whole clock path with the bootstrap switch and its DAC load, and took about 20 minutes a corner in CI. It now steps one code a cycle on the delay line alone, driven by an inverter of the clock buffer's output size and loaded by the track buffer's input stages, and times the falling edge, which is the sampling edge's polarity. At tt (schematic) it took 2.3 CPU-minutes against 6.7 for the earlier sweep run alone. The smallest step went from 1.975 to 2.038 ps, the largest from 2.581 to 2.423 ps and the range from 285.1 to 283.3 ps. The 127 steps differ by 0.11 ps rms and at most 0.36 ps between the two sweeps, which is the solver scatter of two sweeps, while the range is 0.6% shorter because the line's input edge now comes from the bench's driver.
+
+**Clock-skew testbench.** The mismatch run of both clock paths measured channel 1 in its second frame. It now takes each channel's first frame, which ends the run at 13 cycles instead of 19, with KLU. Over three fixed-seed samples at tt the skews moved from 2.50, 1.13 and 7.75 ps to 3.14, 1.60 and 8.11 ps, and the CPU time from 75 to 50 s a sample.
+
 ## Controller and co-simulation
 
 **Output vector too wide for the shim.** The d_cosim shim of vlnggen handles no port wider than 32 bits, so a 71-bit output vector failed to compile. The wrapper now has three output ports, declared in the order in which Verilator lists them, so the SPICE bracket still reads as one vector from bit 70 down to bit 0.
@@ -41,6 +67,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **A switch that does not track stopped the sampler script.** With the bootstrap capacitor a tenth of its size, the output at ss_hot moved only 1.4 mV after a step and the script stopped with an error, which is no measurement. The script now settles each step toward the level that the source settles to, and times a switch too slow to reach e^-3 inside the window from the error left at its end, so such a switch reads as a bandwidth near zero. In the first whole CI run the same fault stopped the script again at ss_cold, because the stuck output happened to sit within half a step of the next level. Such an output is now timed from what is left of the step at the window's end.
 
 **Hold-time level change read as a step.** The sampler bandwidth script took the input's change of level during hold for a tracking step and found no output movement. The testbench now moves the level with a 25 ns ramp in hold, and the script takes a step only where the source was flat for the nanosecond before.
+
+**First step of a run could not be timed.** With the top plates starting at the common mode, the first step at ss_cold came 4 ns after clk, while the top plate was still about 10 mV short of its level and moving against the step. The script found the output already at the final level and stopped. With the small bootstrap capacitor planted, the same happened at tt. The steps now come 5 ns into each track window, and each goes the way that the top plate moved at the start of track, so a slow switch is still short of the level when the input steps.
+
+**Retiming flop started in track.** The slave latch of the clock buffer's retiming flop has two operating points. With no initial condition the operating point had track high at tt, and a node set on the flop's output did not hold at ff_cold, so the switch tracked from time zero. The sampler testbench sets the latch's slaveb node to ground as an initial condition.
 
 ## Layout
 
