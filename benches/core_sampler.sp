@@ -97,13 +97,14 @@ CL2N cmp2n 0 12f
 
 .options klu
 .save v(ch1_topp) v(ch1_topn) v(ch2_topp) v(ch2_topn) v(in1p_src) v(in1n_src) v(in2p_src) v(in2n_src)
++ v(xcore.ch1_trk) v(xcore.ch2_trk)
 .tran 50p 364n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ch1.dat v(ch1_topp) v(ch1_topn) v(in1p_src) v(in1n_src)
-wrdata ch2.dat v(ch2_topp) v(ch2_topn) v(in2p_src) v(in2n_src)
+wrdata ch1.dat v(ch1_topp) v(ch1_topn) v(in1p_src) v(in1n_src) v(xcore.ch1_trk)
+wrdata ch2.dat v(ch2_topp) v(ch2_topn) v(in2p_src) v(in2n_src) v(xcore.ch2_trk)
 .endc
 .end

@@ -7,18 +7,19 @@ set outdir $env(LAYOUT_OUT)
 # w is a finger's width, so the main switch's 20 um is four fingers of 5 um.
 set side_devices {
     {type nfet w 5 l 0.15 nf 4 sd {vin vout vin vout vin} gate g body vss}
-    {type nfet w 4 l 0.15 nf 1 sd {vin cbn} gate g body vss}
+    {type nfet w 4 l 0.15 nf 2 sd {vin cbn vin} gate g body vss}
     {type nfet w 1 l 0.15 nf 1 sd {pg cbn} gate g body vss}
-    {type nfet w 1 l 0.15 nf 1 sd {pg cbn} gate trk body vss}
+    {type nfet w 0.42 l 0.15 nf 1 sd {pg cbn} gate trk body vss}
     {type nfet w 6 l 0.15 nf 1 sd {cbn vss} gate trkb body vss}
     {type nfet w 4 l 0.15 nf 1 sd {midb vss} gate trkb body vss}
     {type nfet w 4 l 0.15 nf 1 sd {mida midb} gate vdd body vss}
     {type nfet w 4 l 0.15 nf 1 sd {g mida} gate cbp body vss}
-    {type pfet w 4 l 0.15 nf 1 sd {g cbp} gate pg body cbp}
-    {type pfet w 3 l 0.15 nf 1 sd {cbp vdd} gate g body cbp}
-    {type pfet w 1 l 0.15 nf 1 sd {pg vdd} gate trk body vdd}
+    {type pfet w 1.5 l 0.15 nf 1 sd {g cbp} gate pg body cbp}
+    {type pfet w 4 l 0.15 nf 4 sd {cbp vdd cbp vdd cbp} gate g body cbp}
+    {type pfet w 0.42 l 0.15 nf 1 sd {pg vdd} gate trk body vdd}
 }
 set cap_size 13
+set pg_cap_size 2
 set shared {vdd vss trk trkb}
 set ports {vin vout trk trkb vdd vss}
 
@@ -49,6 +50,25 @@ via3 $x2 $y
 vwire metal4 $x2 $yfoot $y 0.6
 hwire metal4 $yfoot $x2 $xstrip 0.6
 vwire metal4 $xstrip $yfoot [expr {$ycap - $half + 1.0}] 0.48
+
+# Load capacitor of pg under the lower channel, top plate up to a pg track and
+# the bottom plate's metal4 strip up to vss, both left of the cbn foot
+lassign [dict get $places pg below] ypg xpg1 xpg2
+lassign [dict get $places vss below] yvss
+lassign [dict get $places cbn below] ycbn xcbn1 xcbn2
+set xsmall [expr {min(($xpg1 + $xpg2) / 2.0, $xcbn2 - 3.0)}]
+if {$xsmall - 0.73 < $xpg1 + 0.3} {
+    error "no room for the pg capacitor left of the cbn foot"
+}
+set ysmall [expr {$ylow - 2.5}]
+device cap_mim_m3_1 $xsmall $ysmall w $pg_cap_size l $pg_cap_size
+set xplate [expr {$xsmall - 0.73}]
+set xbottom [expr {$xsmall + $pg_cap_size / 2.0 + 0.67}]
+via3 $xplate $ypg
+vwire metal4 $xplate $ysmall $ypg 0.4
+via3 $xbottom $yvss
+vwire metal4 $xbottom $ysmall $yvss 0.4
+set ylow [expr {min($ylow, $ysmall - $pg_cap_size / 2.0 - 1.5)}]
 
 set index 1
 foreach net $ports {

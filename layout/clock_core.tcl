@@ -40,9 +40,9 @@ lassign [extent delay_line] line_x1 line_y1 line_x2 line_y2
 lassign [extent clock_buffer] buffer_x1 buffer_y1 buffer_x2 buffer_y2
 lassign [extent bootstrap_switch] switch_x1 switch_y1 switch_x2 switch_y2
 
-# Floorplan of channel 2, right of the axis; channel 1 is its mirror image
-# The buffer's dl_out column sits over the line's output, and the switch's
-# trk and trkb straps over the buffer's.
+# Floorplan of channel 2, right of the axis
+# Channel 1 is its mirror image. The buffer's dl_out column sits over the line's
+# output, and the switch's trk and trkb straps over the buffer's.
 set corridor 6.0
 set x_vdd 2.0
 set x_vss 3.5
