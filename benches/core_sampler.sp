@@ -8,8 +8,8 @@ Core sampler tracking bandwidth through the drawn clock paths
 * Channel 2 requests track in cycles 9 and 0 of its frame, channel 1 five cycles later,
 * so channel 2 tracks from the edges of k = 1, 11, 21 ... and channel 1 from k = 6, 16, 26 ...
 * Each level is held for two windows: the first settles the top plates to it, and the input
-* steps 5 ns into the second, after the slowest clock path has opened the switch. Levels
-* change by slow ramps in hold.
+* steps 5.8 ns into the second, 1.5 ns after the slowest clock path (ss_cold) has opened
+* the switch. Levels change by slow ramps in hold.
 .param tper = 6.25n
 .param frame = {10*tper}
 .param tstart = 1n
@@ -64,10 +64,10 @@ RB22 codeoff ch2_b2 {rdrv}
 RB23 codeoff ch2_b3 {rdrv}
 
 * Inputs, 20 mV steps at 0.5, 0.9 and 1.3 V, 50 ohm per side
-VIN2P in2p_src 0 pwl(0 0.49 74.75n 0.49 74.8n 0.51 89.75n 0.51 114.75n 0.89 199.75n 0.89 199.8n 0.91 214.75n 0.91 239.75n 1.29 324.75n 1.29 324.8n 1.31)
-VIN2N in2n_src 0 pwl(0 1.31 74.75n 1.31 74.8n 1.29 89.75n 1.29 114.75n 0.91 199.75n 0.91 199.8n 0.89 214.75n 0.89 239.75n 0.51 324.75n 0.51 324.8n 0.49)
-VIN1P in1p_src 0 pwl(0 0.49 106n 0.49 106.05n 0.51 121n 0.51 146n 0.89 231n 0.89 231.05n 0.91 246n 0.91 271n 1.29 356n 1.29 356.05n 1.31)
-VIN1N in1n_src 0 pwl(0 1.31 106n 1.31 106.05n 1.29 121n 1.29 146n 0.91 231n 0.91 231.05n 0.89 246n 0.89 271n 0.51 356n 0.51 356.05n 0.49)
+VIN2P in2p_src 0 pwl(0 0.49 75.55n 0.49 75.6n 0.51 89.75n 0.51 114.75n 0.89 200.55n 0.89 200.6n 0.91 214.75n 0.91 239.75n 1.29 325.55n 1.29 325.6n 1.31)
+VIN2N in2n_src 0 pwl(0 1.31 75.55n 1.31 75.6n 1.29 89.75n 1.29 114.75n 0.91 200.55n 0.91 200.6n 0.89 214.75n 0.89 239.75n 0.51 325.55n 0.51 325.6n 0.49)
+VIN1P in1p_src 0 pwl(0 0.49 106.8n 0.49 106.85n 0.51 121n 0.51 146n 0.89 231.8n 0.89 231.85n 0.91 246n 0.91 271n 1.29 356.8n 1.29 356.85n 1.31)
+VIN1N in1n_src 0 pwl(0 1.31 106.8n 1.31 106.85n 1.29 121n 1.29 146n 0.91 231.8n 0.91 231.85n 0.89 246n 0.89 271n 0.51 356.8n 0.51 356.85n 0.49)
 RS1P in1p_src ch1_inp 50
 RS1N in1n_src ch1_inn 50
 RS2P in2p_src ch2_inp 50
@@ -98,13 +98,19 @@ CL2N cmp2n 0 12f
 .options klu
 .save v(ch1_topp) v(ch1_topn) v(ch2_topp) v(ch2_topn) v(in1p_src) v(in1n_src) v(in2p_src) v(in2n_src)
 + v(xcore.ch1_trk) v(xcore.ch2_trk)
-.tran 50p 364n
+.tran 50p 366n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ch1.dat v(ch1_topp) v(ch1_topn) v(in1p_src) v(in1n_src) v(xcore.ch1_trk)
-wrdata ch2.dat v(ch2_topp) v(ch2_topn) v(in2p_src) v(in2n_src) v(xcore.ch2_trk)
+
+* Track phases, low until 6 ns
+* The retiming flops power up in either state and are cleared by the first rising
+* clk edge, so a track phase can start high and falls well before the first window.
+let trk1 = v(xcore.ch1_trk) * (time gt 6e-9)
+let trk2 = v(xcore.ch2_trk) * (time gt 6e-9)
+wrdata ch1.dat v(ch1_topp) v(ch1_topn) v(in1p_src) v(in1n_src) trk1
+wrdata ch2.dat v(ch2_topp) v(ch2_topn) v(in2p_src) v(in2n_src) trk2
 .endc
 .end
