@@ -21,7 +21,8 @@ fail() {
 
 for cell in "$@"; do
     echo "layout: drawing $cell"
-    rm -f $out/$cell.gds $out/$cell.magic_drc.txt $out/$cell.lvs.txt $out/$cell.lyrdb
+    rm -f $out/$cell.gds $out/$cell.magic_drc.txt $out/$cell.lvs.txt $out/$cell.lyrdb \
+        $out/$cell.lvs.spice $out/$cell.pex.spice $out/$cell.schematic.spice
 
     # Draw, with Magic's full rules at the end of the script
     LAYOUT_OUT=$out magic -dnull -noconsole -rcfile $rcfile layout/$cell.tcl \
