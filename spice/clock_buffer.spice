@@ -61,10 +61,24 @@ XIB1 trkbpre trkbmid vdd vss clock_buffer_inv wn=1 wp=2
 XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=3 wp=6
 
 * Strobe delay from the falling clk edge
-* long-channel inverters follow the controller's logic delay over corners, and t_sd stays below t_logic
-XSD1 ckb sd1 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.5
-XSD2 sd1 sd2 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.5
-XSTN sd2 strobe_en strobeb vdd vss clock_buffer_nand
+* long-channel inverters follow the corner, t_sd is about 0.85 ns at tt and 1.3 ns at ss_cold
+XSD1 ckb sd1 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
+XSD2 sd1 sd2 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
+XSD3 sd2 sd3 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
+XSD4 sd3 sd4 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
+XSD5 sd4 sdb vdd vss clock_buffer_inv
+XSD6 sdb sdd vdd vss clock_buffer_inv
+
+* Strobe enable latch, transparent while the delayed clock is low
+* strobe_en moves t_logic after the rising edge, which may fall inside a strobe once t_sd exceeds
+* t_logic, so it reaches the gate only between strobes and never cuts or starts one
+XTGE strobe_en enl sdb sdd vdd vss clock_buffer_tg
+XIE1 enl enlb vdd vss clock_buffer_inv
+XIE2 enlb enlq vdd vss clock_buffer_inv
+XTGEF enlq enl sdd sdb vdd vss clock_buffer_tg
+
+* Strobe gate
+XSTN sdd enlq strobeb vdd vss clock_buffer_nand
 * drives one comparator strobe input
 XSTO strobeb strobe vdd vss clock_buffer_inv wn=1 wp=2
 
