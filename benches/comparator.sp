@@ -1,43 +1,153 @@
-* Comparator decision time at 1 mV
+* Comparator decision time at 1 mV after a 64 LSB step
 
 .param period = 6.25n
-.param t_sd = {t_logic*2/3}
 .param t_start = 1n
-.param t_strobe = {t_start + period/2 + t_sd}
-.param t_dac = {t_start + t_logic}
+.param rdrv = 300
+.param small = 1m
+
+* top-plate levels before the move, trimmed by the first pass to leave exactly 1 mV after it
+.param rest_high = -399m
+.param rest_low = 399m
 
 VDD vdd 0 {vdd}
+VRP vrefp_src 0 {vrefp}
+VRN vrefn_src 0 {vrefn}
+RRP vrefp_src vrefp 10
+RRN vrefn_src vrefn 10
 
-* DAC top plates
-* 180 ohm with 2.4 pF gives the array's own 0.43 ns settling constant, so the inputs settle within
-* the window between the DAC move (clock edge plus t_logic) and the next strobe at every corner.
-VINP inp_src 0 pwl(0 {vcm-0.5m} {t_dac+2*period} {vcm-0.5m} {t_dac+2*period+t_edge} {vcm+0.5m} {t_dac+3*period} {vcm+0.5m} {t_dac+3*period+t_edge} {vcm-0.5m})
-VINN inn_src 0 pwl(0 {vcm+0.5m} {t_dac+2*period} {vcm+0.5m} {t_dac+2*period+t_edge} {vcm-0.5m} {t_dac+3*period} {vcm-0.5m} {t_dac+3*period+t_edge} {vcm+0.5m})
-RSP inp_src inp 180
-RSN inn_src inn 180
-CTP inp 0 2.4p
-CTN inn 0 2.4p
+* Clock and controller outputs
+* clk starts high so that the enable latch is transparent at the operating point. strobe_en
+* rises t_logic after the second rising edge and falls after the second strobe, and the MSB
+* select moves t_logic after the third rising edge.
+VCLK clk_src 0 pulse({vdd} 0 {t_start+period/2} {t_edge} {t_edge} {period/2-t_edge} {period})
+RCLK clk_src clk 100
+VSEN strobe_en_src 0 pwl(0 0 {t_start+period+t_logic} 0 {t_start+period+t_logic+t_edge} {vdd}
++ {t_start+3*period+t_logic} {vdd} {t_start+3*period+t_logic+t_edge} 0)
+VSEL select_src 0 pwl(0 0 {t_start+2*period+t_logic} 0 {t_start+2*period+t_logic+t_edge} {vdd})
+VIDLE idle_src 0 0
 
-* strobe, 300 ohm for the clock buffer's output stage
-VSTB strobe_src 0 pulse(0 {vdd} {t_strobe} {t_edge} {t_edge} {period/2-t_edge} {period})
-RSTB strobe_src strobe 300
+* Case high, -399 mV moved up by 64 LSB
+* the top plates keep their level through 1 Gohm in place of the sampling switch
+RSENH strobe_en_src strobe_en_high {rdrv}
+RREQH idle_src trk_req_high {rdrv}
+XCLKH clk trk_req_high strobe_en_high dl_high dl_high trk_high trkb_high strobe_high vdd 0 clock_buffer
+CTRKH trk_high 0 8f
+CTRKBH trkb_high 0 35f
+VTPH tp_high_src 0 {vcm+rest_high/2}
+VTNH tn_high_src 0 {vcm-rest_high/2}
+RTPH tp_high_src topp_high 1G
+RTNH tn_high_src topn_high 1G
+RSELH select_src up_high {rdrv}
+RIDLEH idle_src idle_high {rdrv}
+XDACH topp_high topn_high idle_high idle_high idle_high idle_high idle_high idle_high up_high
++ idle_high idle_high idle_high idle_high idle_high idle_high idle_high vrefp vrefn vdd 0 cdac
+XCMPH topp_high topn_high strobe_high outp_high outn_high vdd 0 comparator
+CLPH outp_high 0 12f
+CLNH outn_high 0 12f
 
-XDUT inp inn strobe outp outn vdd 0 comparator
+* Case low, +399 mV moved down by 64 LSB
+RSENL strobe_en_src strobe_en_low {rdrv}
+RREQL idle_src trk_req_low {rdrv}
+XCLKL clk trk_req_low strobe_en_low dl_low dl_low trk_low trkb_low strobe_low vdd 0 clock_buffer
+CTRKL trk_low 0 8f
+CTRKBL trkb_low 0 35f
+VTPL tp_low_src 0 {vcm+rest_low/2}
+VTNL tn_low_src 0 {vcm-rest_low/2}
+RTPL tp_low_src topp_low 1G
+RTNL tn_low_src topn_low 1G
+RSELL select_src dn_low {rdrv}
+RIDLEL idle_src idle_low {rdrv}
+XDACL topp_low topn_low idle_low idle_low idle_low idle_low idle_low idle_low idle_low
++ idle_low idle_low idle_low idle_low idle_low idle_low dn_low vrefp vrefn vdd 0 cdac
+XCMPL topp_low topn_low strobe_low outp_low outn_low vdd 0 comparator
+CLPL outp_low 0 12f
+CLNL outn_low 0 12f
 
-* register input and wire
-CLP outp 0 12f
-CLN outn 0 12f
+.csparam period = {period}
+.csparam t_start = {t_start}
+.csparam supply = {vdd}
+.csparam small = {small}
+.csparam rest_high = {rest_high}
+.csparam rest_low = {rest_low}
 
-.save v(strobe) v(outp) v(outn) @m.xdut.xmt.msky130_fd_pr__nfet_01v8[id]
-.tran 4p {t_start+4*period+1n}
+.save v(clk) v(strobe_high) v(strobe_low) v(outp_high) v(outn_low) v(topp_high) v(topn_high)
++ v(topp_low) v(topn_low) @m.xcmph.xmt.msky130_fd_pr__nfet_01v8[id]
 
-* strobes 0 and 1 decide low, 2 decides high, 3 low again
-.meas tran t_high TRIG v(strobe) VAL={vdd/2} RISE=1 TD={t_strobe+2*period-0.5n} TARG v(outp) VAL={vdd/2} RISE=1 TD={t_strobe+2*period-0.5n}
-.meas tran t_low TRIG v(strobe) VAL={vdd/2} RISE=1 TD={t_strobe+3*period-0.5n} TARG v(outn) VAL={vdd/2} RISE=1 TD={t_strobe+3*period-0.5n}
-.meas tran decision_ns PARAM='max(t_high, t_low)*1e9'
+.control
+let half = supply/2
+let from_move = t_start + 2*period
+let from_strobe = t_start + 2.5*period
+let t_stop = t_start + 4*period
 
-* preamp tail current over one whole strobe period
-.meas tran tail_avg AVG @m.xdut.xmt.msky130_fd_pr__nfet_01v8[id] FROM={t_start+period} TO={t_start+2*period}
-.meas tran preamp_ua PARAM='tail_avg*1e6'
+* Trim the levels before the move
+* the array's gain error leaves several mV instead of 1 mV after a nominal 64 LSB move, and two
+* passes bring what is left to within a few uV of 1 mV
+set level_high = $&rest_high
+set level_low = $&rest_low
+set pass = 1
+while $pass <= 2
+  tran 4p $&t_stop
+  meas tran probe_high_at when v(strobe_high)=$&half rise=1 td=$&from_strobe
+  meas tran probe_low_at when v(strobe_low)=$&half rise=1 td=$&from_strobe
+  let top_high = v(topp_high) - v(topn_high)
+  let top_low = v(topp_low) - v(topn_low)
+  meas tran left_high find top_high at=$&probe_high_at
+  meas tran left_low find top_low at=$&probe_low_at
+  let level = $level_high + small - left_high
+  set level_high = $&level
+  let level = $level_low - small - left_low
+  set level_low = $&level
+  alterparam rest_high = $level_high
+  alterparam rest_low = $level_low
+  reset
+  let next_pass = $pass + 1
+  set pass = $&next_pass
+end
+
+* Run with the trimmed levels
+tran 4p $&t_stop
+meas tran t_sd trig v(clk) val=$&half fall=1 td=$&from_move targ v(strobe_high) val=$&half rise=1 td=$&from_move
+meas tran strobe_high_at when v(strobe_high)=$&half rise=1 td=$&from_strobe
+meas tran strobe_low_at when v(strobe_low)=$&half rise=1 td=$&from_strobe
+let top_high = v(topp_high) - v(topn_high)
+let top_low = v(topp_low) - v(topn_low)
+meas tran input_high find top_high at=$&strobe_high_at
+meas tran input_low find top_low at=$&strobe_low_at
+
+* Decisions after the move
+* the first strobe decides low in case high and high in case low, so each output must flip
+meas tran t_high trig v(strobe_high) val=$&half rise=1 td=$&from_strobe targ v(outp_high) val=$&half rise=1 td=$&from_strobe
+meas tran t_low trig v(strobe_low) val=$&half rise=1 td=$&from_strobe targ v(outn_low) val=$&half rise=1 td=$&from_strobe
+
+* Strobe after strobe_en has fallen
+* strobe_en falls inside it wherever t_sd exceeds t_logic, and the enable latch keeps it whole
+meas tran strobe_width trig v(strobe_high) val=$&half rise=1 td=$&from_strobe targ v(strobe_high) val=$&half fall=1 td=$&from_strobe
+
+* Preamp tail current over one whole strobe period
+meas tran tail_avg avg @m.xcmph.xmt.msky130_fd_pr__nfet_01v8[id] from=$&t_start to=$&from_move
+
+let t_sd_ns = t_sd*1e9
+let input_high_mv = input_high*1e3
+let input_low_mv = input_low*1e3
+let decision_ns = t_high*1e9
+if t_low > t_high
+  let decision_ns = t_low*1e9
+end
+let strobe_width_ns = strobe_width*1e9
+let preamp_ua = tail_avg*1e6
+echo "t_sd_ns = $&t_sd_ns"
+echo "input_high_mv = $&input_high_mv"
+echo "input_low_mv = $&input_low_mv"
+echo "strobe_width_ns = $&strobe_width_ns"
+echo "preamp_ua = $&preamp_ua"
+echo "decision_ns = $&decision_ns"
+
+* Check the trim
+* a level that missed 1 mV would time some other input, so it stops the run
+let trim_error = abs(input_high - small) + abs(input_low + small)
+if trim_error > 20u
+  echo "Error: the levels after the move are $&input_high_mv and $&input_low_mv mV, not 1 and -1 mV"
+end
+.endc
 
 .end

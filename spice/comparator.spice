@@ -23,6 +23,29 @@ XMN2 pre_n inn pre_n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=
 XMSN strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; early enable of the second stage
 XMSP strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reset edge is not critical
 
+* Output equalizer
+* The preamp outputs are shorted from the strobe's fall until the DAC has moved, so that after a
+* saturating step they settle from zero rather than from their full swing. strobe_late releases
+* the short through six long-channel inverters, about 1.7 ns at ss_cold, which follow the DAC
+* and leave the preamp about 1.4 ns to settle before the next strobe.
+XMD1N sl1 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD1P sl1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMD2N sl2 sl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD2P sl2 sl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMD3N sl3 sl2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD3P sl3 sl2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMD4N sl4 sl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD4P sl4 sl3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMD5N sl5 sl4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD5P sl5 sl4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMD6N strobe_late sl5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD6P strobe_late sl5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMEP1 eq_b strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMEP2 eq_b strobe_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMEN1 eq_b strobe_b eq_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMEN2 eq_mid strobe_late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMEQ pre_p eq_b pre_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * Latch first stage
 XMLT ltail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow enough that the second stage is enabled mid-integration
 XML1 di_p pre_p ltail vss sky130_fd_pr__nfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 8 mV pair offset, 0.7 mV at the input
