@@ -1,20 +1,20 @@
 * Comparator input offset from a slow ramp
 
 .param period = 6.25n
-.param t_sd = {t_logic*2/3}
-.param t_strobe = {1n + period/2 + t_sd}
+.param t_start = 1n
+.param t_fall = {t_start + period/2}
+.param rdrv = 300
 .param strobes = 26
-.param t_stop = {t_strobe + strobes*period}
+.param t_stop = {t_fall + (strobes + 0.5)*period}
 
-* differential input at strobe k is d_start + k*d_step
+* differential input at falling clk edge k is d_start + k*d_step
 .param d_start = -12.5m
 .param d_step = 1m
-.param d_zero = {d_start - d_step*t_strobe/period}
+.param d_zero = {d_start - d_step*t_fall/period}
 .param d_end = {d_zero + d_step*t_stop/period}
 
 .csparam period = {period}
-.csparam t_strobe = {t_strobe}
-.csparam t_edge = {t_edge}
+.csparam t_fall = {t_fall}
 .csparam strobes = {strobes}
 .csparam supply = {vdd}
 
@@ -28,9 +28,19 @@ RSN inn_src inn 180
 CTP inp 0 2.4p
 CTN inn 0 2.4p
 
-* strobe at the converter's rate, 300 ohm for the clock buffer's output stage
-VSTB strobe_src 0 pulse(0 {vdd} {t_strobe} {t_edge} {t_edge} {period/2-t_edge} {period})
-RSTB strobe_src strobe 300
+* Strobe from the channel's own clock buffer
+* clk starts high so that the enable latch is transparent at the operating point, and strobe_en
+* is held high. dl_in and dl_out are joined in place of the delay line.
+VCLK clk_src 0 pulse({vdd} 0 {t_fall} {t_edge} {t_edge} {period/2-t_edge} {period})
+RCLK clk_src clk 100
+VSEN strobe_en_src 0 {vdd}
+RSEN strobe_en_src strobe_en {rdrv}
+VREQ trk_req_src 0 0
+RREQ trk_req_src trk_req {rdrv}
+XCLK clk trk_req strobe_en dl dl trk trkb strobe vdd 0 clock_buffer
+* bootstrap switch gates, estimated
+CTRK trk 0 8f
+CTRKB trkb 0 35f
 
 XDUT inp inn strobe outp outn vdd 0 comparator
 
@@ -38,10 +48,11 @@ XDUT inp inn strobe outp outn vdd 0 comparator
 CLP outp 0 12f
 CLN outn 0 12f
 
-.save v(inp) v(inn) v(outp)
+.save v(inp) v(inn) v(outp) v(strobe)
 
 .control
 let grid = 50p
+let half = supply/2
 set found = 0
 set trip = 0
 set first_low = 1
@@ -50,9 +61,12 @@ set strobe_count = $&strobes
 * find the trip in two passes, 1 mV steps then 0.1 mV steps around the bracket
 set pass = 1
 while $pass <= 2
-  let t_stop = t_strobe + $strobe_count*period
+  let t_stop = t_fall + ($strobe_count + 0.5)*period
   tran $&grid $&t_stop 0 20p
+  meas tran strobe_at when v(strobe)=$&half rise=1
+  set strobe_time = $&strobe_at
   linearize v(inp) v(inn) v(outp)
+  let t_strobe = $strobe_time
   let vdiff = v(inp) - v(inn)
   let vout = v(outp)
   let below = 0
@@ -62,9 +76,9 @@ while $pass <= 2
   * sample the input at each strobe's mid edge and the decision just before it falls
   let k = 1
   while k < $strobe_count
-    let at_input = floor((t_strobe + k*period + t_edge/2)/grid + 0.5)
+    let at_input = floor((t_strobe + k*period)/grid + 0.5)
     let at_output = floor((t_strobe + k*period + period/2 - 0.3n)/grid + 0.5)
-    let previous = floor((t_strobe + (k-1)*period + t_edge/2)/grid + 0.5)
+    let previous = floor((t_strobe + (k-1)*period)/grid + 0.5)
     let previous_out = floor((t_strobe + (k-1)*period + period/2 - 0.3n)/grid + 0.5)
     if k = 1
       if vout[previous_out] > supply/2
