@@ -8,10 +8,10 @@ XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.5
 XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 5x reference, wide for headroom at ss_cold
 
 * Preamplifier
-XM1 pre_n inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; area set by offset, four fingers halve the output junction
-XM2 pre_p inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; area set by offset, four fingers halve the output junction
-XRL1 vdd pre_n vss sky130_fd_pr__res_high_po w=0.35 l=14 ; 0.5 ns output time constant, so the preamp recovers from the 64 LSB step before the next strobe
-XRL2 vdd pre_p vss sky130_fd_pr__res_high_po w=0.35 l=14 ; 0.5 ns output time constant, so the preamp recovers from the 64 LSB step before the next strobe
+XM1 pre_n inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.45 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 0.45 um long for offset, four fingers halve the output junction
+XM2 pre_p inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.45 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 0.45 um long for offset, four fingers halve the output junction
+XRL1 vdd pre_n vss sky130_fd_pr__res_high_po w=0.35 l=22 ; gain about 10, which divides the latch offset
+XRL2 vdd pre_p vss sky130_fd_pr__res_high_po w=0.35 l=22 ; gain about 10, which divides the latch offset
 
 * Miller neutralization
 * Each input drives an off device on the opposite output, source tied to drain, whose two overlaps
@@ -25,9 +25,8 @@ XMSP strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 
 * Output equalizer
 * The preamp outputs are shorted from the strobe's fall until the DAC has moved, so that after a
-* saturating step they settle from zero rather than from their full swing. strobe_late releases
-* the short through six long-channel inverters, about 1.7 ns at ss_cold, which follow the DAC
-* and leave the preamp about 1.4 ns to settle before the next strobe.
+* saturating step they settle from zero rather than from their full swing. Six long-channel
+* inverters release the short about 1.7 ns after the fall at ss_cold, and follow the DAC over corners.
 XMD1N sl1 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD1P sl1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.55 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMD2N sl2 sl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -54,13 +53,13 @@ XMR1 di_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMR2 di_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset within the 3.1 ns low phase
 
 * Latch second stage
-XMPT ptail strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the latch PMOS for fast regeneration
-XMP1 lat_p lat_n ptail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x NMOS for balanced regeneration
-XMP2 lat_n lat_p ptail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x NMOS for balanced regeneration
-XMN3 lat_p lat_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, offset divided by both gains
-XMN4 lat_n lat_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, offset divided by both gains
-XMI1 lat_p di_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; holds the latch low in reset, light on di
-XMI2 lat_n di_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; holds the latch low in reset, light on di
+XMPT ptail strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the latch PMOS for fast regeneration
+XMP1 lat_p lat_n ptail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2x NMOS, widened with it for offset
+XMP2 lat_n lat_p ptail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2x NMOS, widened with it for offset
+XMN3 lat_p lat_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; widened for offset, which only the preamp gain divides
+XMN4 lat_n lat_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; widened for offset, which only the preamp gain divides
+XMI1 lat_p di_p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; holds the latch low in reset, widened for offset
+XMI2 lat_n di_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; holds the latch low in reset, widened for offset
 
 * Set and reset inverters
 XMSN1 set_b lat_p vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; light load on the latch
