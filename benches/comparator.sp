@@ -5,7 +5,7 @@
 .param rdrv = 300
 .param small = 1m
 
-* top-plate levels before the move, trimmed by the first pass to leave exactly 1 mV after it
+* top-plate levels before the move, trimmed by the first two runs to leave exactly 1 mV after it
 .param rest_high = -399m
 .param rest_low = 399m
 
@@ -27,12 +27,14 @@ VSEL select_src 0 pwl(0 0 {t_start+2*period+t_logic} 0 {t_start+2*period+t_logic
 VIDLE idle_src 0 0
 
 * Case high, -399 mV moved up by 64 LSB
-* the top plates keep their level through 1 Gohm in place of the sampling switch
 RSENH strobe_en_src strobe_en_high {rdrv}
 RREQH idle_src trk_req_high {rdrv}
+* dl_in and dl_out are joined in place of the delay line, which only the track path uses
 XCLKH clk trk_req_high strobe_en_high dl_high dl_high trk_high trkb_high strobe_high vdd 0 clock_buffer
+* bootstrap switch gates, estimated
 CTRKH trk_high 0 8f
 CTRKBH trkb_high 0 35f
+* the top plates keep their level through 1 Gohm in place of the sampling switch
 VTPH tp_high_src 0 {vcm+rest_high/2}
 VTNH tn_high_src 0 {vcm-rest_high/2}
 RTPH tp_high_src topp_high 1G
@@ -75,6 +77,7 @@ CLNL outn_low 0 12f
 
 .control
 let half = supply/2
+let from_period = t_start + period
 let from_move = t_start + 2*period
 let from_strobe = t_start + 2.5*period
 let t_stop = t_start + 4*period
@@ -124,7 +127,7 @@ meas tran t_low trig v(strobe_low) val=$&half rise=1 td=$&from_strobe targ v(out
 meas tran strobe_width trig v(strobe_high) val=$&half rise=1 td=$&from_strobe targ v(strobe_high) val=$&half fall=1 td=$&from_strobe
 
 * Preamp tail current over one whole strobe period
-meas tran tail_avg avg @m.xcmph.xmt.msky130_fd_pr__nfet_01v8[id] from=$&t_start to=$&from_move
+meas tran tail_avg avg @m.xcmph.xmt.msky130_fd_pr__nfet_01v8[id] from=$&from_period to=$&from_move
 
 let t_sd_ns = t_sd*1e9
 let input_high_mv = input_high*1e3

@@ -20,7 +20,7 @@
 
 VDD vdd 0 {vdd}
 
-* DAC top plates, 180 ohm and 2.4 pF as in the decision bench
+* DAC top plates, 180 ohm and 2.4 pF
 VINP inp_src 0 pwl(0 {vcm+d_zero/2} {t_stop} {vcm+d_end/2})
 VINN inn_src 0 pwl(0 {vcm-d_zero/2} {t_stop} {vcm-d_end/2})
 RSP inp_src inp 180
