@@ -35,7 +35,7 @@ proc nand {a b out mid wn wp} {
         [list type nfet w $wn l 0.15 nf 1 sd [list $mid vss] gate $b body vss]]
 }
 
-# Clock phases, retiming flop and strobe delay
+# Clock phases, retiming flop, strobe delay and strobe enable latch
 # The flop is drawn from its output back, so dl_in stays short at the left edge,
 # and the strobe path ends at the right edge, where strobe and strobe_en leave.
 set flop_row [concat \
@@ -50,9 +50,17 @@ set flop_row [concat \
     [inv masterb masterfb 0.42 0.84] \
     [inv master masterb 0.42 0.84] \
     [tg trk_req master ckb ck] \
-    [inv ckb sd1 0.42 0.84 0.5] \
-    [inv sd1 sd2 0.42 0.84 0.5] \
-    [nand sd2 strobe_en strobeb strobe_mid 0.84 0.84] \
+    [inv ckb sd1 0.42 0.84 0.55] \
+    [inv sd1 sd2 0.42 0.84 0.55] \
+    [inv sd2 sd3 0.42 0.84 0.55] \
+    [inv sd3 sd4 0.42 0.84 0.55] \
+    [inv sd4 sdb 0.42 0.84] \
+    [inv sdb sdd 0.42 0.84] \
+    [tg strobe_en enl sdb sdd] \
+    [inv enl enlb 0.42 0.84] \
+    [inv enlb enlq 0.42 0.84] \
+    [tg enlq enl sdd sdb] \
+    [nand sdd enlq strobeb strobe_mid 0.84 0.84] \
     [inv strobeb strobe 1 2]]
 
 # Non-overlapping track buffer
