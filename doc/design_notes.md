@@ -98,7 +98,7 @@ The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one 
 
 **Shared routing tracks shorted nets.** Nets whose spans do not overlap share a track, so a track that was extended afterwards (to reach the bootstrap capacitor or a strap of the switch pair) ran into the next net on it, which shorted cbn to vdd and trkb to cbn. Every port net now gets its own track out to a column at the cell's left edge, and both plates of the bootstrap capacitor are reached on metal 4.
 
-**Clock path delays doubled by wiring.** Each device of the clock buffer sits in its own guard ring and reaches shared routing channels above and below its row, so a local node carries 5 to 20 fF of wiring against 3 to 5 fF of gate load. In the first drawing ckb had 29 fF, dl_in 22 fF and strobe 24 fF. The delay line testbench of that time (extracted delay line, clock buffer and switch) gave t_sd = 1.81 ns at ss_cold against 0.70 ns on the schematic. The outputs that leave the buffer were then moved to the row ends (dl_in 6 fF, strobe 3.5 fF, ckb 21 fF). The buffer was redrawn once more with the strobe enable latch and the six-stage strobe delay. A copy of the earlier delay line testbench at a fixed code of 127, run on that drawing, gives t_sd = 2.24 ns at tt and 3.50 ns at ss_cold (extracted) against 0.94 and 1.40 ns (schematic), and a sampling edge 1.82 and 2.86 ns after clk against 0.89 and 1.32 ns. At ss_cold the strobe then comes after the next rising edge. The taps of the delay line carry 25 fF of wiring each against the 7 fF estimated, which adds about 0.36 ns at tt. Both delays are open: the timing table in invar-twin architecture (Conversion timing) needs a denser clock buffer, with shared diffusion and local metal 1, or a strobe chain sized against the extracted loads.
+**Clock path delays doubled by wiring.** Each device of the clock buffer sits in its own guard ring and reaches shared routing channels above and below its row, so a local node carries 5 to 20 fF of wiring against 3 to 5 fF of gate load. In the first drawing ckb had 29 fF, dl_in 22 fF and strobe 24 fF. The delay line testbench of that time (extracted delay line, clock buffer and switch) gave t_sd = 1.81 ns at ss_cold against 0.70 ns on the schematic. The outputs that leave the buffer were then moved to the row ends (dl_in 6 fF, strobe 3.5 fF, ckb 21 fF). The buffer was redrawn once more with the strobe enable latch and the six-stage strobe delay. A copy of the earlier delay line testbench at a fixed code of 127, run on that drawing, gives t_sd = 2.24 ns at tt and 3.50 ns at ss_cold (extracted) against 0.94 and 1.40 ns (schematic), and a sampling edge 1.82 and 2.86 ns after clk against 0.89 and 1.32 ns. At ss_cold the strobe then comes after the next rising edge, and the converter testbench on the extracted leaves reads a largest code error of 114 LSB at ss_cold, against 4 LSB at tt. The taps of the delay line carry 25 fF of wiring each against the 7 fF estimated, which adds about 0.36 ns at tt. Both delays are open: the timing table in invar-twin architecture (Conversion timing) needs a denser clock buffer, with shared diffusion and local metal 1, or a strobe chain sized against the extracted loads.
 
 **First track window of the core testbench not settled.** In the first whole run of the clock core at ss_hot, the sampler script stopped on channel 1's first step, because the top plate was still slewing from its operating-point level when the input stepped. The step came 3 ns after the window's clock edge, and the drawn clock path at ss_hot opens the switch about 2.6 ns after that edge, so the plate had 0.4 ns to cover a level change of 0.4 V. Each level is now held for two windows, the first of which only settles the plates. The track phase rises later than it falls, because the non-overlapping buffer raises trk only once trkb has fallen, and at ss_cold it rises 4.3 ns after the clock edge (core_sampler, extracted). The input therefore steps 5.8 ns into the second window, which leaves 1.5 ns of tracking before the step at ss_cold and ends the 7 ns settling window 1.0 ns before track falls at ff_hot.
 
