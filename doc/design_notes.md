@@ -32,7 +32,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Comparator testbench blind to recovery.** The testbench decided 1 mV inputs that followed other 1 mV inputs, with the strobe at an assumed two thirds of t_logic, so it passed at every corner while the converter failed at ss_cold. It now strobes the comparator from the clock buffer and moves the DAC itself by 64 LSB, from -399 mV in one copy and from +399 mV in another. Because the array's gain error leaves 6 to 12 mV instead of 1 mV after a nominal move, two trimming runs set the level before the move, and the run stops if the level at the strobe misses 1 mV by more than 20 uV.
 
-**Offset sigma above 3 mV once the clock buffer was in the testbench.** Strobing the offset testbench from the clock buffer put its devices ahead of the comparator's in the netlist, which changed the comparator's mismatch draws. Over the new 30 samples at tt, sigma was 3.45 mV, with samples at 7.8 and 9.7 mV. The old testbench with an idle clock buffer added gave the same offsets within 0.1 mV, so the rise came from the draws and not from the testbench or the equalizer. In the 9.7 mV sample the input pair's thresholds differed by 7.0 mV. In another sample the latch's second-stage devices differed by 27 to 35 mV, and only the preamplifier gain of about 6 divides them. Because the equalizer now handles recovery, the loads went back to about 22 kohm (22 um, gain about 10), the input pair was lengthened to 0.45 um, and the second-stage devices were doubled in width. Sigma is now 2.46 mV over 30 samples at tt (schematic). The input capacitance rose from 48.6 to 64.1 fF a side at tt, measured small-signal at vcm with the strobe low (the 43 to 44.5 fF above came from another method). In the converter testbench the gain error is now 2.90% at tt, 2.33% at ss_cold (2.05% before) and 3.61% at ff_cold, where the largest raw code error reaches the 4 LSB limit (schematic). This margin is still open.
+**Offset sigma above 3 mV once the clock buffer was in the testbench.** Strobing the offset testbench from the clock buffer put its devices ahead of the comparator's in the netlist, which changed the comparator's mismatch draws. Over the new 30 samples at tt, sigma was 3.45 mV, with samples at 7.8 and 9.7 mV. The old testbench with an idle clock buffer added gave the same offsets within 0.1 mV, so the rise came from the draws and not from the testbench or the equalizer. In the 9.7 mV sample the input pair's thresholds differed by 7.0 mV. In another sample the latch's second-stage devices differed by 27 to 35 mV, and only the preamplifier gain of about 6 divides them. Because the equalizer now handles recovery, the loads went back to about 22 kohm (22 um, gain about 10), the input pair was lengthened to 0.45 um, and the second-stage devices were doubled in width. Sigma is now 2.46 mV over 30 samples at tt (schematic). The input capacitance rose from 48.6 to 64.1 fF a side at tt, measured small-signal at vcm with the strobe low (the 43 to 44.5 fF above came from another method). In the converter testbench the gain error is now 2.90% at tt, 2.33% at ss_cold (2.05% before) 3.61% at ff_cold and 3.57% at ff_hot, where the largest raw code error reaches the 4 LSB limit (schematic). This margin is still open.
 
 **Timestep too small at ff.** With a 2 ps transient step, ngspice stopped at the strobe's falling edge at both ff corners. The comparator testbench uses 4 ps.
 
