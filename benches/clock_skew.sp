@@ -50,11 +50,11 @@ XSW2 inp inn outp2 outn2 trk2 trkb2 vdd 0 bootstrap_switch
 Vcm cmsrc 0 {vcm}
 Rinp cmsrc inp 50
 Rinn cmsrc inn 50
-* DAC arrays, 256 half-LSB units of about 8 fF a side
-CDACP1 outp1 0 2p
-CDACN1 outn1 0 2p
-CDACP2 outp2 0 2p
-CDACN2 outn2 0 2p
+* DAC arrays, 256 half-LSB units of about 12 fF a side
+CDACP1 outp1 0 3.1p
+CDACN1 outn1 0 3.1p
+CDACP2 outp2 0 3.1p
+CDACN2 outn2 0 3.1p
 * comparator strobe inputs, estimated
 CSTB1 strobe1 0 20f
 CSTB2 strobe2 0 20f

@@ -1,13 +1,13 @@
 Delay line code sweep
 
 * Bench timing
-* One code a clock cycle. The input rises at the start of each cycle and the code for that
-* cycle arrives a quarter cycle later, while the loaded taps are low. The input then falls
-* at mid-cycle, the sampling edge's polarity, and its delay to the output is that code's.
+* One code a clock cycle. The line's input rises at the start of each cycle and the code for
+* that cycle arrives 0.35 cycle later, once the loaded taps are low. The input then falls at
+* mid-cycle, the sampling edge's polarity, and its delay to the output is that code's.
 .param tper = 6.25n
 .param tstart = 2n
 .param rdrv = 300
-.param tcode = {tstart + tper/4}
+.param tcode = {tstart + 0.35*tper}
 
 * Supply
 Vsup vdd 0 {vdd}
@@ -19,7 +19,7 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 .ends bench_inv
 
 * Input, driven as the clock buffer's flop output stage drives it
-Vin insrc 0 pulse(0 {vdd} {tstart} {t_edge} {t_edge} {tper/2 - t_edge} {tper})
+Vin insrc 0 pulse({vdd} 0 {tstart} {t_edge} {t_edge} {tper/2 - t_edge} {tper})
 Rin insrc inb 100
 XDRV inb dl_in vdd 0 bench_inv wn=1.5 wp=1.5
 

@@ -20,13 +20,13 @@
 
 VDD vdd 0 {vdd}
 
-* DAC top plates, 180 ohm and 2.4 pF
+* DAC top plates, 180 ohm and 3.1 pF
 VINP inp_src 0 pwl(0 {vcm+d_zero/2} {t_stop} {vcm+d_end/2})
 VINN inn_src 0 pwl(0 {vcm-d_zero/2} {t_stop} {vcm-d_end/2})
 RSP inp_src inp 180
 RSN inn_src inn 180
-CTP inp 0 2.4p
-CTN inn 0 2.4p
+CTP inp 0 3.1p
+CTN inn 0 3.1p
 
 * Strobe from the channel's own clock buffer
 * clk starts high so that the enable latch is transparent at the operating point, and strobe_en

@@ -69,17 +69,30 @@ wrdata sampler.dat v(topp) v(topn) v(inp_src) v(inn_src) v(trk)
 
 * Collect every device's terminal voltages, both halves, over the whole run
 * the capacitors' plate voltages are counted with the drain-to-source list
+* the inner nets are named in full, so that they keep their names in an extracted switch
+let g_p = v(xdut.xp.g)
+let cbp_p = v(xdut.xp.cbp)
+let cbn_p = v(xdut.xp.cbn)
+let pg_p = v(xdut.xp.pg)
+let mida_p = v(xdut.xp.mida)
+let midb_p = v(xdut.xp.midb)
+let g_n = v(xdut.xn.g)
+let cbp_n = v(xdut.xn.cbp)
+let cbn_n = v(xdut.xn.cbn)
+let pg_n = v(xdut.xn.pg)
+let mida_n = v(xdut.xn.mida)
+let midb_n = v(xdut.xn.midb)
 let gate_stress_max_v = 0
 let drain_stress_max_v = 0
 foreach side p n
   let vin = v(in{$side})
   let vout = v(top{$side})
-  let g = v(xdut.x{$side}.g)
-  let cbp = v(xdut.x{$side}.cbp)
-  let cbn = v(xdut.x{$side}.cbn)
-  let pg = v(xdut.x{$side}.pg)
-  let mida = v(xdut.x{$side}.mida)
-  let midb = v(xdut.x{$side}.midb)
+  let g = g_{$side}
+  let cbp = cbp_{$side}
+  let cbn = cbn_{$side}
+  let pg = pg_{$side}
+  let mida = mida_{$side}
+  let midb = midb_{$side}
   let supply = v(vdd)
   let on = v(trk)
   let off = v(trkb)

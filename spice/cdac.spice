@@ -1,9 +1,9 @@
 * Split-capacitor differential DAC
 
-* Half-LSB unit, 9.2 fF nominal
-* 2 um square keeps the array near 2.4 pF a side
+* Half-LSB unit, 12 fF nominal
+* 2.3 um square, about 3.1 pF a side, holds the top-plate parasitic near 3% at ff_cold
 .subckt mim_x1 top bot
-XC top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC top bot sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 .ends mim_x1
 
 * Binary groups of unit instances
@@ -39,7 +39,7 @@ XB top bot mim_x32
 
 * Bottom-plate driver between the references
 * Input low gives vrefp, high gives vrefn
-* Widths scale with the half's units for equal settling
+* Widths scale with the half's units for equal settling, 1.3x the first cut with the larger unit
 .subckt ref_driver in out vrefp vrefn vss wn=0.42 wp=0.42
 XMP out in vrefp vrefp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 XMN out in vrefn vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -73,49 +73,49 @@ XDNB dnb botnb vrefp vrefn vss ref_driver wn={wn} wp={wp}
 
 * bit 6, 64 LSB
 * local inverters sized for two 22 um driver gates, about 80 fF
-XD6 up6 dn6 pa6 pb6 na6 nb6 vrp vrn vdd vss cdac_drivers wn=6 wp=16 wbn=2 wbp=4
+XD6 up6 dn6 pa6 pb6 na6 nb6 vrp vrn vdd vss cdac_drivers wn=8 wp=21 wbn=2.6 wbp=5.2
 XCpa6 topp pa6 mim_x64
 XCpb6 topp pb6 mim_x64
 XCna6 topn na6 mim_x64
 XCnb6 topn nb6 mim_x64
 
 * bit 5, 32 LSB
-XD5 up5 dn5 pa5 pb5 na5 nb5 vrp vrn vdd vss cdac_drivers wn=3 wp=8 wbn=1 wbp=2
+XD5 up5 dn5 pa5 pb5 na5 nb5 vrp vrn vdd vss cdac_drivers wn=4 wp=10.5 wbn=1.3 wbp=2.6
 XCpa5 topp pa5 mim_x32
 XCpb5 topp pb5 mim_x32
 XCna5 topn na5 mim_x32
 XCnb5 topn nb5 mim_x32
 
 * bit 4, 16 LSB
-XD4 up4 dn4 pa4 pb4 na4 nb4 vrp vrn vdd vss cdac_drivers wn=1.5 wp=4
+XD4 up4 dn4 pa4 pb4 na4 nb4 vrp vrn vdd vss cdac_drivers wn=2 wp=5.2
 XCpa4 topp pa4 mim_x16
 XCpb4 topp pb4 mim_x16
 XCna4 topn na4 mim_x16
 XCnb4 topn nb4 mim_x16
 
 * bit 3, 8 LSB
-XD3 up3 dn3 pa3 pb3 na3 nb3 vrp vrn vdd vss cdac_drivers wn=0.75 wp=2
+XD3 up3 dn3 pa3 pb3 na3 nb3 vrp vrn vdd vss cdac_drivers wn=1 wp=2.6
 XCpa3 topp pa3 mim_x8
 XCpb3 topp pb3 mim_x8
 XCna3 topn na3 mim_x8
 XCnb3 topn nb3 mim_x8
 
 * bit 2, 4 LSB
-XD2 up2 dn2 pa2 pb2 na2 nb2 vrp vrn vdd vss cdac_drivers wn=0.42 wp=1
+XD2 up2 dn2 pa2 pb2 na2 nb2 vrp vrn vdd vss cdac_drivers wn=0.55 wp=1.3
 XCpa2 topp pa2 mim_x4
 XCpb2 topp pb2 mim_x4
 XCna2 topn na2 mim_x4
 XCnb2 topn nb2 mim_x4
 
 * bit 1, 2 LSB
-XD1 up1 dn1 pa1 pb1 na1 nb1 vrp vrn vdd vss cdac_drivers wn=0.42 wp=0.5
+XD1 up1 dn1 pa1 pb1 na1 nb1 vrp vrn vdd vss cdac_drivers wn=0.55 wp=0.65
 XCpa1 topp pa1 mim_x2
 XCpb1 topp pb1 mim_x2
 XCna1 topn na1 mim_x2
 XCnb1 topn nb1 mim_x2
 
 * bit 0, 1 LSB
-XD0 up0 dn0 pa0 pb0 na0 nb0 vrp vrn vdd vss cdac_drivers wn=0.42 wp=0.42
+XD0 up0 dn0 pa0 pb0 na0 nb0 vrp vrn vdd vss cdac_drivers wn=0.55 wp=0.55
 XCpa0 topp pa0 mim_x1
 XCpb0 topp pb0 mim_x1
 XCna0 topn na0 mim_x1

@@ -20,8 +20,6 @@ For ff_hot_lowv the process and the supply point to different locked corners. It
 
 Run `make crossed` from the project's root. It runs each testbench in CROSSED_BENCHES once at each crossed corner with `signoff sim`, two runs at a time (`make crossed CROSSED_JOBS=1` runs one at a time), and leaves the runs and a table for each testbench in build/crossed/BENCH/spec. The target runs every testbench and then exits non-zero if any row was missed.
 
-The delay line sweep is not in CROSSED_BENCHES yet. To add it, append delay_line to that list, and fill in its rows in the table below.
-
 ## Results
 
 The figures come from one `make crossed` run of the comparator and sampler testbenches on the schematics, kept in build/crossed. The ten runs took 238 s of CPU time in all, one run at a time, nearly all of it in the sampler runs.
@@ -30,18 +28,18 @@ The figures come from one `make crossed` run of the comparator and sampler testb
 |---|---|---|---|
 | sf_cold | comparator | decision_ns 0.482 | comparator_decision met |
 | sf_cold | sampler | bandwidth_mhz 349.2, stress_excess_mv 99.4 | sampler_bandwidth met, bootstrap_stress missed |
-| sf_cold | delay_line | not run yet | delay_monotonic, delay_max_step, delay_range |
+| sf_cold | delay_line (extracted) | min_step_ps 4.03, max_step_ps 5.01, range_ps 583.9 | delay_monotonic met, delay_max_step missed, delay_range met |
 | fs_cold | comparator | decision_ns 0.438 | comparator_decision met |
 | fs_cold | sampler | bandwidth_mhz 343.2, stress_excess_mv 73.9 | sampler_bandwidth met, bootstrap_stress missed |
-| fs_cold | delay_line | not run yet | delay_monotonic, delay_max_step, delay_range |
+| fs_cold | delay_line (extracted) | min_step_ps 1.974, max_step_ps 2.842, range_ps 307.3 | all three met |
 | ff_hot_lowv | comparator | decision_ns 0.343 | comparator_decision met |
 | ff_hot_lowv | sampler | bandwidth_mhz 382.4, stress_excess_mv 52.8 | sampler_bandwidth met, bootstrap_stress missed |
-| ff_hot_lowv | delay_line | not run yet | delay_monotonic, delay_max_step, delay_range |
+| ff_hot_lowv | delay_line (extracted) | min_step_ps 2.718, max_step_ps 3.346, range_ps 382.6 | all three met |
 | ss_cold_lowrc | comparator | decision_ns 0.542 | comparator_decision met |
 | ss_cold_lowrc | sampler | bandwidth_mhz 359.2, stress_excess_mv 110.8 | sampler_bandwidth met, bootstrap_stress missed |
-| ss_cold_lowrc | delay_line | not run yet | delay_monotonic, delay_max_step, delay_range |
+| ss_cold_lowrc | delay_line (extracted) | min_step_ps 3.185, max_step_ps 4.159, range_ps 460.8 | all three met |
 | ff_cold_highrc | comparator | decision_ns 0.235 | comparator_decision met |
 | ff_cold_highrc | sampler | bandwidth_mhz 393.7, stress_excess_mv 62.7 | sampler_bandwidth met, bootstrap_stress missed |
-| ff_cold_highrc | delay_line | not run yet | delay_monotonic, delay_max_step, delay_range |
+| ff_cold_highrc | delay_line (extracted) | min_step_ps 2.064, max_step_ps 2.714, range_ps 313.9 | all three met |
 
-No block misses a row of the specification at a crossed corner. The bootstrap_stress row, a project row, is missed here as it is at every locked corner. At sf_cold, fs_cold and ss_cold_lowrc the figure is the clock buffer's trk dipping below ground as it starts to rise, which MP2 sees from gate to source. At ff_hot_lowv and ff_cold_highrc it is the bootstrap's own top-plate bump at the start of track, 3 and 9 mV beyond the clock buffer's overshoot on trkb. The design notes give the cause.
+The comparator and sampler rows were run on the schematics before the comparator was resized for offset and the DAC unit grew to 2.3 um, and were not run again since. The delay-line rows come from a later `signoff sim benches/crossed_corners.toml delay_line` run (crossed-dl2) on the extracted delay line. At sf_cold, where slow NMOS and fast PMOS meet a low supply and cold, the largest step is 5.01 ps against the specification's 5 ps, a miss of 0.2% that stands in the open items. The range there is 584 ps, twice the typical, so the unit loads give more than they need at that corner. No other block misses a row of the specification at a crossed corner. The bootstrap_stress row, a project row, is missed here as it is at every locked corner. At sf_cold, fs_cold and ss_cold_lowrc the figure is the clock buffer's trk dipping below ground as it starts to rise, which MP2 sees from gate to source. At ff_hot_lowv and ff_cold_highrc it is the bootstrap's own top-plate bump at the start of track, 3 and 9 mV beyond the clock buffer's overshoot on trkb. The design notes give the cause.

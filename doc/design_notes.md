@@ -6,13 +6,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Gate-discharge device over-stressed.** With a single protection NMOS (gate at vdd) above the discharge device, the protection device's drain-to-source voltage reached 2.0 V at tt while tracking a 1.3 V input, because its source cannot rise above vdd less a threshold while the boosted gate sits near 2.9 V. The stack is now three high. The top device's gate is on the bootstrap capacitor's top plate, so its source follows the boosted gate, and the largest drain-to-source voltage in the stack fell to 1.30 V.
 
-**Track-start transient above vdd.** At the start of track the capacitor's top plate is pushed about 20 mV above vdd while the switch gate dips about 30 mV below ground, so the top-plate PMOS sees 1.85 V for about 40 ps at tt (3% over vdd) and 2.01 V at both ff corners (2% over their 1.98 V). A faster bottom-plate discharge device lowered it from 1.88 V. It is still open and printed by the sampler testbench as `gate_stress_max_v`.
+**Track-start transient above vdd.** At the start of track the capacitor's top plate is pushed about 20 mV above vdd while the switch gate dips about 30 mV below ground, so the top-plate PMOS sees 1.85 V for about 40 ps at tt (3% over vdd) and 2.01 V at both ff corners (2% over their 1.98 V). A faster bottom-plate discharge device lowered it from 1.88 V. It was measured with trk and trkb switching together from ideal sources, and the two entries below replace it.
 
 **Tracking bandwidth short of its budget at ss.** A 12 um switch gave 171 MHz at ss_hot, which met the 160 MHz limit but not the 250 MHz budget. The switch resistance dominated the 0.9 ns time constant, so the switch was widened to 20 um with a 350 fF bootstrap capacitor, which gave 214 MHz at ss_hot. The DAC's bottom-plate drivers are in the tracking path too, and are the next place to look.
 
 **Bottom plate dragged below ground by the clock buffer's non-overlap.** The track-start transient above was found with trk and trkb switching together from ideal sources. Driven from the clock buffer, trkb falls about 150 ps before trk rises, so the bottom plate floats when MPT first connects the top plate to the switch gate. Charging the gate from the floating capacitor pulled both plates down, the bottom plate to about -0.4 V and pg with it through MN5, so MN5 and MP2 saw 2.20 V at tt and 2.39 V at ff_cold, 0.38 to 0.41 V over vdd at all five corners (sampler testbench, schematic). MP1 was widened from 3 to 16 um, so it holds the top plate at vdd while the gate takes its first charge. MPT was narrowed from 4 to 1.5 um, so the gate charges more slowly, and MN3 was widened from 4 to 8 um, so the bottom plate follows the input once g passes a threshold. The narrower MPT left pg with less capacitance against the kick that the trk edge couples into it, and pg sits a full vdd above g in hold, so MN5 and MP2 went to minimum width and pg got a 9 fF MIM load to ground. The largest excess fell to 53 to 111 mV, and the tracking bandwidth is 229 MHz at ss_hot, its worst corner. The whole converter reads as before, 0.48 LSB after the fit at tt and 1.70 LSB at ss_cold, with its sampling edge 0.80 and 1.24 ns after clk (converter testbench, schematic).
 
 **Excess left by the clock buffer's edges.** What remains (sampler testbench, schematic: 55 mV at tt, 111 mV at ss_cold, 53 mV at ss_hot, 61 mV at ff_cold, 59 mV at ff_hot) is set by the drive. The clock buffer's output inverters kick trkb about 55 mV above vdd as it starts to fall, and trk 110 mV below ground at ss_cold as it starts to rise. MN1 and MNOFF (gate on trkb, source on ground) and MP2 (gate on trk, source on vdd) see that kick whole. In hold, eight device pairs sit at exactly vdd (pg to g and cbp to g among them), so any edge coupling takes them over it, and no sizing meets the bootstrap_stress row. At tt and the ss corners the figure is the drive's own overshoot. At the ff corners the top plate bumps up at the rise of trk while g still sits about 30 mV below ground from the fall of trkb, which reaches 8 to 13 mV beyond the drive's overshoot. The row is open.
+
+**Stress probes lost in the extracted switch.** The sampler testbench built the inner net names of each side in a loop at run time (`v(xdut.x{$side}.g)`), which the sign-off cannot map to the extracted switch's net names, so the run stopped with an ngspice error. The testbench now names every inner net in full once and loops over copies.
 
 ## Delay line and clock buffer
 
@@ -44,6 +46,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **References settled only through an ideal resistor.** The converter testbench fed vrefp and vrefn through 10 ohm against about 3 pF of on-chip decoupling a rail, and the vrefn decoupling was a PMOS on vdd, which coupled supply noise into vrefn. Through a real pin (1 to 2 nH of bond wire) such a rail rings near 2 GHz. Each array now has its own reference filter, a 20 ohm poly resistor into 40 pF a rail (an inverted NMOS on vrefp, and on vrefn a PMOS in accumulation with its well on vss). With the other channel's filter in parallel the resistors damp a 2 nH bond wire, and the testbench now feeds each reference from an off-chip source with 100 nF at the package, 2 nH and 0.5 ohm. At tt (run lead-convB-tt, schematic) the codes were the same as with the ideal feed, and the largest excursions of the filtered rails over the run were 14 mV on vrefp and 36 mV on vrefn.
 
+**Gain error left no margin at ff_cold.** Once the comparator's input pair was lengthened for offset, its input capacitance rose to about 64 fF a side, and the top-plate parasitic against the 2.4 pF array gave a gain error of 3.61% at ff_cold, where the raw code error reached the 4 LSB of function_corners (converter testbench, schematic). The unit capacitor went from 2 to 2.3 um square (about 3.1 pF a side) and every bottom-plate driver 1.3 times wider, so that the DAC settles as before. At ff_cold the gain error fell to 2.92% and the raw code error to 3 LSB, and at ss_cold the fitted error was 0.49 LSB (runs u23d-conv at each corner, schematic, with the other blocks as they were then). The top-plate parasitic is still above its 2.5% budget at ff_cold, and 1 LSB of margin remains to function_corners there. The sampler's bandwidth fell from 229 to 200 MHz at ss_hot (schematic), still above the specification's 160 MHz.
+
 **Largest bits driven straight from the controller's wires.** The bridges drove the MSB drivers' gates (about 40 fF) directly, while t_logic and t_edge were taken for a buf_2 into 30 fF. Every bit now has two local inverters in front of its drivers, sized up for bits 6 and 5, so the controller's wire sees one small gate.
 
 ## Testbench run time
@@ -59,6 +63,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 The solver change moved no code. The power moved by 1.3%, which is the integration of the supply current over a coarser grid. With its own levels each channel fits a different set, so the fitted figure changed by 0.01 LSB, and every code matched the ideal or the earlier error.
 
 **Delay sweep over its CPU budget.** The sweep stepped one code every two cycles through the whole clock path with the bootstrap switch and its DAC load, and took about 20 minutes a corner in CI. It now steps one code a cycle on the delay line alone, driven by an inverter of the clock buffer's output size and loaded by the track buffer's input stages, and times the falling edge, which is the sampling edge's polarity. At tt (schematic) it took 2.3 CPU-minutes against 6.7 for the earlier sweep run alone. The smallest step went from 1.975 to 2.038 ps, the largest from 2.581 to 2.423 ps and the range from 285.1 to 283.3 ps. The 127 steps differ by 0.11 ps rms and at most 0.36 ps between the two sweeps, which is the solver scatter of two sweeps, while the range is 0.6% shorter because the line's input edge now comes from the bench's driver.
+
+**Delay sweep timed the wrong edge of its driver.** The first one-code-a-cycle sweep drove the line through an inverting stage from a rising pulse, so the line's input fell at the start of each cycle and the next code arrived a quarter cycle later. At tt the edge had left the line by then, but on the extracted line at ss_cold the code changed while the edge was still in it, and code 127 read -4.9 ns. The source now falls at the start of the cycle, the line's input falls at mid-cycle, and the code arrives 0.35 cycle after the start, with the loaded taps low. The tt figures above come from the first sweep, which measured each code after its edge had left the line.
 
 **Clock-skew testbench.** The mismatch run of both clock paths measured channel 1 in its second frame. It now takes each channel's first frame, which ends the run at 13 cycles instead of 19, with KLU. Over three fixed-seed samples at tt the skews moved from 2.50, 1.13 and 7.75 ps to 3.14, 1.60 and 8.11 ps, and the CPU time from 75 to 50 s a sample.
 
