@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numeric models of the estimator. A second reading of the plan and the specification added cases S1 to S4. The table keeps each finding, its severity, the fix, and the testbench or run that covers it. "Waits" means the part that covers it is not built yet and the case stands in the open-items list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numeric models of the estimator. A second reading of the plan and the specification added cases S1 to S4, and a reading of the first whole converter added L1 to L7. The table keeps each finding, its severity, the fix, and the testbench or run that covers it. "Waits" means the part that covers it is not built yet and the case stands in the open-items list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,38 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The clock paths have no mismatch run, so a 40 ps sigma between the channels' instants would pass every row.
      - A fixed-seed mismatch testbench of both complete clock paths at code 64, with three sigma of the difference held to 80 ps.
      - Clock-skew testbench, 10 fixed-seed samples at tt, and the project row clock_skew_mismatch (three sigma at most 80 ps).
+   * - L1
+     - serious
+     - The first CI run took 3,984 s on 8 cores, about 330 CPU-minutes, with the converter testbench at 40 to 46 minutes a corner and the delay sweep at 20. It could not land on a 2-core machine.
+     - The converter testbench uses KLU and a 200 ps step, and each channel converts its own levels in 10 frames. The delay sweep steps one code a cycle on the line alone. The clock-skew testbench takes each channel's first frame. The figures before and after each change are in the design notes.
+     - The README's run section: each testbench's CPU time at tt, the total CPU time and the wall time of a whole CI run on a clean clone.
+   * - L2
+     - serious
+     - t_sd was held below t_logic, so at ss_cold the saturated preamplifier did not recover from the 64 LSB step in its 2.0 ns window (codes 66 and 189 read 63 and 192, 1.70 LSB fitted).
+     - A latch in the clock buffer passes strobe enable only between strobes, so t_sd is free of t_logic and now 0.91 ns at tt and 1.36 ns at ss_cold. A PMOS equalizes the preamplifier outputs from the strobe's fall until the DAC has moved. The comparator testbench strobes from the clock buffer and decides 1 mV right after a 64 LSB move of the real DAC.
+     - function_linearity_corners at every corner (0.58 LSB at ss_cold in the CI run of 2026-12-20, 0.63 LSB worst at ff_cold), and comparator_decision with overdrive recovery.
+   * - L3
+     - moderate
+     - The bootstrap stress was taken with trk and trkb switching together and without the stack's top device, and a printed figure with no row let a regression pass.
+     - The sampler testbench drives the switch from the clock buffer and measures every device of both sides. The real non-overlap dragged the bottom plate 0.4 V below ground, which a resized bootstrap mends. The project row bootstrap_stress holds the largest excess over vdd to 0 mV.
+     - bootstrap_stress at every corner. It is open at 53 to 63 mV (CI run of 2026-12-20, extracted switch), set by the clock buffer's own edge overshoot on trk and trkb.
+   * - L4
+     - moderate
+     - The comparator's input capacitance against the array's share of the 2.5% top-plate budget gave a gain error of 3.1% at ff_cold, and 3.6% once the input pair was lengthened for offset, with the raw code error at the 4 LSB limit.
+     - The DAC unit grew from 2 to 2.3 um square, about 3.1 pF a side, with drivers 1.3 times wider. With the extracted switch the gain error is 3.3 to 3.6% at the ff corners, still over the 2.5% budget, and the raw code error is exactly the 4 LSB that function_corners allows, so no margin remains.
+     - Converter testbench's printed gain error at ff_cold, and function_corners.
+   * - L5
+     - serious
+     - The references settled only because the converter testbench fed them through an ideal 10 ohm, and the vrefn decoupling sat on vdd.
+     - The IP takes each reference from a pad with up to 2 nH of bond wire and 100 nF off chip. Each array filters each reference through 20 ohm into 40 pF from vss (an inverted NMOS on vrefp, an accumulated PMOS with its well on vss on vrefn). The converter testbench models the bond wire and package at every corner.
+     - function_typical, function_corners and function_linearity_corners at every corner. The testbench prints the largest excursions of the filtered rails.
+   * - L6
+     - minor
+     - The bridges drove the MSB drivers' gates (about 40 fF) directly.
+     - Two local inverters in front of every bit's drivers, sized up for bits 6 and 5.
+     - Converter testbench at ss_cold.
+   * - L7
+     - minor
+     - The delay line was shown monotonic on nominal devices only.
+     - The configuration benches/corners.toml adds the delay rows over ten fixed-seed mismatch samples at tt, run by `make corners`.
+     - The delay rows over ten mismatch samples at tt, outside CI, on the extracted line: smallest step 0.34 ps, largest 4.94 ps (run l7-mismatch). The whole `make corners` has not been run.

@@ -16,70 +16,82 @@ The converter calibrates its own timing skew in the background with no reference
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (signoff 1.6c, 2026-12-20). Every block was simulated from its schematic with estimated wire loads, since no block is drawn yet. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons.
+The figures below come from one run of `.ci/run` on a clean clone (signoff 1.6c, 2026-12-20), before the planted bootstrap fault was given its layout build step. The delay line and the bootstrapped switch were simulated from their extracted layouts, and the clock buffer, the DAC and the comparator from their schematics. "Where" gives the corner of the worst figure, and "view" says what was extracted. Rows marked open stand in signoff/pending with their reasons.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Worst figure | Where, view | Status |
 |---|---|---|---|---|
-| comparator_decision | at most 1.5 ns | 0.5388 ns | ss_cold, schematic | met |
-| comparator_offset_sigma | at most 3 mV | 2.378 mV | tt, sigma of 30 samples, schematic | met |
-| delay_monotonic | at least 0 ps | 1.742 ps | ff_cold, schematic | met |
-| delay_max_step | at most 5 ps | 3.27 ps | ss_cold, schematic | met |
-| delay_range | at least 200 ps | 240 ps | ff_cold, schematic | met |
-| sampler_bandwidth | at least 160 MHz | 196.5 MHz | ss_cold, schematic | met |
+| comparator_decision | at most 1.5 ns | 0.534 ns | ss_hot, schematic | met |
+| comparator_offset_sigma | at most 3 mV | 2.47 mV | tt, sigma of 30 samples, schematic | met |
+| delay_monotonic | at least 0 ps | 2.064 ps | ff_cold, extracted | met |
+| delay_max_step | at most 5 ps | 4.159 ps | ss_cold, extracted | met |
+| delay_range | at least 200 ps | 313.9 ps | ff_cold, extracted | met |
+| sampler_bandwidth | at least 160 MHz | 177.4 MHz | ss_hot, switch extracted | met |
 | residual_skew_late | at most 8 ps | not run | | open, part not built |
 | residual_skew_early | at most 8 ps | not run | | open, part not built |
 | sndr | at least 43 dB | not run | | open, part not built |
 | model_delay_agreement | at most 3 ps | not run | | open, part not built |
-| power | at most 1.5 mW | 0.3902 mW | tt, schematic | met |
-| function_typical | at most 1.25 LSB | 0.4802 LSB | tt, schematic | met |
-| function_corners | at most 4 LSB | 3 LSB | tt, schematic | met |
-| logic_bench | at most 0 | not run | | open, part not built |
-| logic_bench_checks | at least 1000 | not run | | open, part not built |
-| logic_reset | at most 0 | not run | | open, part not built |
-| flow_route | at most 0 | not run | | open, part not built |
-| flow_setup_slow | at least 0 ns | not run | | open, part not built |
-| flow_hold_slow | at least 0 ns | not run | | open, part not built |
-| flow_setup_fast | at least 0 ns | not run | | open, part not built |
-| flow_hold_fast | at least 0 ns | not run | | open, part not built |
-| sndr_stretch | at least 46 dB (stretch) | not run | | open, part not built |
-| residual_skew_late_stretch | at most 4 ps (stretch) | not run | | open, part not built |
-| residual_skew_early_stretch | at most 4 ps (stretch) | not run | | open, part not built |
-| function_linearity_corners | at most 1.25 LSB | 1.696 LSB | ss_cold, schematic | missed, open |
-| clock_skew_mismatch | at most 80 ps | 32.85 ps | tt, 3sigma of 10 samples, schematic | met |
+| power | at most 1.5 mW | 0.517 mW | tt, delay line and switch extracted | met |
+| function_typical | at most 1.25 LSB | 0.446 LSB | tt, delay line and switch extracted | met |
+| function_corners | at most 4 LSB | 4 LSB | ff_cold and ff_hot, delay line and switch extracted | met, no margin |
+| logic_bench, logic_bench_checks, logic_reset | | not run | | open, part not built |
+| flow_route and the four flow slack rows | | not run | | open, part not built |
+| sndr_stretch, residual_skew_*_stretch | stretch | not run | | open, part not built |
+| function_linearity_corners | at most 1.25 LSB | 0.634 LSB | ff_cold, delay line and switch extracted | met |
+| clock_skew_mismatch | at most 80 ps | 36.3 ps | tt, 3 sigma of 10 samples, delay line and switch extracted | met |
+| bootstrap_stress | at most 0 mV | 63.4 mV | ff_hot, switch extracted | missed, open |
+| core_sampler_bandwidth (clock core) | at least 160 MHz | 176.2 MHz | ss_hot, whole core extracted | met |
 
-That run ended in SIGNOFF FAIL on its planted-fault check alone. With the bootstrap capacitor a tenth of its size, the sampler script stopped at ss_cold instead of reporting a bandwidth, and signoff counts no error as a catch. The script was changed after that run (see doc/design_notes.md). The sampler testbench was then run at all five corners on a copy with the fault planted, whose runs the changed script reads as 0.13 to 13 MHz (each a miss), and on the project, which meets the row at 196 to 584 MHz. That check was made bench by bench, not in a whole CI run.
+The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF FAIL on its planted-fault check alone. Its bootstrap fault is now a capacitor drawn short in the switch's layout script, and that run did not redraw the layout in the faulted copy, so the sampler saw no change. The fault entry now names `make layout-cells` as its build step. Every failing row of the specification was in signoff/pending, so the spec check was open, not failed.
 
-The converter gives 8 strobes a conversion on both channels at every corner. Its sampling edge comes 0.59 ns (ff_cold) to 1.24 ns (ss_cold) after clk at code 64. The gain error is 2.0% to 3.1% a channel, largest at ff_cold, where the top-plate parasitic is largest against the cap-low array. The sampler testbench prints the largest gate and drain stress over the bootstrap devices. It is a transient of about 40 ps at the start of track, 1.85 V at tt (vdd 1.8 V) and 2.01 V at ff_cold and ff_hot (vdd 1.98 V), so it exceeds vdd at those three corners and is open. It stays within vdd at the ss corners (1.68 V). These figures are all from the CI run above.
+The converter gives 8 strobes a conversion on both channels at every corner. Its sampling edge comes 0.81 ns (ff_cold) to 1.68 ns (ss_cold) after clk at code 64 on the extracted delay line. The gain error is 2.0% to 3.6% a channel, largest at the ff corners, where the top-plate parasitic is largest against the cap-low array, and that gain is what brings the raw code error to 4 LSB at the ends of the staircase. The fitted error is 0.45 to 0.63 LSB at every corner, including the levels decided right after the 64 LSB step. The filtered references move by at most 19 mV (vrefp) and 60 mV (vrefn) over the run.
+
+Over ten fixed-seed mismatch samples at tt, the extracted delay line's smallest step is 0.34 ps and its largest 4.94 ps (`signoff sim benches/corners.toml delay_line --corner tt`, run l7-mismatch, outside CI). The crossed corners are in doc/crossed_corners.md.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It judges every figure against the specification's locked limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is in the open-items list, signoff/pending, which CI prints at the end of each run. That list holds every row not met yet with its best figure, and every part of the specification not built yet.
 
+There are two configurations. signoff/invar_twin.toml holds every row of the specification and simulates the delay line and the bootstrapped switch from their extracted layouts, and the comparator, the DAC and the clock buffer from their schematics. signoff/clock_core.toml judges the drawn clock core alone: DRC, LVS, extraction and the tracking bandwidth of both channels through their drawn clock paths.
+
 ## Using it
 
-You need ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`.
+You need ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`.
 
 | Command | What it does |
 |---|---|
-| `make all` | Builds the controller into build/rtl/invar_twin_cosim.so for d_cosim |
+| `make all` | Builds the controller into build/rtl/invar_twin_cosim.so for d_cosim, and the drawn clock core (`make layout`) |
+| `make layout` | Draws the delay line, the clock buffer, the bootstrapped switch and the clock core from layout/*.tcl into build/layout, and runs Magic's DRC, the PDK's KLayout DRC deck, LVS with netgen and extraction of each cell (about 50 s) |
 | `make typical` | Runs the whole converter on transistors at tt and prints both channels' codes against the ideal |
+| `make corners` | Runs every testbench at every corner, the comparators' and clock paths' mismatch runs, and the delay sweep over ten mismatch samples at tt (benches/corners.toml), and prints one table |
+| `make crossed` | Runs the comparator, sampler and delay-line testbenches at five crossed corners (benches/crossed_corners.toml); the results are in doc/crossed_corners.md |
 | `make test` | Runs the pytest tests of the measurement scripts (the test command of CI) |
 | `make signoff` | Runs `signoff run signoff/invar_twin.toml` over every testbench at every corner |
-| `make corners`, `make layout`, `make cal`, `make datasheet` | Not built yet, so they stop with a message |
+| `make cal`, `make datasheet` | Not built yet, so they stop with a message |
 
-CI runs `.ci/run`, which installs what it needs, builds, runs `make test` and then `signoff run signoff/invar_twin.toml` whole, and prints signoff/pending.
+CI runs `.ci/run`, which checks for the tools, builds with `make all`, runs `make test`, then runs `signoff run` whole on signoff/invar_twin.toml and signoff/clock_core.toml, and prints signoff/pending.
+
+## References
+
+vrefp (1.3 V) and vrefn (0.5 V) must each come in on a pad from an off-chip source, with at least 100 nF of decoupling at the package and at most 2 nH and 1 ohm of bond wire and pad. Each channel's DAC filters each reference through its own 20 ohm into 40 pF to vss, which damps the bond wire and recovers from a DAC move in about 0.8 ns. The converter testbench feeds both references through that model (1 ohm source, 100 nF, 2 nH, 0.5 ohm).
+
+## Drawn clock core
+
+The clock core holds both channels' delay lines, clock buffers and bootstrapped switches, mirrored about the axis between the channels, with the clock entering on the axis. Each leaf is its own Magic cell drawn by a Tcl script in layout/ from the PDK's device generators. The delay line's 128 unit loads lie in four rows of 32 in one orientation, with a dummy unit at each row end, and each bootstrap capacitor sits beside its switch.
+
+![Drawn clock core](doc/clock_core.png)
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | One hand-written subcircuit a block: bootstrap_switch, cdac, comparator, delay_line, clock_buffer, and the levels above them, channel and converter |
+| spice/ | One hand-written subcircuit a block: bootstrap_switch, cdac, comparator, delay_line, clock_buffer, and the levels above them, channel, converter and clock_core |
+| layout/ | Magic Tcl scripts of the drawn leaves and the clock core, and the build and check script that `make layout` runs |
 | rtl/ | The controller in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a figure group |
+| benches/ | ngspice testbenches, one a figure group, and the configurations that `make corners` and `make crossed` run |
 | scripts/ | Measurement scripts run after a testbench (delay steps, sampler bandwidth, staircase check) |
 | tests/ | pytest tests of the scripts, and the planted faults in tests/faults/ |
-| signoff/ | The sign-off configuration, the copy of the locked limits, and the open items |
-| doc/ | The design review table and the design notes |
+| signoff/ | The sign-off configurations, the copies of the locked limits, and the open items |
+| doc/ | The design review table, the design notes, the crossed-corner results and the picture of the drawn core |
 
 ## Controller interface
 
@@ -100,17 +112,18 @@ The skew estimator sums |e1| - |e2| over 4096 complete pairs an iteration in a 2
 
 ## Run times
 
-Each testbench was timed when it first ran at tt on this 8-core machine, as one ngspice run a core (`signoff sim`, schematic). CI's wall time is that of `.ci/run` on a clean clone.
+Each testbench was timed at tt as one `signoff sim` a testbench, one ngspice run a core, with the delay line and the switch extracted. Seven such runs shared the 8-core machine with other runs, so the times are CPU times and may read high by a few tens of percent.
 
-| Testbench | Time at tt | Note |
+| Testbench | CPU time at tt | Note |
 |---|---|---|
-| comparator | about 4 s | |
-| offset | about 5 s a sample | 30 fixed-seed samples |
-| sampler | 69 s | |
-| clock_skew | 2 to 3 min a sample | 10 fixed-seed samples |
-| delay_line | about 20 min | reltol 1e-4 resolves 0.1 ps steps over 128 codes |
-| converter | 40 to 46 min | about 1,050 transistors and the controller over 1.2 us, with all five corners running at once |
+| comparator | 1.7 min | two trim runs and the decision run, each with the real DAC |
+| offset | 7.2 min | 30 fixed-seed samples, about 14 s a sample |
+| sampler | 1.1 min | |
+| clock_skew | 12.7 min | 10 fixed-seed samples, about 76 s a sample |
+| delay_line | 3.8 min | all 128 codes, reltol 1e-4 |
+| converter | 14.4 min | both channels and the controller over 710 ns |
+| core_sampler (clock core) | 3.3 min | both channels through the whole extracted core |
 
-The converter testbench is over the plan's 8 minutes a corner. It is kept whole rather than split by level range because the function rows fit gain and offset over every level of a channel in one run.
+The converter testbench is over the 12 minutes a corner aimed at once its delay lines and switches are extracted. On schematics alone it took 6.1 to 10.7 minutes a corner.
 
-The whole CI run (build, tests and `signoff run` at all five corners, with the planted fault) took 3,984 s on 8 cores, above the 30 minutes aimed at. The five converter corners and five delay-line corners fill the eight cores first, so the ff converter corners start after about 20 minutes.
+The whole CI run on a clean clone (build, `make layout`, tests, and `signoff run` on both configurations at all five corners, with the planted faults) took 1,897 s of wall time on 8 cores and 160 CPU-minutes in all, measured with `time` around `.ci/run`. Two other simulations shared the machine for part of that run.

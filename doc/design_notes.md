@@ -46,7 +46,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **References settled only through an ideal resistor.** The converter testbench fed vrefp and vrefn through 10 ohm against about 3 pF of on-chip decoupling a rail, and the vrefn decoupling was a PMOS on vdd, which coupled supply noise into vrefn. Through a real pin (1 to 2 nH of bond wire) such a rail rings near 2 GHz. Each array now has its own reference filter, a 20 ohm poly resistor into 40 pF a rail (an inverted NMOS on vrefp, and on vrefn a PMOS in accumulation with its well on vss). With the other channel's filter in parallel the resistors damp a 2 nH bond wire, and the testbench now feeds each reference from an off-chip source with 100 nF at the package, 2 nH and 0.5 ohm. At tt (run lead-convB-tt, schematic) the codes were the same as with the ideal feed, and the largest excursions of the filtered rails over the run were 14 mV on vrefp and 36 mV on vrefn.
 
-**Gain error left no margin at ff_cold.** Once the comparator's input pair was lengthened for offset, its input capacitance rose to about 64 fF a side, and the top-plate parasitic against the 2.4 pF array gave a gain error of 3.61% at ff_cold, where the raw code error reached the 4 LSB of function_corners (converter testbench, schematic). The unit capacitor went from 2 to 2.3 um square (about 3.1 pF a side) and every bottom-plate driver 1.3 times wider, so that the DAC settles as before. At ff_cold the gain error fell to 2.92% and the raw code error to 3 LSB, and at ss_cold the fitted error was 0.49 LSB (runs u23d-conv at each corner, schematic, with the other blocks as they were then). The top-plate parasitic is still above its 2.5% budget at ff_cold, and 1 LSB of margin remains to function_corners there. The sampler's bandwidth fell from 229 to 200 MHz at ss_hot (schematic), still above the specification's 160 MHz.
+**Gain error left no margin at ff_cold.** Once the comparator's input pair was lengthened for offset, its input capacitance rose to about 64 fF a side, and the top-plate parasitic against the 2.4 pF array gave a gain error of 3.61% at ff_cold, where the raw code error reached the 4 LSB of function_corners (converter testbench, schematic). The unit capacitor went from 2 to 2.3 um square (about 3.1 pF a side) and every bottom-plate driver 1.3 times wider, so that the DAC settles as before. At ff_cold the gain error fell to 2.92% and the raw code error to 3 LSB, and at ss_cold the fitted error was 0.49 LSB (runs u23d-conv at each corner, schematic, with the other blocks as they were then). With the extracted switch, whose wiring adds to the top plates, the CI run of 2026-12-20 gives 3.3% and 3.6% at both ff corners and a raw code error of exactly 4 LSB there, so no margin remains to function_corners at the fast corners. The top-plate parasitic is still above its 2.5% budget. The sampler's bandwidth fell from 229 to 200 MHz at ss_hot (schematic), still above the specification's 160 MHz.
 
 **Largest bits driven straight from the controller's wires.** The bridges drove the MSB drivers' gates (about 40 fF) directly, while t_logic and t_edge were taken for a buf_2 into 30 fF. Every bit now has two local inverters in front of its drivers, sized up for bits 6 and 5, so the controller's wire sees one small gate.
 
@@ -79,6 +79,8 @@ The solver change moved no code. The power moved by 1.3%, which is the integrati
 ## Measurement scripts
 
 **A switch that does not track stopped the sampler script.** With the bootstrap capacitor a tenth of its size, the output at ss_hot moved only 1.4 mV after a step and the script stopped with an error, which is no measurement. The script now settles each step toward the level that the source settles to, and times a switch too slow to reach e^-3 inside the window from the error left at its end, so such a switch reads as a bandwidth near zero. In the first whole CI run the same fault stopped the script again at ss_cold, because the stuck output happened to sit within half a step of the next level. Such an output is now timed from what is left of the step at the window's end.
+
+**Planted bootstrap fault no longer seen.** Once the switch was simulated from its layout, the planted fault that shrank the bootstrap capacitor in the schematic changed nothing that was simulated. The fault now draws the capacitor 4 um square in the switch's layout script, and its entry redraws the layout in the faulted copy (`make layout-cells`). The first CI run after the change left out that build step and read the sampler unchanged. In a later partial run with it, the faulted copy's sampler read 0 to 11.6 MHz at the five corners.
 
 **Hold-time level change read as a step.** The sampler bandwidth script took the input's change of level during hold for a tracking step and found no output movement. The testbench now moves the level with a 25 ns ramp in hold, and the script takes a step only where the source was flat for the nanosecond before.
 
