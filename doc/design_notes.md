@@ -44,7 +44,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## DAC and references
 
-**References settled only through an ideal resistor.** The converter testbench fed vrefp and vrefn through 10 ohm against about 3 pF of on-chip decoupling a rail, and the vrefn decoupling was a PMOS on vdd, which coupled supply noise into vrefn. Through a real pin (1 to 2 nH of bond wire) such a rail rings near 2 GHz. Each array now has its own reference filter, a 20 ohm poly resistor into 40 pF a rail (an inverted NMOS on vrefp, and on vrefn a PMOS in accumulation with its well on vss). With the other channel's filter in parallel the resistors damp a 2 nH bond wire, and the testbench now feeds each reference from an off-chip source with 100 nF at the package, 2 nH and 0.5 ohm. At tt (run lead-convB-tt, schematic) the codes were the same as with the ideal feed, and the largest excursions of the filtered rails over the run were 14 mV on vrefp and 36 mV on vrefn.
+**References settled only through an ideal resistor.** The converter testbench fed vrefp and vrefn through 10 ohm against about 3 pF of on-chip decoupling a rail, and the vrefn decoupling was a PMOS on vdd, which coupled supply noise into vrefn. Through a real pin (1 to 2 nH of bond wire) such a rail rings near 2 GHz. Each array now has its own reference filter, a 20 ohm poly resistor into 40 pF a rail (an inverted NMOS on vrefp, and on vrefn a PMOS in accumulation with its well on vss). With the other channel's filter in parallel the resistors damp a 2 nH bond wire, and the testbench now feeds each reference from an off-chip source with 100 nF at the package, 2 nH and 0.5 ohm. At tt (run conv-ref-tt, schematic) the codes were the same as with the ideal feed, and the largest excursions of the filtered rails over the run were 14 mV on vrefp and 36 mV on vrefn.
 
 **Gain error left no margin at ff_cold.** Once the comparator's input pair was lengthened for offset, its input capacitance rose to about 64 fF a side, and the top-plate parasitic against the 2.4 pF array gave a gain error of 3.61% at ff_cold, where the raw code error reached the 4 LSB of function_corners (converter testbench, schematic). The unit capacitor went from 2 to 2.3 um square (about 3.1 pF a side) and every bottom-plate driver 1.3 times wider, so that the DAC settles as before. At ff_cold the gain error fell to 2.92% and the raw code error to 3 LSB, and at ss_cold the fitted error was 0.49 LSB (runs u23d-conv at each corner, schematic, with the other blocks as they were then). With the extracted switch, whose wiring adds to the top plates, the CI run of 2026-12-20 gives 3.3% and 3.6% at both ff corners and a raw code error of exactly 4 LSB there, so no margin remains to function_corners at the fast corners. The top-plate parasitic is still above its 2.5% budget. The sampler's bandwidth fell from 229 to 200 MHz at ss_hot (schematic), still above the specification's 160 MHz.
 
@@ -57,8 +57,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 | Run | CPU time | linearity_error_max_lsb | code_error_max_lsb | power_mw |
 |---|---|---|---|---|
 | first testbench, 18 levels, Sparse, 50 ps (last CI run) | 40 to 46 min wall | 0.4802 | 3 | 0.3902 |
-| same levels with KLU and 200 ps (lead-convA-tt) | 11.2 min | 0.4802 | 3 | 0.3851 |
-| each channel its own levels (lead-conv-tt) | 6.1 min | 0.4902 | 3 | 0.3796 |
+| same levels with KLU and 200 ps (conv-klu-tt) | 11.2 min | 0.4802 | 3 | 0.3851 |
+| each channel its own levels (conv-levels-tt) | 6.1 min | 0.4902 | 3 | 0.3796 |
 
 The solver change moved no code. The power moved by 1.3%, which is the integration of the supply current over a coarser grid. With its own levels each channel fits a different set, so the fitted figure changed by 0.01 LSB, and every code matched the ideal or the earlier error.
 
