@@ -44,8 +44,10 @@ layout-cells:
 # delay sweep over ten mismatch samples at tt, in one table.
 CORES ?= $(shell nproc)
 corners: $(COSIM)
-	signoff sim benches/corners.toml converter offset clock_skew delay_line comparator sampler -j $(CORES) --out build/corners
-	cat build/corners/spec/table.md
+	status=0; \
+	signoff sim benches/corners.toml converter offset clock_skew delay_line comparator sampler -j $(CORES) --out build/corners || status=1; \
+	cat build/corners/spec/table.md; \
+	exit $$status
 
 # Crossed corners, outside CI. Each testbench runs once at each corner and leaves its table in
 # build/crossed/BENCH/spec, and the target fails after the last one if any row was missed.

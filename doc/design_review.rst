@@ -116,4 +116,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - The delay line was shown monotonic on nominal devices only.
      - The configuration benches/corners.toml adds the delay rows over ten fixed-seed mismatch samples at tt, run by `make corners`.
-     - The delay rows over ten mismatch samples at tt, outside CI, on the extracted line: smallest step 0.34 ps, largest 4.94 ps (run l7-mismatch). The whole `make corners` has not been run.
+     - The delay rows over ten mismatch samples at tt, outside CI, on the extracted line: smallest step 0.34 ps, largest 4.94 ps (`make corners`, run once in a working tree).

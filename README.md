@@ -45,7 +45,7 @@ The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Mag
 
 The converter gives 8 strobes a conversion on both channels at every corner. Its sampling edge comes 0.81 ns (ff_cold) to 1.68 ns (ss_cold) after clk at code 64 on the extracted delay line. The gain error is 2.0% to 3.6% a channel, largest at the ff corners, where the top-plate parasitic is largest against the cap-low array, and that gain is what brings the raw code error to 4 LSB at the ends of the staircase. The fitted error is 0.45 to 0.63 LSB at every corner, including the levels decided right after the 64 LSB step. The filtered references move by at most 19 mV (vrefp) and 60 mV (vrefn) over the run.
 
-Over ten fixed-seed mismatch samples at tt, the extracted delay line's smallest step is 0.34 ps and its largest 4.94 ps (`signoff sim benches/corners.toml delay_line --corner tt`, run l7-mismatch, outside CI). The crossed corners are in doc/crossed_corners.md.
+`make corners` was run once in a working tree, not a fresh clone, on 2026-12-20. It gave the same figures as the CI run at every corner, and over ten fixed-seed mismatch samples at tt the extracted delay line's smallest step is 0.34 ps and its largest 4.94 ps. It took 36 minutes on 6 cores shared with other runs (168 CPU-minutes), and it exits non-zero while bootstrap_stress is missed, after printing its table. The crossed corners are in doc/crossed_corners.md.
 
 ## Sign-off
 
