@@ -22,12 +22,14 @@ set cap_size 13
 set pg_cap_size 2
 set shared {vdd vss trk trkb}
 set ports {vin vout trk trkb vdd vss}
+# trk and trkb a column apart, to keep the coupling between them small
+set edge {vin vout trk - trkb vdd vss}
 
 # One side
 set ::top bootstrap_side
 cellname create $::top
 load $::top
-set places [mos_row 0 0 $side_devices $ports]
+set places [mos_row 0 0 $side_devices $edge]
 lassign [dict get $places _extent] xlow ylow xhigh yhigh
 
 # Bootstrap capacitor beside the switch, bottom plate on the cbn track

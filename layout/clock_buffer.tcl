@@ -68,10 +68,10 @@ set track_row [concat \
     [inv dl_out dlb 1 2] \
     [inv dlb dlt 0.42 0.84] \
     [nor dlb trkb trkpre trk_mid 0.84 3] \
-    [inv trkpre trkmid 0.42 2] \
-    [inv trkmid trk 3 2] \
+    [inv trkpre trkmid 1 2] \
+    [inv trkmid trk 6 6] \
     [nor dlt trk trkbpre trkb_mid 0.42 1.68] \
-    [inv trkbpre trkbmid 1 0.42] \
+    [inv trkbpre trkbmid 1 2] \
     [inv trkbmid trkb 1 6]]
 
 # Supplies take the same two columns in both rows, and the core's metal4

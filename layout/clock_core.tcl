@@ -95,12 +95,23 @@ foreach side {1 -1} {
     via3 $x2 $y2
     vwire metal4 $x1 $y1 $y2 0.4
 
-    # Track phases straight up into the switch straps
+    # Track phases up into the switch straps, jogging on metal3 in the gap between the two
+    # where the switch's column is not over the buffer's
+    set yjog [expr {$buffer_dy + $buffer_y2 + 1.0}]
     foreach net {trk trkb} {
         lassign [at $buffer $net $buffer_dx $buffer_dy $side] x1 y1
         lassign [at $switch $net $switch_dx $switch_dy $side] x2 y2
         via3 $x1 $y1
-        vwire metal4 $x1 $y1 $y2 0.4
+        if {abs($x2 - $x1) < 0.01} {
+            vwire metal4 $x1 $y1 $y2 0.4
+        } else {
+            vwire metal4 $x1 $y1 $yjog 0.4
+            via3 $x1 $yjog
+            hwire metal3 $yjog $x1 $x2 0.4
+            via3 $x2 $yjog
+            vwire metal4 $x2 $yjog $y2 0.4
+        }
+        set yjog [expr {$yjog + 1.0}]
     }
 
     # Supplies, a corridor column each, with a stub to each leaf

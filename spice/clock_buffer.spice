@@ -54,13 +54,12 @@ XIA dl_out dlb vdd vss clock_buffer_inv wn=1 wp=2
 XIB dlb dlt vdd vss clock_buffer_inv wn=0.42 wp=0.84
 XNT dlb trkb trkpre vdd vss clock_buffer_nor wn=0.84 wp=3
 XNB dlt trk trkbpre vdd vss clock_buffer_nor
+XIT1 trkpre trkmid vdd vss clock_buffer_inv wn=1 wp=2
 * final stages drive the bootstrap pair's trk and trkb gates
-* The edges that start track (trkb falling, then trk rising) are slow, because each kicks the
-* other phase and the switch's inner nodes past the rails through the gates and the straps.
-* The edges that end track (trk falling, then trkb rising) stay fast, since they time the sample.
-XIT1 trkpre trkmid vdd vss clock_buffer_inv wn=0.42 wp=2
-XIT2 trkmid trk vdd vss clock_buffer_inv wn=3 wp=2
-XIB1 trkbpre trkbmid vdd vss clock_buffer_inv wn=1 wp=0.42
+* trkb falls slowly and trk is held low by a wide NMOS meanwhile, because the fall kicks trk
+* below ground through the switch's gates and straps. trkb's rise times the sample and stays fast.
+XIT2 trkmid trk vdd vss clock_buffer_inv wn=6 wp=6
+XIB1 trkbpre trkbmid vdd vss clock_buffer_inv wn=1 wp=2
 XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=1 wp=6
 
 * Strobe delay from the falling clk edge

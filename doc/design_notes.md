@@ -14,6 +14,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Excess left by the clock buffer's edges.** What remains (sampler testbench, schematic: 55 mV at tt, 111 mV at ss_cold, 53 mV at ss_hot, 61 mV at ff_cold, 59 mV at ff_hot) is set by the drive. The clock buffer's output inverters kick trkb about 55 mV above vdd as it starts to fall, and trk 110 mV below ground at ss_cold as it starts to rise. MN1 and MNOFF (gate on trkb, source on ground) and MP2 (gate on trk, source on vdd) see that kick whole. In hold, eight device pairs sit at exactly vdd (pg to g and cbp to g among them), so any edge coupling takes them over it, and no sizing meets the bootstrap_stress row. At tt and the ss corners the figure is the drive's own overshoot. At the ff corners the top plate bumps up at the rise of trk while g still sits about 30 mV below ground from the fall of trkb, which reaches 8 to 13 mV beyond the drive's overshoot. The row is open.
 
+**Track-start edges and strap coupling.** Slowing both edges that start track in the clock buffer's last two stages (trkb falling, then trk rising) took the excess at ff_hot from 63 to 37 mV, but at ss_cold it rose to 71 mV. The weak pull-up of trk let the bottom plate's dip during the gate's first charge pull trk over vdd, so MN5 saw 1.69 V at 1.62 V (sampler testbench, extracted switch, schematic buffer). The same change delayed the start of track by about 0.5 ns at ss_hot, so the core testbench's input step no longer fell 1 ns into channel 1's track window. The drawn switch also had 9.9 fF between its trk and trkb straps, which ran on neighbouring columns. The straps are now a column apart (8.0 fF), trkb falls through a 1 um NMOS, and trk is held low by a 6 um NMOS and pulled up by a 6 um PMOS. The excess is then 42.7 to 60.8 mV, worst at ss_cold, and core_sampler_bandwidth is 176.1 MHz at ss_hot (clock core, extracted). No sizing brings the row to zero, because each edge couples into nodes that are held only through finite on-resistance.
+
 **Stress probes lost in the extracted switch.** The sampler testbench built the inner net names of each side in a loop at run time (`v(xdut.x{$side}.g)`), which the sign-off cannot map to the extracted switch's net names, so the run stopped with an ngspice error. The testbench now names every inner net in full once and loops over copies.
 
 ## Delay line and clock buffer
