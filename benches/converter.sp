@@ -106,8 +106,8 @@ RQV qvalid 0 1meg
 .save v(vinp_src) v(vinn_src) v(clk) v(xconv.xch1.trk) v(xconv.xch2.trk) v(xconv.xch1.strobe) v(xconv.xch2.strobe)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(qch) v(qvalid) v(vdd_src) v(vrefp_src) v(vrefn_src)
 + i(VDD) i(VRP) i(VRN) v(xconv.xch1.xdac.vrp) v(xconv.xch1.xdac.vrn)
-* KLU and a 200 ps largest step, so the run fits its CPU budget
-.options klu
+* KLU, a 200 ps largest step and trapezoidal integration, so the run fits its CPU budget
+.options klu method=trap
 .tran 200p {tstop}
 
 .control

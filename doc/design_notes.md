@@ -64,6 +64,19 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 The solver change moved no code. The power moved by 1.3%, which is the integration of the supply current over a coarser grid. With its own levels each channel fits a different set, so the fitted figure changed by 0.01 LSB, and every code matched the ideal or the earlier error.
 
+**Converter testbench over its CPU budget with extracted leaves.** With the delay lines and switches extracted, the testbench took 21.4 CPU-minutes at tt on a loaded machine. A 100 ns run with `rusage all` took 3,333 accepted and 1,311 rejected time points and 17,142 iterations, and 77% of the time went to loading the devices, more than half of which are the delay lines' unit loads. Trapezoidal integration in place of the configuration's gear (set by the testbench's own `.options`) took 24% fewer iterations over the same 100 ns, and the whole run at tt took 15.6 CPU-minutes against 21.4. Looser tolerances (reltol 2e-3) saved about as much but were not kept, because they move the tolerance on a decision that is resolved at 1 mV. Gear against trapezoidal on the same netlists, whole run (signoff sim, 2026-12-20, extracted delay lines and switches):
+
+| Corner | Method | code_error_max_lsb | linearity_error_max_lsb | gain error ch1, ch2 (%) | power_mw | edge_delay_ch1_ns |
+|---|---|---|---|---|---|---|
+| tt | gear | 3 | 0.446 | 2.923, 2.924 | 0.5170 | 1.090 |
+| tt | trap | 3 | 0.446 | 2.923, 2.924 | 0.5184 | 1.092 |
+| ss_cold | gear | 2 | 0.5801 | 2.047, 2.089 | 0.3956 | 1.682 |
+| ss_cold | trap | 2 | 0.5801 | 2.047, 2.089 | 0.3965 | 1.685 |
+| ff_cold | gear | 4 | 0.6335 | 3.326, 3.585 | 0.6508 | 0.8044 |
+| ff_cold | trap | 4 | 0.6335 | 3.326, 3.585 | 0.6526 | 0.8055 |
+
+Every code is the same, and the power and edge delay move by 0.3% and 3 ps at most, within the solver's scatter.
+
 **Delay sweep over its CPU budget.** The sweep stepped one code every two cycles through the whole clock path with the bootstrap switch and its DAC load, and took about 20 minutes a corner in CI. It now steps one code a cycle on the delay line alone, driven by an inverter of the clock buffer's output size and loaded by the track buffer's input stages, and times the falling edge, which is the sampling edge's polarity. At tt (schematic) it took 2.3 CPU-minutes against 6.7 for the earlier sweep run alone. The smallest step went from 1.975 to 2.038 ps, the largest from 2.581 to 2.423 ps and the range from 285.1 to 283.3 ps. The 127 steps differ by 0.11 ps rms and at most 0.36 ps between the two sweeps, which is the solver scatter of two sweeps, while the range is 0.6% shorter because the line's input edge now comes from the bench's driver.
 
 **Delay sweep timed the wrong edge of its driver.** The first one-code-a-cycle sweep drove the line through an inverting stage from a rising pulse, so the line's input fell at the start of each cycle and the next code arrived a quarter cycle later. At tt the edge had left the line by then, but on the extracted line at ss_cold the code changed while the edge was still in it, and code 127 read -4.9 ns. The source now falls at the start of the cycle, the line's input falls at mid-cycle, and the code arrives 0.35 cycle after the start, with the loaded taps low. The tt figures above come from the first sweep, which measured each code after its edge had left the line.
