@@ -101,15 +101,30 @@ proc ring_half {w l type} {
     return [list $hx $hy]
 }
 
-# Substrate tap strip on metal1, from x1 to x2 at height y
-proc ptap_rail {x1 x2 y} {
-    rect psd $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+# Tap strip on metal1, from x1 to x2 at height y
+proc tap_rail {x1 x2 y diff contact} {
+    rect $diff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
     rect locali [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
     rect metal1 [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
     for {set x [expr {$x1 + 0.25}]} {$x < $x2 - 0.2} {set x [expr {$x + 0.5}]} {
-        pad psc $x $y 0.17 0.17
+        pad $contact $x $y 0.17 0.17
         pad mcon $x $y 0.17 0.17
     }
+}
+
+proc ptap_rail {x1 x2 y} {
+    tap_rail $x1 $x2 $y psd psc
+}
+
+proc ntap_rail {x1 x2 y} {
+    tap_rail $x1 $x2 $y nsd nsc
+}
+
+# Poly contact on a gate line, li running along y
+proc pcon {x y} {
+    pad poly $x $y 0.27 0.33
+    pad polycont $x $y 0.17 0.17
+    pad locali $x $y 0.17 0.35
 }
 
 # Port label on a metal, in schematic order
@@ -117,6 +132,12 @@ proc pin {name layer x y index} {
     pad $layer $x $y 0.3 0.3
     label $name c $layer
     port make $index
+}
+
+# Net name on drawn metal, not a port
+proc tag {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
 }
 
 # Check a finished cell with Magic's full rules and write it out

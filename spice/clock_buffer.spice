@@ -61,11 +61,13 @@ XIB1 trkbpre trkbmid vdd vss clock_buffer_inv wn=1 wp=2
 XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=3 wp=6
 
 * Strobe delay from the falling clk edge
-* long-channel inverters follow the corner, t_sd is about 0.85 ns at tt and 1.3 ns at ss_cold
-XSD1 ckb sd1 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
-XSD2 sd1 sd2 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
-XSD3 sd2 sd3 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
-XSD4 sd3 sd4 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
+* long-channel inverters follow the corner. L is 0.35 rather than 0.55 because the drawn
+* wiring adds 1.4 to 3.4 fF a node, and t_sd is set on the extracted buffer (0.9 ns at tt,
+* 1.4 ns at ss_cold); the schematic alone gives less.
+XSD1 ckb sd1 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
+XSD2 sd1 sd2 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
+XSD3 sd2 sd3 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
+XSD4 sd3 sd4 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
 XSD5 sd4 sdb vdd vss clock_buffer_inv
 XSD6 sdb sdd vdd vss clock_buffer_inv
 
