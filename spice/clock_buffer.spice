@@ -64,9 +64,10 @@ XIB1 trkbpre trkbmid vdd vss clock_buffer_inv wn=1 wp=0.42
 XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=1 wp=6
 
 * Strobe delay from the falling clk edge
-* long-channel inverters follow the corner. L is 0.35 rather than 0.55 because the drawn
-* wiring adds 1.4 to 3.4 fF a node, and t_sd is set on the extracted buffer (0.9 ns at tt,
-* 1.4 ns at ss_cold); the schematic alone gives less.
+* long-channel inverters follow the corner
+* L is 0.35 rather than 0.55 because the drawn wiring adds about 1.5 fF to each node. The chain
+* is sized on the extracted buffer (t_sd 0.89 ns at tt, 1.40 ns at ss_cold), so the schematic
+* alone is faster.
 XSD1 ckb sd1 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
 XSD2 sd1 sd2 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
 XSD3 sd2 sd3 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35

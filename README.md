@@ -51,7 +51,7 @@ The converter gives 8 strobes a conversion on both channels at every corner. Its
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It judges every figure against the specification's locked limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is in the open-items list, signoff/pending, which CI prints at the end of each run. That list holds every row not met yet with its best figure, and every part of the specification not built yet.
 
-There are two configurations. signoff/invar_twin.toml holds every row of the specification and simulates the delay line and the bootstrapped switch from their extracted layouts, and the comparator, the DAC and the clock buffer from their schematics. signoff/clock_core.toml judges the drawn clock core alone: DRC, LVS, extraction and the tracking bandwidth of both channels through their drawn clock paths.
+There are two configurations. signoff/invar_twin.toml holds every row of the specification and simulates the delay line, the bootstrapped switch and the clock buffer from their extracted layouts, and the comparator and the DAC from their schematics. signoff/clock_core.toml judges the drawn clock core alone: DRC, LVS, extraction and the tracking bandwidth of both channels through their drawn clock paths.
 
 ## Using it
 
@@ -76,7 +76,7 @@ vrefp (1.3 V) and vrefn (0.5 V) must each come in on a pad from an off-chip sour
 
 ## Drawn clock core
 
-The clock core holds both channels' delay lines, clock buffers and bootstrapped switches, mirrored about the axis between the channels, with the clock entering on the axis. Each leaf is its own Magic cell drawn by a Tcl script in layout/ from the PDK's device generators. The delay line's 128 unit loads lie in four rows of 32 in one orientation, with a dummy unit at each row end, and each bootstrap capacitor sits beside its switch.
+The clock core holds both channels' delay lines, clock buffers and bootstrapped switches, mirrored about the axis between the channels, with the clock entering on the axis. Each leaf is its own Magic cell drawn by a Tcl script in layout/ from the PDK's device generators. The delay line's 128 unit loads lie in four rows of 32 in one orientation, with a dummy unit at each row end, and each bootstrap capacitor sits beside its switch. The clock buffer is one row of shared-diffusion strips, 28.5 um by 12.8 um, with its nets on metal1 tracks between the nfets and the pfets.
 
 ![Drawn clock core](doc/clock_core.png)
 
