@@ -76,7 +76,7 @@ vrefp (1.3 V) and vrefn (0.5 V) must each come in on a pad from an off-chip sour
 
 ## Drawn clock core
 
-The clock core holds both channels' delay lines, clock buffers and bootstrapped switches, mirrored about the axis between the channels, with the clock entering on the axis. Each leaf is its own Magic cell drawn by a Tcl script in layout/ from the PDK's device generators. The delay line's 128 unit loads lie in four rows of 32 in one orientation, with a dummy unit at each row end, and each bootstrap capacitor sits beside its switch. The clock buffer is one row of shared-diffusion strips, 28.5 um by 12.8 um, with its nets on metal1 tracks between the nfets and the pfets.
+The clock core holds both channels' delay lines, clock buffers and bootstrapped switches, mirrored about the axis between the channels, with the clock entering on the axis. Each leaf is its own Magic cell drawn by a Tcl script in layout/ from the PDK's device generators. The delay line's 128 unit loads lie in four rows of 32 in one orientation, with a dummy unit at each row end, and each bootstrap capacitor sits beside its switch. The clock buffer is one row of shared-diffusion strips, 28.5 um by 15.8 um, with its nets on metal1 tracks between the nfets and the pfets.
 
 ![Drawn clock core](doc/clock_core.png)
 

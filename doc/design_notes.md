@@ -110,14 +110,14 @@ The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one 
 
 **Clock path delays doubled by wiring.** Each device of the clock buffer sits in its own guard ring and reaches shared routing channels above and below its row, so a local node carries 5 to 20 fF of wiring against 3 to 5 fF of gate load. In the first drawing ckb had 29 fF, dl_in 22 fF and strobe 24 fF. The delay line testbench of that time (extracted delay line, clock buffer and switch) gave t_sd = 1.81 ns at ss_cold against 0.70 ns on the schematic. The outputs that leave the buffer were then moved to the row ends (dl_in 6 fF, strobe 3.5 fF, ckb 21 fF). The buffer was redrawn once more with the strobe enable latch and the six-stage strobe delay. A copy of the earlier delay line testbench at a fixed code of 127, run on that drawing, gives t_sd = 2.24 ns at tt and 3.50 ns at ss_cold (extracted) against 0.94 and 1.40 ns (schematic), and a sampling edge 1.82 and 2.86 ns after clk against 0.89 and 1.32 ns. At ss_cold the strobe then comes after the next rising edge, and the converter testbench on the extracted leaves reads a largest code error of 114 LSB at ss_cold, against 4 LSB at tt. The taps of the delay line carry 25 fF of wiring each against the 7 fF estimated, which adds about 0.36 ns at tt. Both delays are open: the timing table in invar-twin architecture (Conversion timing) needs a denser clock buffer, with shared diffusion and local metal 1, or a strobe chain sized against the extracted loads.
 
-**Dense clock buffer still slow in its strobe chain.** The clock buffer is now drawn like a standard cell row. The nfets face the pfets across a routing gap, each rail has a tap strip, neighbouring gates share the contact column between them, drains are joined by metal2 links and the nets run on metal1 tracks in the gap. The row is 28.5 um long and 12.8 um tall, and its wiring (build/layout/clock_buffer.pex.spice) is given below. With one 3.85 um gap for the whole row, set by the tracks over the flop, the comparator testbench at tt still gave t_sd = 1.46 ns (extracted) against 0.91 ns (schematic). Each strip now has its own pfet baseline just above the tracks that cross it, so the strobe chain's gap is 1.45 um. Its nodes still carry about 1.5 fF, and nearly half of that lies between a stage's gate line and its output link, which the stage's gain multiplies. The four long-channel inverters were shortened from 0.55 to 0.35 um to give the old timing on the extracted buffer. The comparator testbench with the extracted clock buffer now gives t_sd = 0.887 ns at tt and 1.404 ns at ss_cold, against 0.91 and 1.36 ns on the old schematic. The converter testbench with the clock buffer, delay line and switch extracted then reads 0.446 LSB after the fit and a largest code error of 3 LSB at tt, and 0.56 LSB and 2 LSB at ss_cold (114 LSB before). Its sampling edge comes 1.18 ns (tt) and 1.83 ns (ss_cold) after clk, and each run took about 21 CPU-minutes, over the 12 minutes a corner aimed at.
+**Dense clock buffer still slow in its strobe chain.** The clock buffer is now drawn like a standard cell row. The nfets face the pfets across a routing gap, each rail has a tap strip, neighbouring gates share the contact column between them, drains are joined by metal2 links and the nets run on metal1 tracks in the gap. The row is 28.5 um long and 15.8 um tall, and its wiring (build/layout/clock_buffer.pex.spice) is given below. With one 3.85 um gap for the whole row, set by the tracks over the flop, the comparator testbench at tt still gave t_sd = 1.46 ns (extracted) against 0.91 ns (schematic). Each strip now has its own pfet baseline just above the tracks that cross it, so the strobe chain's gap is 1.45 um. Its nodes still carry about 1.5 fF, and nearly half of that lies between a stage's gate line and its output link, which the stage's gain multiplies. The four long-channel inverters were shortened from 0.55 to 0.35 um to give the old timing on the extracted buffer. The comparator testbench with the extracted clock buffer now gives t_sd = 0.887 ns at tt and 1.404 ns at ss_cold, against 0.91 and 1.36 ns on the old schematic. The converter testbench with the clock buffer, delay line and switch extracted then reads 0.446 LSB after the fit and a largest code error of 3 LSB at tt, and 0.56 LSB and 2 LSB at ss_cold (114 LSB before). Its sampling edge comes 1.21 ns (tt) and 1.87 ns (ss_cold) after clk, and each run took about 22 CPU-minutes, over the 12 minutes a corner aimed at.
 
 | Node | Wiring |
 |---|---|
 | ckb | 7.0 fF |
 | dl_in | 1.8 fF |
 | strobe | 1.2 fF |
-| trk | 3.3 fF |
+| trk | 5.2 fF |
 | trkb | 4.2 fF |
 | sd1 to sd4 | 1.4 to 1.5 fF |
 | sdb, sdd | 3.0 and 3.4 fF |
