@@ -63,11 +63,14 @@ XIB1 trkbpre trkbmid vdd vss clock_buffer_inv wn=1 wp=2
 XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=1 wp=6
 
 * Strobe delay from the falling clk edge
-* long-channel inverters follow the corner, t_sd is about 0.85 ns at tt and 1.3 ns at ss_cold
-XSD1 ckb sd1 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
-XSD2 sd1 sd2 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
-XSD3 sd2 sd3 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
-XSD4 sd3 sd4 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.55
+* long-channel inverters follow the corner
+* L is 0.35 rather than 0.55 because the drawn wiring adds about 1.5 fF to each node. The chain
+* is sized on the extracted buffer (t_sd 0.89 ns at tt, 1.40 ns at ss_cold), so the schematic
+* alone is faster.
+XSD1 ckb sd1 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
+XSD2 sd1 sd2 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
+XSD3 sd2 sd3 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
+XSD4 sd3 sd4 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
 XSD5 sd4 sdb vdd vss clock_buffer_inv
 XSD6 sdb sdd vdd vss clock_buffer_inv
 
