@@ -34,23 +34,28 @@ proc track_y {ybot ctl} {
     return [expr {$ybot - 1.0 - $index * $::track_pitch}]
 }
 
+# Capacitor length, as in the schematic's unit
+set cap_l 0.15
+
 # One unit load, switch at xs and capacitor at xs + 1.2
 # A dummy ties every terminal to vss, which is the rail at ybot.
 proc unit {xs yd ybot ytap ctl dummy} {
     set xc [expr {$xs + 1.2}]
+    set xcl [sd_x $xc $::cap_l -1]
+    set xcr [sd_x $xc $::cap_l 1]
     device nfet_01v8 $xs $yd w 0.42 l 0.15 nf 1 guard 0
-    device nfet_01v8 $xc $yd w 0.42 l 0.3 nf 1 guard 0
+    device nfet_01v8 $xc $yd w 0.42 l $::cap_l nf 1 guard 0
 
     # Unused poly contacts need metal1 area
     pad metal1 $xs [expr {$yd + 0.485}] 0.37 0.23
     pad metal1 $xc [expr {$yd - 0.485}] 0.37 0.23
 
     # Capacitor plates to vss
-    via1 [expr {$xc - 0.295}] $yd
-    via1 [expr {$xc + 0.295}] $yd
-    hwire metal2 $yd [expr {$xc - 0.295}] [expr {$xc + 0.295}] 0.26
-    vwire metal2 [expr {$xc + 0.295}] $ybot $yd 0.26
-    via1 [expr {$xc + 0.295}] $ybot
+    via1 $xcl $yd
+    via1 $xcr $yd
+    hwire metal2 $yd $xcl $xcr 0.26
+    vwire metal2 $xcr $ybot $yd 0.26
+    via1 $xcr $ybot
 
     # Switch to capacitor gate
     set xcap [expr {$xs + 0.22}]
@@ -68,7 +73,7 @@ proc unit {xs yd ybot ytap ctl dummy} {
     if {$dummy} {
         vwire metal2 $xs $ybot $yctl 0.2
         via1 $xs $ybot h
-        hwire metal2 $yd $xnode [expr {$xc - 0.295}] 0.26
+        hwire metal2 $yd $xnode $xcl 0.26
         return
     }
     if {$ctl eq "vss"} {

@@ -7,13 +7,14 @@
 * minimum switch
 XMS node ctl cap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * capacitor area sets the LSB against the stage drive
-XMC vss cap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum length, because at sf_cold (1.62 V, -40 C) a 0.3 um capacitor took the largest step over 5 ps
+XMC vss cap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends delay_line_unit
 
 * Dummy unit at a row end, every terminal on vss
 .subckt delay_line_dummy vss
 XMS vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends delay_line_dummy
 
 * Inverter stage
