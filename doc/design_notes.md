@@ -28,6 +28,23 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Strobe enable held the strobe delay below the logic delay.** strobe_en changes t_logic after a rising edge. Gated straight into the strobe NAND, it would cut the last strobe of a conversion short and pass a runt strobe ahead of the first whenever t_sd exceeded t_logic, so t_sd had been held to 0.70 ns at ss_cold. That left about 2.0 ns for the DAC and preamplifier, and the converter testbench at ss_cold read 63 for code 66 and 192 for code 189 (1.70 LSB after the fit). Strobe enable now passes through a latch that is transparent only while the delayed clock is low, so it reaches the NAND only between strobes. With four 0.55 um inverters, t_sd is 0.91 ns at tt, 1.36 ns at ss_cold and ss_hot, 0.62 ns at ff_cold and 0.71 ns at ff_hot (comparator testbench, schematic). The settling window at ss_cold is then 2.6 ns, and the decision window is at least 1.66 ns at every corner. The last strobe keeps its full width of 3.15 to 3.18 ns at every corner. With this change alone, the converter testbench at ss_cold read 65 for code 66 and 190 for code 189, and 0.60 LSB after the fit (schematic).
 
+**LSB too large at sf_cold.** The unit capacitor (0.42 by 0.3 um) was sized at the locked corners, where the extracted line's largest step was 4.159 ps at ss_cold. At the crossed corner sf_cold the largest step was 5.01 ps against the 5 ps limit, with a range of 583.9 ps (crossed-dl2, extracted). A unit adds more delay there, with slow NMOS and fast PMOS at 1.62 V and -40 C, than at any locked corner. The capacitor is now drawn at minimum length (0.42 by 0.15 um), in the end dummies as well. A 0.25 um length was tried first and was not enough, because the switch's own channel and junctions carry most of the LSB at sf_cold. It cut the range there to 562.7 ps, but the largest step came out at 5.10 ps (delay_line testbench at sf_cold, extracted). A short sweep of codes 0, 1 and 127 on the extracted line at sf_cold gave a mean step of 4.60 ps with the 0.3 um capacitor, 4.00 ps at 0.15 um and 3.07 ps with no capacitor at all. With the 0.15 um capacitor the extracted line gives the figures below (delay_line testbench, one run a corner named dlsb_CORNER). The RC corners give exactly the figures of ss_cold and ff_cold, because the extracted line contains no resistor or capacitor device of the kit. The clock-skew mismatch run at tt gives 31.8 ps at three sigma of 10 samples (dlsb_skew, delay line and switch extracted).
+
+| Corner | min_step_ps | max_step_ps | range_ps |
+|---|---|---|---|
+| tt | 2.243 | 2.928 | 327.4 |
+| ss_cold | 2.840 | 3.796 | 424.9 |
+| ss_hot | 2.616 | 3.441 | 383.3 |
+| ff_cold | 1.846 | 2.387 | 274.9 |
+| ff_hot | 1.982 | 2.415 | 281.2 |
+| sf_cold | 3.630 | 4.546 | 516.8 |
+| fs_cold | 1.932 | 2.678 | 288.4 |
+| ff_hot_lowv | 2.387 | 3.029 | 335.5 |
+| ss_cold_lowrc | 2.840 | 3.796 | 424.9 |
+| ff_cold_highrc | 1.846 | 2.387 | 274.9 |
+
+The largest step at every corner is one where b3 turns on, and at sf_cold those steps average 0.37 ps above the mean step, while the steps where a segment turns on are the smallest. The capacitor cannot shrink further, so more margin at sf_cold would have to come from that mismatch between the b3 units and the segments.
+
 ## Comparator
 
 **Decisions of the wrong sign.** The first-stage tail of the double-tail latch (4/0.15) emptied both integration nodes before the inverted strobe had enabled the second stage, so coupling from those nodes, not the input, decided. A weaker and longer first-stage tail (1/0.5) and a wider strobe-inverter NMOS fixed it.
