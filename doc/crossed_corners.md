@@ -22,24 +22,26 @@ Run `make crossed` from the project's root. It runs each testbench in CROSSED_BE
 
 ## Results
 
-The figures come from one `make crossed` run of the comparator and sampler testbenches on the schematics, kept in build/crossed. The ten runs took 238 s of CPU time in all, one run at a time, nearly all of it in the sampler runs.
+The comparator and sampler figures come from one `signoff sim benches/crossed_corners.toml` run of each testbench at the five crossed corners on 2026-12-20 (crossed-3), with the bootstrapped switch and the clock buffer simulated from their extracted layouts and the comparator and DAC from their schematics. The delay-line figures come from `signoff sim benches/crossed_corners.toml delay_line` runs on the extracted delay line with the unit capacitor at 0.42 by 0.15 um, one corner a run (dlsb_sf_cold, dlsb_fs_cold, dlsb_ff_hot_lowv, dlsb_ss_cold_lowrc and dlsb_ff_cold_highrc).
 
 | Corner | Testbench | Figures | Rows |
 |---|---|---|---|
-| sf_cold | comparator | decision_ns 0.482 | comparator_decision met |
-| sf_cold | sampler | bandwidth_mhz 349.2, stress_excess_mv 99.4 | sampler_bandwidth met, bootstrap_stress missed |
-| sf_cold | delay_line (extracted) | min_step_ps 3.63, max_step_ps 4.546, range_ps 516.8 | all three met |
-| fs_cold | comparator | decision_ns 0.438 | comparator_decision met |
-| fs_cold | sampler | bandwidth_mhz 343.2, stress_excess_mv 73.9 | sampler_bandwidth met, bootstrap_stress missed |
-| fs_cold | delay_line (extracted) | min_step_ps 1.932, max_step_ps 2.678, range_ps 288.4 | all three met |
-| ff_hot_lowv | comparator | decision_ns 0.343 | comparator_decision met |
-| ff_hot_lowv | sampler | bandwidth_mhz 382.4, stress_excess_mv 52.8 | sampler_bandwidth met, bootstrap_stress missed |
-| ff_hot_lowv | delay_line (extracted) | min_step_ps 2.387, max_step_ps 3.029, range_ps 335.5 | all three met |
-| ss_cold_lowrc | comparator | decision_ns 0.542 | comparator_decision met |
-| ss_cold_lowrc | sampler | bandwidth_mhz 359.2, stress_excess_mv 110.8 | sampler_bandwidth met, bootstrap_stress missed |
-| ss_cold_lowrc | delay_line (extracted) | min_step_ps 2.84, max_step_ps 3.796, range_ps 424.9 | all three met |
-| ff_cold_highrc | comparator | decision_ns 0.235 | comparator_decision met |
-| ff_cold_highrc | sampler | bandwidth_mhz 393.7, stress_excess_mv 62.7 | sampler_bandwidth met, bootstrap_stress missed |
-| ff_cold_highrc | delay_line (extracted) | min_step_ps 1.846, max_step_ps 2.387, range_ps 274.9 | all three met |
+| sf_cold | comparator | decision_ns 0.473 | comparator_decision met |
+| sf_cold | sampler | bandwidth_mhz 262.1, stress_excess_mv 48.6 | sampler_bandwidth met, bootstrap_stress missed |
+| sf_cold | delay_line | min_step_ps 3.63, max_step_ps 4.546, range_ps 516.8 | all three met |
+| fs_cold | comparator | decision_ns 0.449 | comparator_decision met |
+| fs_cold | sampler | bandwidth_mhz 251.3, stress_excess_mv 48.0 | sampler_bandwidth met, bootstrap_stress missed |
+| fs_cold | delay_line | min_step_ps 1.932, max_step_ps 2.678, range_ps 288.4 | all three met |
+| ff_hot_lowv | comparator | decision_ns 0.390 | comparator_decision met |
+| ff_hot_lowv | sampler | bandwidth_mhz 277.6, stress_excess_mv 39.2 | sampler_bandwidth met, bootstrap_stress missed |
+| ff_hot_lowv | delay_line | min_step_ps 2.387, max_step_ps 3.029, range_ps 335.5 | all three met |
+| ss_cold_lowrc | comparator | decision_ns 0.500 | comparator_decision met |
+| ss_cold_lowrc | sampler | bandwidth_mhz 242.0, stress_excess_mv 55.6 | sampler_bandwidth met, bootstrap_stress missed |
+| ss_cold_lowrc | delay_line | min_step_ps 2.84, max_step_ps 3.796, range_ps 424.9 | all three met |
+| ff_cold_highrc | comparator | decision_ns 0.261 | comparator_decision met |
+| ff_cold_highrc | sampler | bandwidth_mhz 321.7, stress_excess_mv 43.0 | sampler_bandwidth met, bootstrap_stress missed |
+| ff_cold_highrc | delay_line | min_step_ps 1.846, max_step_ps 2.387, range_ps 274.9 | all three met |
 
-The comparator and sampler rows were run on the schematics before the comparator was resized for offset and the DAC unit grew to 2.3 um, and were not run again since. The delay-line rows come from later `signoff sim benches/crossed_corners.toml delay_line` runs on the extracted delay line with the unit capacitor at 0.42 by 0.15 um, one corner a run (dlsb_sf_cold, dlsb_fs_cold, dlsb_ff_hot_lowv, dlsb_ss_cold_lowrc and dlsb_ff_cold_highrc). At sf_cold, where slow NMOS and fast PMOS meet a low supply and cold, the line has its largest steps of any corner. With the earlier 0.3 um capacitor the largest step there was 5.01 ps against the specification's 5 ps, with a range of 583.9 ps (crossed-dl2). With the shorter capacitor it is 4.546 ps and the range 516.8 ps, while the smallest range at any corner, 274.9 ps at ff_cold, stays above the 200 ps limit. The RC corners give exactly the figures of ss_cold and ff_cold, because the extracted line contains no resistor or capacitor device of the kit. No block misses a row of the specification at a crossed corner. The bootstrap_stress row, a project row, is missed here as it is at every locked corner. At sf_cold, fs_cold and ss_cold_lowrc the figure is the clock buffer's trk dipping below ground as it starts to rise, which MP2 sees from gate to source. At ff_hot_lowv and ff_cold_highrc it is the bootstrap's own top-plate bump at the start of track, 3 and 9 mV beyond the clock buffer's overshoot on trkb. The design notes give the cause.
+No block misses a row of the specification at a crossed corner. At sf_cold, where slow NMOS and fast PMOS meet a low supply and cold, the delay line has its largest steps of any corner. With the earlier 0.3 um unit capacitor the largest step there was 5.01 ps against the specification's 5 ps, with a range of 583.9 ps (crossed-dl2). That was the one miss of the first crossed run, and the shorter capacitor mends it (4.546 ps), while the smallest range at any corner, 274.9 ps at ff_cold, stays above the 200 ps limit. The RC corners give exactly the figures of ss_cold and ff_cold for the delay line, because the extracted line contains no resistor or capacitor device of the kit.
+
+The bootstrap_stress row, a project row, is missed here as it is at every locked corner, by 39 to 56 mV. The worst is ss_cold_lowrc, where the bottom plate dips below ground while the switch gate takes its first charge. The design notes and the open items give the cause and the three attempts.
