@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - The bootstrap stress was taken with trk and trkb switching together and without the stack's top device, and a printed figure with no row let a regression pass.
      - The sampler testbench drives the switch from the clock buffer and measures every device of both sides. The real non-overlap dragged the bottom plate 0.4 V below ground, which a resized bootstrap mends. The project row bootstrap_stress holds the largest excess over vdd to 0 mV.
-     - bootstrap_stress at every corner. It is open at 53 to 63 mV (CI run of 2026-12-20, extracted switch), set by the clock buffer's own edge overshoot on trk and trkb.
+     - bootstrap_stress at every corner. After three attempts it is open at 38 to 61 mV, worst at ss_cold (sampler testbench, switch and clock buffer extracted, 2026-12-20), and shown out of reach in the open items: each edge couples into nodes held only through finite on-resistance, so sizing trades one excursion for another.
    * - L4
      - moderate
      - The comparator's input capacitance against the array's share of the 2.5% top-plate budget gave a gain error of 3.1% at ff_cold, and 3.6% once the input pair was lengthened for offset, with the raw code error at the 4 LSB limit.
