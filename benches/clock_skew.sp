@@ -69,7 +69,7 @@ CSTB2 strobe2 0 20f
 .meas tran skew_ps param='((gp1 + gn1)/2 - (gp2 + gn2)/2 + 5*tper) * 1e12'
 
 * Tolerances as in the delay sweep, so solver scatter stays well under a picosecond
-.options reltol=1e-4 trtol=1 klu
+.options reltol=1e-4 trtol=1 klu method=trap
 .tran 200p {tstart + 13*tper}
 .save v(xsw1.xp.g) v(xsw1.xn.g) v(xsw2.xp.g) v(xsw2.xn.g)
 

@@ -89,7 +89,7 @@ set level_high = $&rest_high
 set level_low = $&rest_low
 set pass = 1
 while $pass <= 2
-  tran 4p $&t_stop
+  tran 10p $&t_stop
   meas tran probe_high_at when v(strobe_high)=$&half rise=1 td=$&from_strobe
   meas tran probe_low_at when v(strobe_low)=$&half rise=1 td=$&from_strobe
   let top_high = v(topp_high) - v(topn_high)
@@ -108,7 +108,7 @@ while $pass <= 2
 end
 
 * Run with the trimmed levels
-tran 4p $&t_stop
+tran 10p $&t_stop
 meas tran t_sd trig v(clk) val=$&half fall=1 td=$&from_move targ v(strobe_high) val=$&half rise=1 td=$&from_move
 meas tran strobe_high_at when v(strobe_high)=$&half rise=1 td=$&from_strobe
 meas tran strobe_low_at when v(strobe_low)=$&half rise=1 td=$&from_strobe

@@ -98,7 +98,7 @@ CL2N cmp2n 0 12f
 .options klu
 .save v(ch1_topp) v(ch1_topn) v(ch2_topp) v(ch2_topn) v(in1p_src) v(in1n_src) v(in2p_src) v(in2n_src)
 + v(xcore.ch1_trk) v(xcore.ch2_trk)
-.tran 50p 366n
+.tran 100p 366n
 
 .control
 run

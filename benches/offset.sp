@@ -62,7 +62,7 @@ set strobe_count = $&strobes
 set pass = 1
 while $pass <= 2
   let t_stop = t_fall + ($strobe_count + 0.5)*period
-  tran $&grid $&t_stop 0 20p
+  tran $&grid $&t_stop 0 50p
   meas tran strobe_at when v(strobe)=$&half rise=1
   set strobe_time = $&strobe_at
   linearize v(inp) v(inn) v(outp)

@@ -94,6 +94,19 @@ The solver change moved no code. The power moved by 1.3%, which is the integrati
 
 Every code is the same, and the power and edge delay move by 0.3% and 3 ps at most, within the solver's scatter.
 
+**Whole CI run over its CPU budget.** With the clock buffer, the delay lines and the switches all extracted, one `.ci/run` on a clean clone took 44.9 minutes of wall time on 8 cores and 251 CPU-minutes (`time` around `.ci/run`, 2026-12-20), against 30 minutes and 200 CPU-minutes. The converter runs were queued last, so they alone set the wall time. The testbenches now start longest first, and CI runs the two configurations side by side. Each change below was run at one corner against the earlier setting, the two side by side on the same machine (signoff sim, tt, CPU time of the whole run):
+
+| Testbench | Change | CPU time before, after | Figures before, after |
+|---|---|---|---|
+| converter | each channel six levels of its own instead of eight, still both 66 and 189, 585 ns | about 19 min in the CI run, 14.8 min | linearity_error_max_lsb 0.446, 0.483; code_error_max_lsb 3, 3; gain error 2.92 and 2.92%, 2.92 and 2.88%; power 0.552, 0.549 mW |
+| delay_line | trapezoidal integration | 8.8, 6.5 min | min step 2.524, 2.529 ps; max step 3.294, 3.234 ps; range 371.08, 371.37 ps |
+| clock_skew | trapezoidal integration | 24.7, 19.1 min (10 samples) | three sigma 31.66, 31.56 ps |
+| comparator | 10 ps step instead of 4 ps | 3.8 min at tt, 3.2 min for tt and ss_hot together | decision_ns 0.3621, 0.3615 (ss_hot 0.5380, 0.5371) |
+| core_sampler | 100 ps print step instead of 50 ps | 5.0, 3.9 min | bandwidth 295.35, 295.45 MHz |
+| offset | 50 ps largest step instead of 20 ps | 14.3, 7.8 min (30 samples) | sigma 1.986, 1.994 mV, each sample within 0.1 mV (the search's fine step) |
+
+The delay sweep pair ran on a drawing with the earlier 0.3 um unit capacitor. The 0.06 ps change of its largest step is within the scatter of two sweeps (0.1 ps rms). With fewer levels each channel fits its gain and offset to a different set, so the fitted figure moved by 0.04 LSB while every code matched the ideal or the earlier error. Trapezoidal integration saved nothing in the offset testbench (14.3 and 14.4 minutes for 30 samples), so it keeps gear. A 20 ps step in the sampler testbench cut its bootstrap_stress figure at ss_hot from 42.2 to 38.8 mV, because the step then misses the peaks, so that testbench keeps its fine step.
+
 **Delay sweep over its CPU budget.** The sweep stepped one code every two cycles through the whole clock path with the bootstrap switch and its DAC load, and took about 20 minutes a corner in CI. It now steps one code a cycle on the delay line alone, driven by an inverter of the clock buffer's output size and loaded by the track buffer's input stages, and times the falling edge, which is the sampling edge's polarity. At tt (schematic) it took 2.3 CPU-minutes against 6.7 for the earlier sweep run alone. The smallest step went from 1.975 to 2.038 ps, the largest from 2.581 to 2.423 ps and the range from 285.1 to 283.3 ps. The 127 steps differ by 0.11 ps rms and at most 0.36 ps between the two sweeps, which is the solver scatter of two sweeps, while the range is 0.6% shorter because the line's input edge now comes from the bench's driver.
 
 **Delay sweep timed the wrong edge of its driver.** The first one-code-a-cycle sweep drove the line through an inverting stage from a rising pulse, so the line's input fell at the start of each cycle and the next code arrived a quarter cycle later. At tt the edge had left the line by then, but on the extracted line at ss_cold the code changed while the edge was still in it, and code 127 read -4.9 ns. The source now falls at the start of the cycle, the line's input falls at mid-cycle, and the code arrives 0.35 cycle after the start, with the loaded taps low. The tt figures above come from the first sweep, which measured each code after its edge had left the line.
