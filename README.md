@@ -16,36 +16,38 @@ The converter calibrates its own timing skew in the background with no reference
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (signoff 1.6c, 2026-12-20), before the planted bootstrap fault was given its layout build step. The delay line and the bootstrapped switch were simulated from their extracted layouts, and the clock buffer, the DAC and the comparator from their schematics. "Where" gives the corner of the worst figure, and "view" says what was extracted. Rows marked open stand in signoff/pending with their reasons.
+The figures below come from one run of `.ci/run` on a clean clone (signoff 1.6c, 2026-12-20, commit e0f23be). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, and the DAC and the comparator from their schematics. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons.
 
-| Row | Limit | Worst figure | Where, view | Status |
+| Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| comparator_decision | at most 1.5 ns | 0.534 ns | ss_hot, schematic | met |
-| comparator_offset_sigma | at most 3 mV | 2.47 mV | tt, sigma of 30 samples, schematic | met |
-| delay_monotonic | at least 0 ps | 2.064 ps | ff_cold, extracted | met |
-| delay_max_step | at most 5 ps | 4.159 ps | ss_cold, extracted | met |
-| delay_range | at least 200 ps | 313.9 ps | ff_cold, extracted | met |
-| sampler_bandwidth | at least 160 MHz | 177.4 MHz | ss_hot, switch extracted | met |
+| comparator_decision | at most 1.5 ns | 0.537 ns | ss_hot | met |
+| comparator_offset_sigma | at most 3 mV | 1.99 mV | tt, sigma of 30 samples | met |
+| delay_monotonic | at least 0 ps | 1.890 ps | ff_cold | met |
+| delay_max_step | at most 5 ps | 3.946 ps | ss_cold | met |
+| delay_range | at least 200 ps | 275.2 ps | ff_cold | met |
+| sampler_bandwidth | at least 160 MHz | 177.6 MHz | ss_hot | met |
 | residual_skew_late | at most 8 ps | not run | | open, part not built |
 | residual_skew_early | at most 8 ps | not run | | open, part not built |
 | sndr | at least 43 dB | not run | | open, part not built |
 | model_delay_agreement | at most 3 ps | not run | | open, part not built |
-| power | at most 1.5 mW | 0.517 mW | tt, delay line and switch extracted | met |
-| function_typical | at most 1.25 LSB | 0.446 LSB | tt, delay line and switch extracted | met |
-| function_corners | at most 4 LSB | 4 LSB | ff_cold and ff_hot, delay line and switch extracted | met, no margin |
+| power | at most 1.5 mW | 0.547 mW | tt | met |
+| function_typical | at most 1.25 LSB | 0.483 LSB | tt | met |
+| function_corners | at most 4 LSB | 4 LSB | ff_cold and ff_hot | met, no margin |
 | logic_bench, logic_bench_checks, logic_reset | | not run | | open, part not built |
 | flow_route and the four flow slack rows | | not run | | open, part not built |
 | sndr_stretch, residual_skew_*_stretch | stretch | not run | | open, part not built |
-| function_linearity_corners | at most 1.25 LSB | 0.634 LSB | ff_cold, delay line and switch extracted | met |
-| clock_skew_mismatch | at most 80 ps | 36.3 ps | tt, 3 sigma of 10 samples, delay line and switch extracted | met |
-| bootstrap_stress | at most 0 mV | 63.4 mV | ff_hot, switch extracted | missed, open |
-| core_sampler_bandwidth (clock core) | at least 160 MHz | 176.2 MHz | ss_hot, whole core extracted | met |
+| function_linearity_corners | at most 1.25 LSB | 0.667 LSB | ss_hot | met |
+| clock_skew_mismatch | at most 80 ps | 31.6 ps | tt, 3 sigma of 10 samples | met |
+| bootstrap_stress | at most 0 mV | 60.7 mV | ss_cold | missed, open, out of reach after three attempts |
+| core_sampler_bandwidth (clock core) | at least 160 MHz | 176.1 MHz | ss_hot, whole core extracted | met |
 
-The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF FAIL on its planted-fault check alone. Its bootstrap fault is now a capacitor drawn short in the switch's layout script, and that run did not redraw the layout in the faulted copy, so the sampler saw no change. The fault entry now names `make layout-cells` as its build step. Every failing row of the specification was in signoff/pending, so the spec check was open, not failed.
+The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF OPEN. Every failing row is in signoff/pending, and the planted bootstrap fault (a capacitor drawn short in the switch's layout script) was caught at every corner.
 
-The converter gives 8 strobes a conversion on both channels at every corner. Its sampling edge comes 0.81 ns (ff_cold) to 1.68 ns (ss_cold) after clk at code 64 on the extracted delay line. The gain error is 2.0% to 3.6% a channel, largest at the ff corners, where the top-plate parasitic is largest against the cap-low array, and that gain is what brings the raw code error to 4 LSB at the ends of the staircase. The fitted error is 0.45 to 0.63 LSB at every corner, including the levels decided right after the 64 LSB step. The filtered references move by at most 19 mV (vrefp) and 60 mV (vrefn) over the run.
+The converter gives 8 strobes a conversion on both channels at every corner. Its sampling edge comes 0.88 ns (ff_cold) to 1.85 ns (ss_cold) after clk at code 64 on the extracted delay line and clock buffer. The gain error is 1.9% to 3.6% a channel, largest at the ff corners, where the top-plate parasitic is largest against the cap-low array, and that gain is what brings the raw code error to 4 LSB at the ends of the staircase. The fitted error is 0.48 to 0.67 LSB at every corner, including the levels decided right after the 64 LSB step. The filtered references move by at most 19 mV (vrefp) and 60 mV (vrefn) over the run.
 
-`make corners` was run once in a working tree, not a fresh clone, on 2026-12-20. It gave the same figures as the CI run at every corner, and over ten fixed-seed mismatch samples at tt the extracted delay line's smallest step is 0.34 ps and its largest 4.94 ps. It took 36 minutes on 6 cores shared with other runs (168 CPU-minutes), and it exits non-zero while bootstrap_stress is missed, after printing its table. The crossed corners are in doc/crossed_corners.md.
+The bootstrap_stress row asks that no device of the switch see more than vdd across its gate or channel at any instant. It reads 38 to 61 mV over vdd, as transients of tens of picoseconds, and three attempts are recorded against it in signoff/pending and the design notes.
+
+`make corners` was run once in a working tree, not a fresh clone, on 2026-12-20, before the clock buffer was extracted and the delay line's unit capacitor was shortened. It gave that day's CI figures at every corner. Over ten fixed-seed mismatch samples at tt, the delay sweep on the present extracted line (`signoff sim benches/corners.toml delay_line --corner tt`, run l7-2) gives the smallest and largest steps below. The crossed corners are in doc/crossed_corners.md.
 
 ## Sign-off
 
@@ -112,18 +114,16 @@ The skew estimator sums |e1| - |e2| over 4096 complete pairs an iteration in a 2
 
 ## Run times
 
-Each testbench was timed at tt as one `signoff sim` a testbench, one ngspice run a core, with the delay line and the switch extracted. Seven such runs shared the 8-core machine with other runs, so the times are CPU times and may read high by a few tens of percent.
+Each testbench was timed at tt as one `signoff sim` a testbench, one ngspice run a core, with the delay line, the switch and the clock buffer extracted. Other runs shared the 8-core machine, so the times are CPU times and may read high by a few tens of percent.
 
 | Testbench | CPU time at tt | Note |
 |---|---|---|
-| comparator | 1.7 min | two trim runs and the decision run, each with the real DAC |
-| offset | 7.2 min | 30 fixed-seed samples, about 14 s a sample |
-| sampler | 1.1 min | |
-| clock_skew | 12.7 min | 10 fixed-seed samples, about 76 s a sample |
-| delay_line | 3.8 min | all 128 codes, reltol 1e-4 |
-| converter | 14.4 min | both channels and the controller over 710 ns |
-| core_sampler (clock core) | 3.3 min | both channels through the whole extracted core |
+| comparator | 1.6 min | two trim runs and the decision run, each with the real DAC |
+| offset | 7.8 min | 30 fixed-seed samples, about 16 s a sample |
+| sampler | 2.7 min | measured at ss_cold, ss_hot and ff_hot |
+| clock_skew | 19.1 min | 10 fixed-seed samples, about 1.9 min a sample |
+| delay_line | 6.5 min | all 128 codes, reltol 1e-4 |
+| converter | 14.8 min | both channels and the controller over 585 ns |
+| core_sampler (clock core) | 3.9 min | both channels through the whole extracted core |
 
-The converter testbench is over the 12 minutes a corner aimed at once its delay lines and switches are extracted. On schematics alone it took 6.1 to 10.7 minutes a corner.
-
-The whole CI run on a clean clone (build, `make layout`, tests, and `signoff run` on both configurations at all five corners, with the planted faults) took 1,897 s of wall time on 8 cores and 160 CPU-minutes in all, measured with `time` around `.ci/run`. Two other simulations shared the machine for part of that run.
+The whole CI run on a clean clone (build, `make layout`, tests, and `signoff run` on both configurations side by side at all five corners, with the planted faults) took 1,755 s of wall time on 8 cores and 170 CPU-minutes in all, measured with `time` around `.ci/run` on 2026-12-20. On this machine the converter testbench is over the 12 minutes a corner aimed at, and the delay sweep over its 5 minutes. The converter deck of the previous CI run took 21.4 CPU-minutes at tt here, against 14.4 on the machine of that run. The design notes give the figures before and after each change that brought the whole run within its budget.

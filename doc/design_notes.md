@@ -105,7 +105,7 @@ Every code is the same, and the power and edge delay move by 0.3% and 3 ps at mo
 | core_sampler | 100 ps print step instead of 50 ps | 5.0, 3.9 min | bandwidth 295.35, 295.45 MHz |
 | offset | 50 ps largest step instead of 20 ps | 14.3, 7.8 min (30 samples) | sigma 1.986, 1.994 mV, each sample within 0.1 mV (the search's fine step) |
 
-The delay sweep pair ran on a drawing with the earlier 0.3 um unit capacitor. The 0.06 ps change of its largest step is within the scatter of two sweeps (0.1 ps rms). With fewer levels each channel fits its gain and offset to a different set, so the fitted figure moved by 0.04 LSB while every code matched the ideal or the earlier error. Trapezoidal integration saved nothing in the offset testbench (14.3 and 14.4 minutes for 30 samples), so it keeps gear. A 20 ps step in the sampler testbench cut its bootstrap_stress figure at ss_hot from 42.2 to 38.8 mV, because the step then misses the peaks, so that testbench keeps its fine step.
+The delay sweep pair ran on a drawing with the earlier 0.3 um unit capacitor. The 0.06 ps change of its largest step is within the scatter of two sweeps (0.1 ps rms). On the present line the two CI runs of 2026-12-20 (gear, then trapezoidal) read a largest step of 3.796 and 3.946 ps at ss_cold, a smallest of 1.846 and 1.890 ps at ff_cold, and a smallest range of 274.9 and 275.2 ps, within the 0.36 ps that two sweeps differ by at most. With fewer levels each channel fits its gain and offset to a different set, so the fitted figure moved by 0.04 LSB while every code matched the ideal or the earlier error. Trapezoidal integration saved nothing in the offset testbench (14.3 and 14.4 minutes for 30 samples), so it keeps gear. A 20 ps step in the sampler testbench cut its bootstrap_stress figure at ss_hot from 42.2 to 38.8 mV, because the step then misses the peaks, so that testbench keeps its fine step.
 
 **Delay sweep over its CPU budget.** The sweep stepped one code every two cycles through the whole clock path with the bootstrap switch and its DAC load, and took about 20 minutes a corner in CI. It now steps one code a cycle on the delay line alone, driven by an inverter of the clock buffer's output size and loaded by the track buffer's input stages, and times the falling edge, which is the sampling edge's polarity. At tt (schematic) it took 2.3 CPU-minutes against 6.7 for the earlier sweep run alone. The smallest step went from 1.975 to 2.038 ps, the largest from 2.581 to 2.423 ps and the range from 285.1 to 283.3 ps. The 127 steps differ by 0.11 ps rms and at most 0.36 ps between the two sweeps, which is the solver scatter of two sweeps, while the range is 0.6% shorter because the line's input edge now comes from the bench's driver.
 
