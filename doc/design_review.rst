@@ -116,4 +116,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - The delay line was shown monotonic on nominal devices only.
      - The configuration benches/corners.toml adds the delay rows over ten fixed-seed mismatch samples at tt, run by `make corners`.
-     - The delay rows over ten mismatch samples at tt, outside CI, on the extracted line: smallest step 0.34 ps, largest 4.94 ps (`make corners`, run once in a working tree).
+     - The delay rows over ten mismatch samples at tt, outside CI, on the extracted line: smallest step 0.694 ps, largest 3.899 ps with the 0.15 um unit capacitor (run l7-2 of benches/corners.toml, 2026-12-20), against 0.34 and 4.94 ps with the earlier 0.3 um capacitor (`make corners`).

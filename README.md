@@ -47,7 +47,7 @@ The converter gives 8 strobes a conversion on both channels at every corner. Its
 
 The bootstrap_stress row asks that no device of the switch see more than vdd across its gate or channel at any instant. It reads 38 to 61 mV over vdd, as transients of tens of picoseconds, and three attempts are recorded against it in signoff/pending and the design notes.
 
-`make corners` was run once in a working tree, not a fresh clone, on 2026-12-20, before the clock buffer was extracted and the delay line's unit capacitor was shortened. It gave that day's CI figures at every corner. Over ten fixed-seed mismatch samples at tt, the delay sweep on the present extracted line (`signoff sim benches/corners.toml delay_line --corner tt`, run l7-2) gives the smallest and largest steps below. The crossed corners are in doc/crossed_corners.md.
+`make corners` was run once in a working tree, not a fresh clone, on 2026-12-20, before the clock buffer was extracted and the delay line's unit capacitor was shortened. It gave that day's CI figures at every corner. Over ten fixed-seed mismatch samples at tt, the delay sweep on the present extracted line (`signoff sim benches/corners.toml delay_line --corner tt`, run l7-2, 2026-12-20) gives a smallest step of 0.694 ps and a largest of 3.899 ps. The crossed corners are in doc/crossed_corners.md.
 
 ## Sign-off
 
