@@ -94,7 +94,7 @@ The solver change moved no code. The power moved by 1.3%, which is the integrati
 
 Every code is the same, and the power and edge delay move by 0.3% and 3 ps at most, within the solver's scatter.
 
-**Whole CI run over its CPU budget.** With the clock buffer, the delay lines and the switches all extracted, one `.ci/run` on a clean clone took 44.9 minutes of wall time on 8 cores and 251 CPU-minutes (`time` around `.ci/run`, 2026-12-20), against 30 minutes and 200 CPU-minutes. signoff queues the runs in the order of the specification's rows, so the converter runs start after those of the comparator, offset, delay line and sampler rows and set the wall time. CI now runs the two configurations side by side, so the clock core's runs fill the cores that the converter's tail leaves idle. Each change below was run at one corner against the earlier setting, the two side by side on the same machine (signoff sim, tt, CPU time of the whole run):
+**Whole CI run over its CPU budget.** With the clock buffer, the delay lines and the switches all extracted, one `.ci/run` on a clean clone took 44.9 minutes of wall time on 8 cores and 251 CPU-minutes (`time` around `.ci/run`, 2026-12-20), against 30 minutes and 200 CPU-minutes. signoff queues the runs in the order of the specification's rows, so the converter runs start after those of the comparator, offset, delay line and sampler rows and set the wall time. CI now runs the two configurations side by side, so the clock core's runs fill the cores that the converter's tail leaves idle. Each change below was run at one corner against the earlier setting, the two side by side on the same machine (signoff sim, tt, CPU time of the whole run), except the converter's, whose earlier figures come from that CI run:
 
 | Testbench | Change | CPU time before, after | Figures before, after |
 |---|---|---|---|
