@@ -20,8 +20,8 @@ proc tg {en enb} {
 # A contact column is {nmos_net pmos_net}. Neighbouring gates of a strip share the
 # column between them, so they must have the same widths. A number ahead of a strip
 # is its column pitch from the strip before. The track buffer comes first, so that
-# dl_out is near the core's axis, and trkb sits exactly 0.8 um left of trk, as the
-# switch's straps do.
+# dl_out is near the core's axis, and trkb sits 0.8 um left of trk. The switch's straps
+# are a column further apart, so the core jogs trkb over to its strap.
 set rails {vss vdd}
 set strips [list \
     [list $rails [inv dl_out 1 2] {dlb dlb}] \

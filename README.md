@@ -114,11 +114,11 @@ The skew estimator sums |e1| - |e2| over 4096 complete pairs an iteration in a 2
 
 ## Run times
 
-Each testbench was timed at tt as one `signoff sim` a testbench, one ngspice run a core, with the delay line, the switch and the clock buffer extracted. Other runs shared the 8-core machine, so the times are CPU times and may read high by a few tens of percent.
+Each testbench was timed on 2026-12-20 as one `signoff sim` a testbench, one ngspice run a core, with the delay line, the switch and the clock buffer extracted. Other runs shared the 8-core machine, so the times are CPU times and may read high by a few tens of percent.
 
 | Testbench | CPU time at tt | Note |
 |---|---|---|
-| comparator | 1.6 min | two trim runs and the decision run, each with the real DAC |
+| comparator | 1.6 min | mean of tt and ss_hot; two trim runs and the decision run, each with the real DAC |
 | offset | 7.8 min | 30 fixed-seed samples, about 16 s a sample |
 | sampler | 2.7 min | measured at ss_cold, ss_hot and ff_hot |
 | clock_skew | 19.1 min | 10 fixed-seed samples, about 1.9 min a sample |

@@ -44,4 +44,4 @@ The comparator and sampler figures come from one `signoff sim benches/crossed_co
 
 No block misses a row of the specification at a crossed corner. At sf_cold, where slow NMOS and fast PMOS meet a low supply and cold, the delay line has its largest steps of any corner. With the earlier 0.3 um unit capacitor the largest step there was 5.01 ps against the specification's 5 ps, with a range of 583.9 ps (crossed-dl2). That was the one miss of the first crossed run, and the shorter capacitor mends it (4.546 ps), while the smallest range at any corner, 274.9 ps at ff_cold, stays above the 200 ps limit. The RC corners give exactly the figures of ss_cold and ff_cold for the delay line, because the extracted line contains no resistor or capacitor device of the kit.
 
-The bootstrap_stress row, a project row, is missed here as it is at every locked corner, by 39 to 56 mV. The worst is ss_cold_lowrc, where the bottom plate dips below ground while the switch gate takes its first charge. The design notes and the open items give the cause and the three attempts.
+The bootstrap_stress row, a project row, is missed here as it is at every locked corner, by 39 to 56 mV. The worst is ss_cold_lowrc. Its terms were not broken down, but at the locked ss_cold corner the worst term is the bottom plate dipping below ground while the switch gate takes its first charge. The design notes and the open items give the cause and the three attempts.

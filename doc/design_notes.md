@@ -14,7 +14,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Excess left by the clock buffer's edges.** What remains (sampler testbench, schematic: 55 mV at tt, 111 mV at ss_cold, 53 mV at ss_hot, 61 mV at ff_cold, 59 mV at ff_hot) is set by the drive. The clock buffer's output inverters kick trkb about 55 mV above vdd as it starts to fall, and trk 110 mV below ground at ss_cold as it starts to rise. MN1 and MNOFF (gate on trkb, source on ground) and MP2 (gate on trk, source on vdd) see that kick whole. In hold, eight device pairs sit at exactly vdd (pg to g and cbp to g among them), so any edge coupling takes them over it, and no sizing meets the bootstrap_stress row. At tt and the ss corners the figure is the drive's own overshoot. At the ff corners the top plate bumps up at the rise of trk while g still sits about 30 mV below ground from the fall of trkb, which reaches 8 to 13 mV beyond the drive's overshoot. The row is open.
 
-**Track-start edges and strap coupling.** Slowing both edges that start track in the clock buffer's last two stages (trkb falling, then trk rising) took the excess at ff_hot from 63 to 37 mV, but at ss_cold it rose to 71 mV. The weak pull-up of trk let the bottom plate's dip during the gate's first charge pull trk over vdd, so MN5 saw 1.69 V at 1.62 V (sampler testbench, extracted switch, schematic buffer). The same change delayed the start of track by about 0.5 ns at ss_hot, so the core testbench's input step no longer fell 1 ns into channel 1's track window. The drawn switch also had 9.9 fF between its trk and trkb straps, which ran on neighbouring columns. The straps are now a column apart (8.0 fF), trkb falls through a 1 um NMOS, and trk is held low by a 6 um NMOS and pulled up by a 6 um PMOS. The excess is then 42.7 to 60.8 mV, worst at ss_cold, and core_sampler_bandwidth is 176.1 MHz at ss_hot (clock core, extracted). No sizing brings the row to zero, because each edge couples into nodes that are held only through finite on-resistance.
+**Track-start edges and strap coupling.** Slowing both edges that start track in the clock buffer's last two stages (trkb falling, then trk rising) took the excess at ff_hot from 63 to 37 mV, but at ss_cold it rose to 71 mV. The weak pull-up of trk let the bottom plate's dip during the gate's first charge pull trk over vdd, so MN5 saw 1.69 V at 1.62 V (sampler testbench, extracted switch, schematic buffer). The same change delayed the start of track by at least 0.45 ns at ss_hot, so the core testbench's input step no longer fell 1 ns into channel 1's track window. The drawn switch also had 9.9 fF between its trk and trkb straps, which ran on neighbouring columns. The straps are now a column apart (8.0 fF), trkb falls through a 1 um NMOS, and trk is held low by a 6 um NMOS and pulled up by a 6 um PMOS. The excess is then 42.7 to 60.8 mV, worst at ss_cold (sampler testbench at all five corners, extracted switch, schematic buffer), and 38.3 to 60.7 mV once the buffer is extracted too (CI run of e0f23be). core_sampler_bandwidth is 176.1 MHz at ss_hot (clock core, extracted). No sizing brings the row to zero, because each edge couples into nodes that are held only through finite on-resistance.
 
 **Stress probes lost in the extracted switch.** The sampler testbench built the inner net names of each side in a loop at run time (`v(xdut.x{$side}.g)`), which the sign-off cannot map to the extracted switch's net names, so the run stopped with an ngspice error. The testbench now names every inner net in full once and loops over copies.
 
@@ -105,7 +105,7 @@ Every code is the same, and the power and edge delay move by 0.3% and 3 ps at mo
 | core_sampler | 100 ps print step instead of 50 ps | 5.0, 3.9 min | bandwidth 295.35, 295.45 MHz |
 | offset | 50 ps largest step instead of 20 ps | 14.3, 7.8 min (30 samples) | sigma 1.986, 1.994 mV, each sample within 0.1 mV (the search's fine step) |
 
-The delay sweep pair ran on a drawing with the earlier 0.3 um unit capacitor. The 0.06 ps change of its largest step is within the scatter of two sweeps (0.1 ps rms). On the present line the two CI runs of 2026-12-20 (gear, then trapezoidal) read a largest step of 3.796 and 3.946 ps at ss_cold, a smallest of 1.846 and 1.890 ps at ff_cold, and a smallest range of 274.9 and 275.2 ps, within the 0.36 ps that two sweeps differ by at most. With fewer levels each channel fits its gain and offset to a different set, so the fitted figure moved by 0.04 LSB while every code matched the ideal or the earlier error. Trapezoidal integration saved nothing in the offset testbench (14.3 and 14.4 minutes for 30 samples), so it keeps gear. A 20 ps step in the sampler testbench cut its bootstrap_stress figure at ss_hot from 42.2 to 38.8 mV, because the step then misses the peaks, so that testbench keeps its fine step.
+The delay sweep pair ran on a drawing with the earlier 0.3 um unit capacitor. The 0.06 ps change of its largest step is within the scatter of two sweeps (0.1 ps rms). On the present line the two CI runs of 2026-12-20 (gear, then trapezoidal) read a largest step of 3.796 and 3.946 ps at ss_cold, a smallest of 1.846 and 1.890 ps at ff_cold, and a smallest range of 274.9 and 275.2 ps, within the 0.36 ps that two sweeps differ by at most. With fewer levels each channel fits its gain and offset to a different set, so the fitted figure moved by 0.04 LSB while every code matched the ideal or the earlier error. Trapezoidal integration saved nothing in the offset testbench (14.3 and 14.4 minutes for 30 samples), so it keeps gear. A 20 ps step in the sampler testbench cut its bootstrap_stress figure at ss_hot from 42.2 to 38.8 mV, and a 10 ps step cut it at ff_hot from 38.3 to 35.1 mV, because the step then misses the peaks, so that testbench keeps its 5 ps step.
 
 **Delay sweep over its CPU budget.** The sweep stepped one code every two cycles through the whole clock path with the bootstrap switch and its DAC load, and took about 20 minutes a corner in CI. It now steps one code a cycle on the delay line alone, driven by an inverter of the clock buffer's output size and loaded by the track buffer's input stages, and times the falling edge, which is the sampling edge's polarity. At tt (schematic) it took 2.3 CPU-minutes against 6.7 for the earlier sweep run alone. The smallest step went from 1.975 to 2.038 ps, the largest from 2.581 to 2.423 ps and the range from 285.1 to 283.3 ps. The 127 steps differ by 0.11 ps rms and at most 0.36 ps between the two sweeps, which is the solver scatter of two sweeps, while the range is 0.6% shorter because the line's input edge now comes from the bench's driver.
 
