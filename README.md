@@ -126,4 +126,4 @@ Each testbench was timed on 2026-12-20 as one `signoff sim` a testbench, one ngs
 | converter | 14.8 min | both channels and the controller over 585 ns |
 | core_sampler (clock core) | 3.9 min | both channels through the whole extracted core |
 
-The whole CI run on a clean clone (build, `make layout`, tests, and `signoff run` on both configurations side by side at all five corners, with the planted faults) took 1,755 s of wall time on 8 cores and 170 CPU-minutes in all, measured with `time` around `.ci/run` on 2026-12-20. On this machine the converter testbench is over the 12 minutes a corner aimed at, and the delay sweep over its 5 minutes. The converter deck of the previous CI run took 21.4 CPU-minutes at tt here, against 14.4 on the machine of that run. The design notes give the figures before and after each change that brought the whole run within its budget.
+The whole CI run on a clean clone (build, `make layout`, tests, and `signoff run` on both configurations side by side at all five corners, with the planted faults) took 1,755 s of wall time on 8 cores and 170 CPU-minutes in all, measured with `time` around `.ci/run` on 2026-12-20 (commit e0f23be). A second whole run on a clean clone of 88ecb33, which changes only documents, comments and the order of the benches in the configuration, took 1,987 s and 193 CPU-minutes on the same machine, so the run is within its 200 CPU-minutes with little margin and can exceed 30 minutes of wall time. On this machine the converter testbench is over the 12 minutes a corner aimed at, and the delay sweep over its 5 minutes. The converter deck of the previous CI run took 21.4 CPU-minutes at tt here, against 14.4 on the machine of that run. The design notes give the figures before and after each change that brought the whole run within its budget.
