@@ -58,7 +58,7 @@ XIC dlb dlc vdd 0 bench_inv wn=0.84 wp=3
 * Tolerances
 * Default tolerances scatter the steps by several ps. These hold the scatter near 0.1 ps.
 .options reltol=1e-4 trtol=1 klu method=trap
-.tran 200p {tstart + 129*tper}
+.tran 1n {tstart + 129*tper}
 
 .control
 save dl_in dl_out vdd

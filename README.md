@@ -122,8 +122,8 @@ Each testbench was timed on 2026-12-20 as one `signoff sim` a testbench, one ngs
 | offset | 7.8 min | 30 fixed-seed samples, about 16 s a sample |
 | sampler | 2.7 min | measured at ss_cold, ss_hot and ff_hot |
 | clock_skew | 19.1 min | 10 fixed-seed samples, about 1.9 min a sample |
-| delay_line | 6.5 min | all 128 codes, reltol 1e-4 |
-| converter | 14.8 min | both channels and the controller over 585 ns |
+| delay_line | 4.7 min | all 128 codes, reltol 1e-4, 1 ns largest step |
+| converter | 10.7 min | both channels and the controller over 460 ns, six samples a channel |
 | core_sampler (clock core) | 3.9 min | both channels through the whole extracted core |
 
-The whole CI run on a clean clone (build, `make layout`, tests, and `signoff run` on both configurations side by side at all five corners, with the planted faults) took 1,755 s of wall time on 8 cores and 170 CPU-minutes in all, measured with `time` around `.ci/run` on 2026-12-20 (commit e0f23be). A second whole run on a clean clone of 88ecb33, which changes only documents, comments and the order of the benches in the configuration, took 1,987 s and 193 CPU-minutes on the same machine, so the run is within its 200 CPU-minutes with little margin and can exceed 30 minutes of wall time. On this machine the converter testbench is over the 12 minutes a corner aimed at, and the delay sweep over its 5 minutes. The converter deck of the previous CI run took 21.4 CPU-minutes at tt here, against 14.4 on the machine of that run. The design notes give the figures before and after each change that brought the whole run within its budget.
+The whole CI run on a clean clone (build, `make layout`, tests, and `signoff run` on both configurations side by side at all five corners, with the planted faults) took 1,755 s of wall time on 8 cores and 170 CPU-minutes in all, measured with `time` around `.ci/run` on 2026-12-20 (commit e0f23be). A second whole run on a clean clone of 88ecb33, which changes only documents, comments and the order of the benches in the configuration, took 1,987 s and 193 CPU-minutes on the same machine, so the run is within its 200 CPU-minutes with little margin and can exceed 30 minutes of wall time. Both runs predate the shorter converter staircase and the delay sweep's 1 ns step, which took the converter from 14.3 to 10.7 CPU-minutes at tt and the sweep from 5.1 to 4.7, run side by side on a lightly loaded machine. The design notes give the figures before and after each change that brought the whole run within its budget.

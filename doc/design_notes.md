@@ -107,6 +107,15 @@ Every code is the same, and the power and edge delay move by 0.3% and 3 ps at mo
 
 The delay sweep pair ran on a drawing with the earlier 0.3 um unit capacitor. The 0.06 ps change of its largest step is within the scatter of two sweeps (0.1 ps rms). On the present line the two CI runs of 2026-12-20 (gear, then trapezoidal) read a largest step of 3.796 and 3.946 ps at ss_cold, a smallest of 1.846 and 1.890 ps at ff_cold, and a smallest range of 274.9 and 275.2 ps, within the 0.36 ps that two sweeps differ by at most. With fewer levels each channel fits its gain and offset to a different set, so the fitted figure moved by 0.04 LSB while every code matched the ideal or the earlier error. Trapezoidal integration saved nothing in the offset testbench (14.3 and 14.4 minutes for 30 samples), so it keeps gear. A 20 ps step in the sampler testbench cut its bootstrap_stress figure at ss_hot from 42.2 to 38.8 mV, and a 10 ps step cut it at ff_hot from 38.3 to 35.1 mV, because the step then misses the peaks, so that testbench keeps its 5 ps step.
 
+**Converter and delay sweep still over their budgets a corner.** After the changes above the converter testbench took 14.3 CPU-minutes at tt and the delay sweep 5.1, on a lightly loaded machine (signoff sim, 2026-12-20, run side by side), against 12 and 5. `rusage all` on the sweep showed 39,712 accepted and 15,148 rejected time points, so the 200 ps largest step was not what held the step down. Each channel now converts four levels of its own instead of six, still with both 66 and 189 (12 samples, 460 ns, power over six whole frames), and the sweep's largest step is 1 ns. Before and after, side by side at tt (signoff sim, 2026-12-20, extracted leaves):
+
+| Testbench | Change | CPU time before, after | Figures before, after |
+|---|---|---|---|
+| converter | four levels a channel of its own, 460 ns | 14.3, 10.7 min | code_error_max_lsb 3, 3; linearity_error_max_lsb 0.483, 0.426; power 0.547, 0.541 mW |
+| delay_line | 1 ns largest step instead of 200 ps | 5.1, 4.7 min | min step 2.293, 2.271 ps; max step 2.920, 2.866 ps; range 327.88, 327.77 ps |
+
+The 127 steps of the two sweeps differ by 0.10 ps rms and at most 0.26 ps, which is the scatter of two sweeps. trtol 2 in place of 1 took 3.4 minutes but moved the steps by 0.23 ps rms and up to 0.63 ps, so the sweep keeps trtol 1. With fewer levels each channel fits its gain and offset to a different set, so the fitted figure moved by 0.06 LSB, while the raw code error stayed at 3 LSB.
+
 **Delay sweep over its CPU budget.** The sweep stepped one code every two cycles through the whole clock path with the bootstrap switch and its DAC load, and took about 20 minutes a corner in CI. It now steps one code a cycle on the delay line alone, driven by an inverter of the clock buffer's output size and loaded by the track buffer's input stages, and times the falling edge, which is the sampling edge's polarity. At tt (schematic) it took 2.3 CPU-minutes against 6.7 for the earlier sweep run alone. The smallest step went from 1.975 to 2.038 ps, the largest from 2.581 to 2.423 ps and the range from 285.1 to 283.3 ps. The 127 steps differ by 0.11 ps rms and at most 0.36 ps between the two sweeps, which is the solver scatter of two sweeps, while the range is 0.6% shorter because the line's input edge now comes from the bench's driver.
 
 **Delay sweep timed the wrong edge of its driver.** The first one-code-a-cycle sweep drove the line through an inverting stage from a rising pulse, so the line's input fell at the start of each cycle and the next code arrived a quarter cycle later. At tt the edge had left the line by then, but on the extracted line at ss_cold the code changed while the edge was still in it, and code 127 read -4.9 ns. The source now falls at the start of the cycle, the line's input falls at mid-cycle, and the code arrives 0.35 cycle after the start, with the loaded taps low. The tt figures above come from the first sweep, which measured each code after its edge had left the line.
