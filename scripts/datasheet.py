@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+"""Datasheet of invar-twin from a sign-off run."""
+
+import argparse
+import csv
+import datetime
+import glob
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SAMPLE_RATE_HZ = 32e6
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_table(path):
+    """Rows of spec/table.md as dictionaries keyed by its column names."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: no rows")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if header != TABLE_COLUMNS:
+        raise DatasheetError(f"{path}: unexpected columns {header}")
+    rows = []
+    for number, line in enumerate(lines[2:], 3):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if not line.startswith("|") or len(cells) != len(TABLE_COLUMNS):
+            raise DatasheetError(f"{path}:{number}: not a table row: {line[:60]}")
+        rows.append(dict(zip(TABLE_COLUMNS, cells)))
+    return rows
+
+
+def read_values(path):
+    """spec/values.csv as {(row, corner): (value, unit, netlist)}."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != VALUE_COLUMNS:
+                raise DatasheetError(f"{path}: unexpected columns {reader.fieldnames}")
+            values = {}
+            for number, record in enumerate(reader, 2):
+                try:
+                    value = float(record["value"])
+                except (TypeError, ValueError):
+                    raise DatasheetError(f"{path}:{number}: not a number: {record['value']}") from None
+                if not math.isfinite(value):
+                    raise DatasheetError(f"{path}:{number}: not finite: {record['value']}")
+                values[(record["row"], record["where"])] = (value, record["unit"], record["netlist"])
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+    if not values:
+        raise DatasheetError(f"{path}: no values")
+    return values
+
+
+def worst(values, row, highest=True):
+    """Worst value of a row over its corners, with the corner, highest or lowest."""
+    found = [(value, corner) for (name, corner), (value, _, _) in values.items() if name == row]
+    if not found:
+        raise DatasheetError(f"no value for row {row}")
+    return max(found) if highest else min(found)
+
+
+def walden_fom(power_w, sndr_db, sample_rate_hz):
+    """Energy a conversion step, P / (2^ENOB fs), in joules."""
+    if power_w <= 0 or sample_rate_hz <= 0:
+        raise DatasheetError("power and sample rate must be positive")
+    enob = (sndr_db - 1.76) / 6.02
+    return power_w / (2 ** enob * sample_rate_hz)
+
+
+def read_columns(path, columns, fewest=2):
+    """Numeric columns of a whitespace table, skipping lines that begin with '*' or '#'."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0][0] in "*#":
+            continue
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: not a number: {line[:60]}") from None
+        if len(numbers) < columns:
+            raise DatasheetError(f"{path}:{number}: expected {columns} columns")
+        rows.append(numbers[:columns])
+    if len(rows) < fewest:
+        raise DatasheetError(f"{path}: only {len(rows)} rows")
+    return np.array(rows)
+
+
+def one_file(folder, pattern):
+    found = sorted(glob.glob(os.path.join(folder, pattern)))
+    if not found:
+        raise DatasheetError(f"no {pattern} in {folder}")
+    return found[0]
+
+
+def describe_run(run):
+    """Commit and date of the run folder's checkout."""
+    report = os.path.join(run, "report.json")
+    if not os.path.exists(report):
+        raise DatasheetError(f"{report} is missing, so {run} holds no finished sign-off run")
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(report), datetime.timezone.utc)
+    try:
+        commit = subprocess.run(["git", "-C", run, "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown commit"
+    return f"`signoff run` of commit {commit}, {stamp:%Y-%m-%d}"
+
+
+def plot_delays(pyplot, spec, path):
+    figure, axes = pyplot.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        table = read_columns(os.path.join(spec, "delay_line", corner, "delays.dat"), 2, fewest=128)
+        axes.plot(table[:, 0], (table[:, 1] - table[0, 1]) * 1e3, label=corner)
+    axes.set_xlabel("code")
+    axes.set_ylabel("delay from code 0 (ps)")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
+def plot_trajectory(pyplot, folder, path):
+    figure, axes = pyplot.subplots(figsize=(6, 3.6))
+    for name in ("late", "early"):
+        table = read_columns(one_file(folder, f"trajectory_{name}*"), 3)
+        axes.plot(table[:, 0], table[:, 2], label=f"from {'+' if name == 'late' else '-'}80 ps")
+    axes.axhspan(-8, 8, color="0.85", label="8 ps")
+    axes.set_xlabel("iteration (8192 samples)")
+    axes.set_ylabel("skew (ps)")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
+def plot_spectrum(pyplot, folder, path):
+    record = read_columns(one_file(folder, "record_late*"), 2, fewest=8192)[:8192, 1]
+    spectrum = np.abs(np.fft.rfft(record - np.mean(record))) ** 2
+    full_scale = (256 / 2) ** 2 * (len(record) / 2) ** 2
+    spectrum_db = 10 * np.log10(np.maximum(spectrum / full_scale, 1e-20))
+    frequency = np.arange(len(spectrum)) * SAMPLE_RATE_HZ / len(record)
+    figure, axes = pyplot.subplots(figsize=(6, 3.6))
+    axes.plot(frequency / 1e6, spectrum_db, linewidth=0.6)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_ylim(-110, 5)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
+def plot_staircase(pyplot, folder, vdd, path):
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import staircase
+
+    taken = staircase.samples(staircase.read_table(os.path.join(folder, "converter.dat")), vdd)
+    figure, axes = pyplot.subplots(figsize=(6, 3.6))
+    for channel, marker in ((1, "o"), (2, "s")):
+        mine = [entry for entry in taken if entry[0] == channel]
+        axes.plot([entry[3] for entry in mine], [entry[2] - entry[3] for entry in mine], marker,
+                  label=f"channel {channel}")
+    axes.set_xlabel("ideal code")
+    axes.set_ylabel("code less ideal (LSB)")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
+def corner_table(values, rows):
+    lines = ["| Row | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for row in rows:
+        cells = []
+        for corner in CORNERS:
+            entry = values.get((row, corner))
+            cells.append("" if entry is None else f"{entry[0]:.4g}")
+        lines.append(f"| {row} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def write_datasheet(run, doc, label):
+    spec = os.path.join(run, "spec")
+    table = read_table(os.path.join(spec, "table.md"))
+    values = read_values(os.path.join(spec, "values.csv"))
+
+    power_mw, _ = worst(values, "power")
+    sndr_db, sndr_corner = worst(values, "sndr", highest=False)
+    late_ps, late_corner = worst(values, "residual_skew_late")
+    early_ps, early_corner = worst(values, "residual_skew_early")
+    fom = walden_fom(power_mw * 1e-3, sndr_db, SAMPLE_RATE_HZ)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    print("datasheet: plotting the delay curves", file=sys.stderr)
+    plot_delays(pyplot, spec, os.path.join(doc, "delay_curves.png"))
+    print("datasheet: plotting the calibration trajectory and spectrum", file=sys.stderr)
+    calibration = os.path.join(spec, "calibration", "tt")
+    plot_trajectory(pyplot, calibration, os.path.join(doc, "calibration_trajectory.png"))
+    plot_spectrum(pyplot, calibration, os.path.join(doc, "spectrum.png"))
+    print("datasheet: plotting the staircase", file=sys.stderr)
+    plot_staircase(pyplot, os.path.join(spec, "converter", "tt"), 1.8, os.path.join(doc, "staircase.png"))
+
+    results = ["| Row | Limit | Worst | Unit | Where | Status |", "|---|---|---|---|---|---|"]
+    for row in table:
+        results.append(f"| {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Where']} | {row['Status']} |")
+
+    corner_rows = sorted({name for name, corner in values if corner in CORNERS})
+    text = f"""# invar-twin datasheet
+
+This file is written by `make datasheet` (scripts/datasheet.py) from {label}. Do not edit it by hand.
+
+invar-twin is a two-channel time-interleaved 8-bit SAR ADC on SKY130 that converts at 32 MS/s from 1.8 V. Each channel samples with a bootstrapped switch, converts in ten cycles of a 160 MHz clock with a split-capacitor DAC and a preamplified double-tail comparator, and takes its sampling clock through a 7-bit delay line. A background loop compares each channel 1 sample with its channel 2 neighbours and moves channel 1's delay code by sign-LMS until the two channels sample at equal spacing. No reference channel or test signal is needed.
+
+## Main figures
+
+| Figure | Value | Conditions | Source |
+|---|---|---|---|
+| Resolution | 8 bit | | |
+| Sample rate | 32 MS/s | two channels of 16 MS/s | |
+| Supply | 1.8 V | 1.62 to 1.98 V, -40 to 85 C | |
+| Power | {power_mw:.3f} mW | tt, analog blocks, clock paths and references | transistors, converter testbench |
+| SNDR after calibration | {sndr_db:.2f} dB | worst corner ({sndr_corner}), 15.1055 MHz at -1 dBFS | model with the controller RTL, calibration testbench |
+| Residual skew from +80 ps | {late_ps:.2f} ps | worst corner ({late_corner}), mean over iterations 85 to 100 | model with the controller RTL |
+| Residual skew from -80 ps | {early_ps:.2f} ps | worst corner ({early_corner}) | model with the controller RTL |
+| Walden figure of merit | {fom * 1e15:.1f} fJ a conversion step | P / (2^ENOB fs), worst-corner SNDR, tt power | model SNDR, transistor power |
+
+## Results against the specification
+
+Every row of the specification and of the project's own rows, worst over the corners at which it holds. The status says whether the figure came from the schematic or from an extracted layout, as the run judged it.
+
+{chr(10).join(results)}
+
+## Figures at each corner
+
+{corner_table(values, corner_rows)}
+
+## Curves
+
+![Delay against code](delay_curves.png)
+
+Delay of the extracted delay line against its code at every corner, relative to code 0 (delay_line testbench, {label}).
+
+![Skew trajectory](calibration_trajectory.png)
+
+Channel 1's skew against iteration from +80 ps and -80 ps at tt (model with the controller RTL and the tt block parameters, calibration testbench, {label}).
+
+![Output spectrum](spectrum.png)
+
+Spectrum of 8192 output samples after iteration 100 from +80 ps at tt (model, calibration testbench, {label}).
+
+![Staircase](staircase.png)
+
+Code error of both channels over the DC staircase at tt (transistors with the extracted clock core leaves, converter testbench, {label}).
+
+![Drawn clock core](clock_core.png)
+
+The drawn clock core (layout, `make layout`).
+"""
+    path = os.path.join(doc, "datasheet.md")
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"datasheet: wrote {path}", file=sys.stderr)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/invar_twin", help="sign-off run folder")
+    parser.add_argument("--doc", default="doc", help="folder for the datasheet and its plots")
+    parser.add_argument("--label", help="name of the run, for the captions")
+    options = parser.parse_args(argv)
+    try:
+        label = options.label or describe_run(options.run)
+        write_datasheet(options.run, options.doc, label)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
