@@ -111,12 +111,17 @@ def finish_deck(folder, name, process):
     log = (Path(folder) / f"{name}.log").read_text(errors="replace")
     if process.returncode != 0:
         raise CalibrationError(f"{name}: ngspice exited with {process.returncode}, see {name}.log")
-    faults = [line.strip() for line in log.splitlines() if LOG_FAULTS.search(line)]
-    if faults:
-        raise CalibrationError(f"{name}: {faults[0]} (and {len(faults) - 1} more lines), see {name}.log")
+    check_log(log, name)
     figures = read_figures(log, DECKS[name][1], name)
     say(f"{name}: done in {cpu_s:.1f} CPU seconds")
     return figures, cpu_s
+
+
+def check_log(text, source):
+    """Fail on the first line of a log that reports an error or an aborted run."""
+    faults = [line.strip() for line in text.splitlines() if LOG_FAULTS.search(line)]
+    if faults:
+        raise CalibrationError(f"{source}: {faults[0]} (and {len(faults) - 1} more lines), see {source}.log")
 
 
 def read_figures(text, names, source):
@@ -247,14 +252,15 @@ def residual_skew(skews, first=RESIDUAL_FIRST):
 
 
 def record_sndr(path):
-    """SNDR in dB of a model record, by the model's own SNDR code."""
+    """SNDR in dB of a model record on the test tone, by the model's own SNDR code."""
     try:
         import sndr
     except ImportError:
         raise CalibrationError("scripts/sndr.py is not there yet, so no SNDR can be given") from None
-    if not hasattr(sndr, "record_sndr_db"):
-        raise CalibrationError("scripts/sndr.py has no record_sndr_db(path)")
-    value = float(sndr.record_sndr_db(str(path)))
+    try:
+        value = float(sndr.record_sndr_db(str(path), TONE_HZ))
+    except sndr.RecordError as error:
+        raise CalibrationError(f"SNDR: {error}") from None
     if not math.isfinite(value):
         raise CalibrationError(f"SNDR of {path} is not finite")
     return value

@@ -161,3 +161,27 @@ def test_parameter_file_has_every_name(tmp_path):
     calibration.write_parameters(path, parameters, "tt")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("*")]
     assert lines == ["settle_tau_s = 4.500000000e-10", "ktc_noise_v = 5.100000000e-05"]
+
+
+# Run logs
+@pytest.mark.parametrize("line", [
+    "Error: no such vector as pre.",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.7e-08, timestep = 1.25e-20: trouble with node",
+    "run simulation(s) aborted",
+    "Error: measure  t_milli  failed",
+])
+def test_log_faults_are_caught(line):
+    print(f"log line {line!r}")
+    with pytest.raises(CalibrationError):
+        calibration.check_log(f"Note: run\n{line}\nt_sd_s = 8.9e-10\n", "decision")
+
+
+def test_clean_log_passes():
+    calibration.check_log("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1\nt_sd_s = 8.9e-10\n", "decision")
+
+
+def test_sndr_missing_fails(monkeypatch):
+    print("no SNDR code")
+    monkeypatch.setitem(sys.modules, "sndr", None)
+    with pytest.raises(CalibrationError, match="sndr.py"):
+        calibration.record_sndr("record_late.txt")
