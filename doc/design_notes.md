@@ -142,6 +142,12 @@ The 127 steps of the two sweeps differ by 0.10 ps rms and at most 0.26 ps, which
 
 **Retiming flop started in track.** The slave latch of the clock buffer's retiming flop has two operating points. With no initial condition the operating point had track high at tt, and a node set on the flop's output did not hold at ff_cold, so the switch tracked from time zero. The sampler testbench sets the latch's slaveb node to ground as an initial condition.
 
+## Calibration testbench
+
+**Settling read against the next strobe.** The first settling deck compared the preamplifier output at the first strobe after the MSB move with its value at the next strobe. The decision at the first strobe kicks about 0.45 mV (differential) back onto the floating top plates, so the top plates read 0.80 mV apart at the two strobes at tt, while the move itself had left 0.35 mV. A second copy whose MSB moved at 0.5 ns, strobed by its own clock buffer, now gives the reference at the same strobe. Both copies decide the same way at every strobe, and their top plates agree within 0.2 uV by the end of the run (calibration testbench at tt, schematic DAC and comparator, extracted clock buffer).
+
+**Calibration testbench over its CPU aim.** With a 10 ps largest step, the decision and settling decks took 19.4 and 56.8 CPU seconds at tt, and the block runs 4.8 CPU minutes in all, against an aim of 4.5 for the whole testbench. At 20 ps they take 13.5 and 31.5 s. t_sd moved by 5 ps, the decision times by at most 2.5 ps, the preamplifier's settling error by 0.5% and the tracking bandwidth by 0.1 MHz. An earlier decision deck also decided -1 mV and 0.1 mV, but the schematic comparator gives -1 mV exactly the time of +1 mV, and two inputs fix the regeneration time constant, so those copies were dropped.
+
 ## Layout
 
 The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one for the core, from the kit's device generators. `make layout` draws every cell into build/layout, checks it with Magic's full rules and the kit's KLayout deck, extracts it, and compares it with its schematic in netgen. The picture shows the core, with channel 1 left of the clock axis and channel 2 right of it.
