@@ -30,7 +30,7 @@ SKEWS_PS = (80, -80)
 TONE_HZ = 15.1055e6
 ITERATIONS = 100
 RESIDUAL_FIRST = 85
-MODEL_ARGUMENTS = ["+freq_hz=15.1055e6", "+amplitude_dbfs=-1", "+phase_deg=0",
+MODEL_ARGUMENTS = [f"+freq_hz={TONE_HZ:.6g}", "+amplitude_dbfs=-1", "+phase_deg=0",
                    f"+iterations={ITERATIONS}", "+offset_ch1_mv=2.1213", "+offset_ch2_mv=-2.1213",
                    "+seed=1"]
 
