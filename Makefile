@@ -5,9 +5,9 @@ RTL := rtl/invar_twin_phase.sv rtl/invar_twin_sar.sv rtl/invar_twin_delay_decode
        rtl/invar_twin_skew_lms.sv rtl/invar_twin_ctrl.sv rtl/invar_twin_cosim.sv
 COSIM := build/rtl/invar_twin_cosim.so
 
-.PHONY: all rtl typical test signoff crossed corners layout layout-cells cal datasheet clean
+.PHONY: all rtl model typical test signoff crossed corners layout layout-cells cal datasheet clean
 
-all: rtl layout
+all: rtl model layout
 
 rtl: $(COSIM)
 
@@ -18,6 +18,19 @@ $(COSIM): $(RTL)
 	cd build/rtl && ngspice vlnggen -- --top-module invar_twin_cosim $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	cd build/rtl && mv .so invar_twin_cosim.so || { cat vlnggen.log; exit 1; }
+
+# Real-number model around the controller's RTL, in Verilator
+MODEL_SOURCES := model/invar_twin_model_pkg.sv model/invar_twin_channel.sv model/invar_twin_model.sv
+MODEL_RTL := $(filter-out rtl/invar_twin_cosim.sv,$(RTL))
+MODEL := build/model/invar_twin_model
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES) $(MODEL_RTL)
+	mkdir -p build/model
+	verilator --binary --timing --timescale 1ps/1ps -O3 -j 1 --top-module invar_twin_model -Wno-fatal \
+		-Mdir build/model/obj -o ../invar_twin_model $(MODEL_SOURCES) $(MODEL_RTL) \
+		> build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
 
 # Both channels' codes against the ideal come from the post script's log.
 typical: $(COSIM)
@@ -63,7 +76,7 @@ crossed:
 	done; \
 	exit $$status
 
-cal datasheet:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending for what is open" >&2
 	@exit 1
 

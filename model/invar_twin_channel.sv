@@ -1,0 +1,140 @@
+// Real-number channel: sampler, DAC and comparator
+
+module invar_twin_channel
+  import invar_twin_model_pkg::*;
+#(
+    parameter int CHANNEL = 1
+) (
+    input  logic        clk,
+    input  longint      edge_count,
+    input  logic        track,
+    input  logic        strobe_en,
+    input  logic [6:0]  up,
+    input  logic [6:0]  dn,
+    input  real         instant_s,
+    output logic        comp
+);
+
+  real amplitude_v;
+  real angular_hz;
+  real phase_rad;
+  real offset_v;
+  real sampler_tau_s;
+  real sampler_gain;
+  real sampler_lag_rad;
+  real settle_tau_s;
+  real settle_window_s;
+  real comparator_noise_v;
+  real comparator_decision_s;
+  real comparator_tau_s;
+  real decision_window_s;
+  real ktc_noise_v;
+  longint unsigned noise_state;
+
+  logic switch_on;
+  real  held_v;
+  real  node_v;
+  real  dac_target_v;
+  logic fresh_sample;
+  longint late_decisions;
+  longint samples;
+
+  // Take the run's figures from the model
+  task automatic configure(input real amplitude, input real frequency_hz, input real phase,
+                           input real offset, input real bandwidth_hz, input real settle_tau,
+                           input real settle_window, input real noise, input real decision,
+                           input real regeneration_tau, input real window, input real ktc,
+                           input longint unsigned seed);
+    amplitude_v           = amplitude;
+    angular_hz            = 2.0 * PI * frequency_hz;
+    phase_rad             = phase;
+    offset_v              = offset;
+    sampler_tau_s         = 1.0 / (2.0 * PI * bandwidth_hz);
+    sampler_gain          = 1.0 / $sqrt(1.0 + (angular_hz * sampler_tau_s) ** 2);
+    sampler_lag_rad       = $atan(angular_hz * sampler_tau_s);
+    settle_tau_s          = settle_tau;
+    settle_window_s       = settle_window;
+    comparator_noise_v    = noise;
+    comparator_decision_s = decision;
+    comparator_tau_s      = regeneration_tau;
+    decision_window_s     = window;
+    ktc_noise_v           = ktc;
+    noise_state           = splitmix(seed * 64'd2 + 64'(CHANNEL));
+  endtask
+
+  // Tracked input without the previous sample
+  function automatic real steady_v(input real time_s);
+    return sampler_gain * amplitude_v * $sin(angular_hz * time_s + phase_rad - sampler_lag_rad);
+  endfunction
+
+  // Comparator input after the DAC moves of this conversion
+  function automatic real dac_v();
+    real moved_v = 0.0;
+    for (int k = 0; k < 7; k++) begin
+      if (dn[k]) moved_v += real'(1 << k) * LSB_V;
+      if (up[k]) moved_v -= real'(1 << k) * LSB_V;
+    end
+    return held_v - moved_v;
+  endfunction
+
+  initial begin
+    comp           = 1'b0;
+    switch_on      = 1'b0;
+    held_v         = 0.0;
+    node_v         = 0.0;
+    dac_target_v   = 0.0;
+    fresh_sample   = 1'b0;
+    late_decisions = 0;
+    samples        = 0;
+  end
+
+  // Retime track and sample when the switch opens
+  // The clock buffer's flop delays track by one cycle, so the switch closes at the edge after
+  // track rises and opens at the edge after it falls, both through the same delay line.
+  always @(posedge clk) begin
+    if (switch_on && !track) begin
+      real open_s;
+      real close_s;
+      open_s  = real'(edge_count) * PERIOD_S + instant_s;
+      close_s = open_s - TRACK_WINDOW_S;
+      held_v  = steady_v(open_s)
+              + (held_v - steady_v(close_s)) * $exp(-TRACK_WINDOW_S / sampler_tau_s)
+              + ktc_noise_v * gaussian(noise_state);
+      node_v       = held_v;
+      dac_target_v = held_v;
+      fresh_sample = 1'b1;
+      samples++;
+    end
+    switch_on <= track;
+  end
+
+  // Decide at each strobe
+  // A decision slower than the decision window is not ready at the capturing edge. The
+  // comparator's SR stage then still holds its previous decision, and that is what is read.
+  always @(negedge clk) begin
+    if (strobe_en) begin
+      real target_v;
+      real input_v;
+      real decision_s;
+
+      target_v = dac_v();
+      if (!fresh_sample) begin
+        if (target_v != dac_target_v) begin
+          node_v = dac_target_v + (node_v - dac_target_v) * $exp(-(PERIOD_S - settle_window_s) / settle_tau_s);
+          node_v = target_v + (node_v - target_v) * $exp(-settle_window_s / settle_tau_s);
+        end else begin
+          node_v = target_v + (node_v - target_v) * $exp(-PERIOD_S / settle_tau_s);
+        end
+      end
+      dac_target_v = target_v;
+      fresh_sample = 1'b0;
+
+      input_v = node_v + offset_v + comparator_noise_v * gaussian(noise_state);
+      decision_s = (input_v == 0.0) ? decision_window_s + 1.0
+                 : comparator_decision_s + comparator_tau_s * $ln(DECISION_REFERENCE_V / (input_v > 0.0 ? input_v : -input_v));
+      if (decision_s > decision_window_s) late_decisions++;
+      else comp <= input_v > 0.0;
+    end
+  end
+
+endmodule

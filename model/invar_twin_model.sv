@@ -1,0 +1,277 @@
+// invar-twin real-number model
+
+module invar_twin_model
+  import invar_twin_model_pkg::*;
+;
+
+  localparam int RECORD_WORDS = 8192;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic cal_en = 1'b1;
+  longint edge_count = 0;
+
+  logic       comp_ch1;
+  logic       comp_ch2;
+  logic       track_ch1;
+  logic       track_ch2;
+  logic       strobe_en_ch1;
+  logic       strobe_en_ch2;
+  logic [6:0] up_ch1;
+  logic [6:0] dn_ch1;
+  logic [6:0] up_ch2;
+  logic [6:0] dn_ch2;
+  logic [6:0] therm_ch1;
+  logic [3:0] bin_ch1;
+  logic [6:0] therm_ch2;
+  logic [3:0] bin_ch2;
+  logic [7:0] dout;
+  logic       dout_ch;
+  logic       dout_valid;
+  logic [6:0] lms_code;
+
+  real parameter_value[string];
+  real segment_delay_s[7];
+  real bit_delay_s[4];
+  real skew_under_test_s;
+  real mid_code_delay_s;
+  real instant_ch1_s;
+  real instant_ch2_s;
+
+  int iterations;
+  int iteration = 0;
+  int recorded = 0;
+  logic recording = 1'b0;
+  int trajectory_file;
+  int record_file;
+
+  // Controller under test
+  invar_twin_ctrl controller (
+      .clk          (clk),
+      .rst_n        (rst_n),
+      .cal_en       (cal_en),
+      .comp_ch1     (comp_ch1),
+      .comp_ch2     (comp_ch2),
+      .track_ch1    (track_ch1),
+      .track_ch2    (track_ch2),
+      .strobe_en_ch1(strobe_en_ch1),
+      .strobe_en_ch2(strobe_en_ch2),
+      .up_ch1       (up_ch1),
+      .dn_ch1       (dn_ch1),
+      .up_ch2       (up_ch2),
+      .dn_ch2       (dn_ch2),
+      .therm_ch1    (therm_ch1),
+      .bin_ch1      (bin_ch1),
+      .therm_ch2    (therm_ch2),
+      .bin_ch2      (bin_ch2),
+      .dout         (dout),
+      .dout_ch      (dout_ch),
+      .dout_valid   (dout_valid),
+      .lms_code     (lms_code)
+  );
+
+  // Sampling instants from the decoded delay lines
+  // The delay at code 0 is common to both channels, so each instant is taken from mid-code.
+  always_comb begin
+    instant_ch1_s = skew_under_test_s + line_delay_s(therm_ch1, bin_ch1, segment_delay_s, bit_delay_s)
+                  - mid_code_delay_s;
+    instant_ch2_s = line_delay_s(therm_ch2, bin_ch2, segment_delay_s, bit_delay_s) - mid_code_delay_s;
+  end
+
+  invar_twin_channel #(.CHANNEL(1)) channel_1 (
+      .clk       (clk),
+      .edge_count(edge_count),
+      .track     (track_ch1),
+      .strobe_en (strobe_en_ch1),
+      .up        (up_ch1),
+      .dn        (dn_ch1),
+      .instant_s (instant_ch1_s),
+      .comp      (comp_ch1)
+  );
+
+  invar_twin_channel #(.CHANNEL(2)) channel_2 (
+      .clk       (clk),
+      .edge_count(edge_count),
+      .track     (track_ch2),
+      .strobe_en (strobe_en_ch2),
+      .up        (up_ch2),
+      .dn        (dn_ch2),
+      .instant_s (instant_ch2_s),
+      .comp      (comp_ch2)
+  );
+
+  // Accept plain numbers only, so a unit suffix stops the run
+  function automatic logic is_number(input string text);
+    if (text.len() == 0) return 1'b0;
+    for (int k = 0; k < text.len(); k++) begin
+      byte character = text.getc(k);
+      if (!((character >= 8'h30 && character <= 8'h39) || character == 8'h2e || character == 8'h2b
+            || character == 8'h2d || character == 8'h65 || character == 8'h45))
+        return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  // Read one name = value line a time
+  task automatic read_parameters(input string path);
+    int file;
+    int line_number = 0;
+    string line;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open parameter file %s", path);
+
+    while ($fgets(line, file) > 0) begin
+      string name;
+      string text;
+      string token;
+      string rest;
+      real value;
+      int equals = -1;
+      int first;
+      int last;
+
+      line_number++;
+      for (int k = 0; k < line.len(); k++)
+        if (line.getc(k) == 8'h3d && equals < 0) equals = k;
+
+      // Skip blank and comment lines
+      if ($sscanf(line, "%s", text) != 1) continue;
+      if (text.getc(0) == 8'h2a || text.getc(0) == 8'h23) continue;
+      if (equals < 0) $fatal(1, "%s:%0d: no '=' in line: %s", path, line_number, line);
+
+      first = 0;
+      last  = equals - 1;
+      while (first <= last && (line.getc(first) == 8'h20 || line.getc(first) == 8'h09)) first++;
+      while (last >= first && (line.getc(last) == 8'h20 || line.getc(last) == 8'h09)) last--;
+      name = line.substr(first, last);
+
+      text = line.substr(equals + 1, line.len() - 1);
+      token = "";
+      rest  = "";
+      void'($sscanf(text, "%s %s", token, rest));
+      if (rest != "" || !is_number(token) || $sscanf(token, "%g", value) != 1)
+        $fatal(1, "%s:%0d: unparsable value for %s: %s", path, line_number, name, text);
+      if (parameter_value.exists(name)) $fatal(1, "%s:%0d: %s given twice", path, line_number, name);
+      parameter_value[name] = value;
+    end
+    $fclose(file);
+
+    // Check every name against the interface
+    for (int k = 0; k < PARAMETER_COUNT; k++)
+      if (!parameter_value.exists(parameter_name(k)))
+        $fatal(1, "%s: parameter %s missing", path, parameter_name(k));
+    foreach (parameter_value[name]) begin
+      logic known = 1'b0;
+      for (int k = 0; k < PARAMETER_COUNT; k++) if (name == parameter_name(k)) known = 1'b1;
+      if (!known) $fatal(1, "%s: unknown parameter %s", path, name);
+    end
+  endtask
+
+  function automatic real parameter_by_index(input int index);
+    string name;
+    name = parameter_name(index);
+    return parameter_value[name];
+  endfunction
+
+  function automatic real real_plusarg(input string name, input real fallback);
+    real value;
+    string text;
+    string format;
+    format = {name, "=%s"};
+    if (!$value$plusargs(format, text)) return fallback;
+    if ($sscanf(text, "%g", value) != 1) $fatal(1, "plusarg +%s=%s is not a number", name, text);
+    return value;
+  endfunction
+
+  function automatic string string_plusarg(input string name);
+    string text;
+    string format;
+    format = {name, "=%s"};
+    if (!$value$plusargs(format, text)) $fatal(1, "plusarg +%s=FILE is required", name);
+    return text;
+  endfunction
+
+  // Set up the run
+  initial begin
+    string params_path;
+    string trajectory_path;
+    string record_path;
+    real amplitude_v;
+    real frequency_hz;
+    real phase_rad;
+    real seed;
+
+    params_path     = string_plusarg("params");
+    trajectory_path = string_plusarg("trajectory");
+    record_path     = string_plusarg("record");
+    read_parameters(params_path);
+
+    for (int k = 0; k < 7; k++) segment_delay_s[k] = parameter_by_index(k);
+    for (int k = 0; k < 4; k++) bit_delay_s[k] = parameter_by_index(k + 7);
+    mid_code_delay_s  = line_delay_s(7'b0001111, 4'b0000, segment_delay_s, bit_delay_s);
+    skew_under_test_s = real_plusarg("skew_ps", 80.0) * 1e-12;
+    frequency_hz      = real_plusarg("freq_hz", 15.1055e6);
+    amplitude_v       = FULL_SCALE_PEAK_V * 10.0 ** (real_plusarg("amplitude_dbfs", -1.0) / 20.0);
+    phase_rad         = real_plusarg("phase_deg", 0.0) * PI / 180.0;
+    iterations        = int'(real_plusarg("iterations", 100.0));
+    cal_en            = real_plusarg("cal_en", 1.0) != 0.0;
+    seed              = real_plusarg("seed", 1.0);
+    if (iterations < 1) $fatal(1, "+iterations must be at least 1");
+
+    channel_1.configure(amplitude_v, frequency_hz, phase_rad, real_plusarg("offset_ch1_mv", 2.1213) * 1e-3,
+                        parameter_value["sampler_bandwidth_hz"], parameter_value["settle_tau_s"],
+                        parameter_value["settle_window_s"], parameter_value["comparator_noise_v"],
+                        parameter_value["comparator_decision_s"], parameter_value["comparator_tau_s"],
+                        parameter_value["decision_window_s"], parameter_value["ktc_noise_v"],
+                        longint'(seed));
+    channel_2.configure(amplitude_v, frequency_hz, phase_rad, real_plusarg("offset_ch2_mv", -2.1213) * 1e-3,
+                        parameter_value["sampler_bandwidth_hz"], parameter_value["settle_tau_s"],
+                        parameter_value["settle_window_s"], parameter_value["comparator_noise_v"],
+                        parameter_value["comparator_decision_s"], parameter_value["comparator_tau_s"],
+                        parameter_value["decision_window_s"], parameter_value["ktc_noise_v"],
+                        longint'(seed));
+
+    trajectory_file = $fopen(trajectory_path, "w");
+    if (trajectory_file == 0) $fatal(1, "cannot write trajectory file %s", trajectory_path);
+    record_file = $fopen(record_path, "w");
+    if (record_file == 0) $fatal(1, "cannot write record file %s", record_path);
+    $display("model: %s, skew %.1f ps, tone %.6g Hz, %0d iterations, seed %0d", params_path,
+             skew_under_test_s * 1e12, frequency_hz, iterations, longint'(seed));
+  end
+
+  // Run the clock
+  always #3125 clk = ~clk;
+
+  // Count edges and release reset after a few
+  always @(posedge clk) begin
+    edge_count <= edge_count + 1;
+    if (edge_count == 3) rst_n <= 1'b1;
+  end
+
+  // Write the trajectory, then the record
+  // The code written for an iteration is the one the loop steps from at its end, which was in
+  // force for every channel 1 sample of the iteration except its first.
+  always @(posedge clk) begin
+    if (rst_n && controller.skew_lms.iteration_done && iteration < iterations) begin
+      iteration <= iteration + 1;
+      $fdisplay(trajectory_file, "%0d %0d %.4f", iteration + 1, lms_code, instant_ch1_s * 1e12);
+      if ((iteration + 1) % 10 == 0 || iteration + 1 == iterations)
+        $display("model: iteration %0d code %0d skew %.2f ps", iteration + 1, lms_code, instant_ch1_s * 1e12);
+      if (iteration + 1 == iterations) recording <= 1'b1;
+    end
+
+    if (recording && dout_valid) begin
+      $fdisplay(record_file, "%0d %0d", dout_ch ? 2 : 1, dout);
+      recorded <= recorded + 1;
+      if (recorded + 1 == RECORD_WORDS) begin
+        $fclose(trajectory_file);
+        $fclose(record_file);
+        $display("model: recorded %0d words, late decisions %0d on channel 1 and %0d on channel 2",
+                 RECORD_WORDS, channel_1.late_decisions, channel_2.late_decisions);
+        $finish;
+      end
+    end
+  end
+
+endmodule
