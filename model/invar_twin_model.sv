@@ -174,13 +174,24 @@ module invar_twin_model
     return parameter_value[name];
   endfunction
 
+  // Snap a tone within 0.01 bins onto its coherent bin
+  // 15.1055 MHz is 0.008 bins from bin 3867 of 8192, and that much leakage alone would cost
+  // the exact-bin SNDR about 9 dB. The locked tone (15.1 MHz, 0.4 bins off) is left alone.
+  function automatic real coherent_hz(input real frequency_hz);
+    real cycles = frequency_hz * RECORD_WORDS * PERIOD_S * 5.0;
+    real whole = real'($rtoi(cycles + 0.5));
+    if ((cycles - whole) ** 2 > 1e-4) return frequency_hz;
+    return whole / (RECORD_WORDS * PERIOD_S * 5.0);
+  endfunction
+
   function automatic real real_plusarg(input string name, input real fallback);
     real value;
     string text;
     string format;
     format = {name, "=%s"};
     if (!$value$plusargs(format, text)) return fallback;
-    if ($sscanf(text, "%g", value) != 1) $fatal(1, "plusarg +%s=%s is not a number", name, text);
+    if (!is_number(text) || $sscanf(text, "%g", value) != 1)
+      $fatal(1, "plusarg +%s=%s is not a number", name, text);
     return value;
   endfunction
 
@@ -211,7 +222,7 @@ module invar_twin_model
     for (int k = 0; k < 4; k++) bit_delay_s[k] = parameter_by_index(k + 7);
     mid_code_delay_s  = line_delay_s(7'b0001111, 4'b0000, segment_delay_s, bit_delay_s);
     skew_under_test_s = real_plusarg("skew_ps", 80.0) * 1e-12;
-    frequency_hz      = real_plusarg("freq_hz", 15.1055e6);
+    frequency_hz      = coherent_hz(real_plusarg("freq_hz", 15.1055e6));
     amplitude_v       = FULL_SCALE_PEAK_V * 10.0 ** (real_plusarg("amplitude_dbfs", -1.0) / 20.0);
     phase_rad         = real_plusarg("phase_deg", 0.0) * PI / 180.0;
     iterations        = int'(real_plusarg("iterations", 100.0));
@@ -236,7 +247,7 @@ module invar_twin_model
     if (trajectory_file == 0) $fatal(1, "cannot write trajectory file %s", trajectory_path);
     record_file = $fopen(record_path, "w");
     if (record_file == 0) $fatal(1, "cannot write record file %s", record_path);
-    $display("model: %s, skew %.1f ps, tone %.6g Hz, %0d iterations, seed %0d", params_path,
+    $display("model: %s, skew %.1f ps, tone %.9g Hz, %0d iterations, seed %0d", params_path,
              skew_under_test_s * 1e12, frequency_hz, iterations, longint'(seed));
   end
 
