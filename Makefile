@@ -5,7 +5,7 @@ RTL := rtl/invar_twin_phase.sv rtl/invar_twin_sar.sv rtl/invar_twin_delay_decode
        rtl/invar_twin_skew_lms.sv rtl/invar_twin_ctrl.sv rtl/invar_twin_cosim.sv
 COSIM := build/rtl/invar_twin_cosim.so
 
-.PHONY: all rtl model typical test signoff crossed corners layout layout-cells cal datasheet clean
+.PHONY: all rtl model cal typical test signoff crossed corners layout layout-cells cal datasheet clean
 
 all: rtl model layout
 
@@ -75,6 +75,18 @@ crossed:
 		signoff sim $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) --out build/crossed/$$bench || status=1; \
 	done; \
 	exit $$status
+
+# Model runs at tt from the calibration testbench's parameter file. Until that testbench
+# writes build/cal/model_params_tt.txt, give PARAMS=tests/cases/model_params_tt.txt.
+PARAMS ?= build/cal/model_params_tt.txt
+F ?= 15.1055e6
+SKEW ?= 80p
+PHASES ?= 1
+SEED ?= 1
+
+cal: $(MODEL)
+	python3 model/cal.py --model $(MODEL) --params $(PARAMS) --freq $(F) --skew=$(SKEW) \
+		--phases $(PHASES) --seed $(SEED) --out build/cal/runs
 
 datasheet:
 	@echo "make $@: not built yet; see signoff/pending for what is open" >&2
