@@ -12,24 +12,27 @@ module invar_twin_channel
     input  logic [6:0]  up,
     input  logic [6:0]  dn,
     input  real         instant_s,
+    input  real         amplitude_v,
+    input  real         angular_hz,
+    input  real         phase_rad,
+    input  real         offset_v,
+    input  real         sampler_bandwidth_hz,
+    input  real         settle_tau_s,
+    input  real         settle_window_s,
+    input  real         comparator_noise_v,
+    input  real         comparator_decision_s,
+    input  real         comparator_tau_s,
+    input  real         decision_window_s,
+    input  real         ktc_noise_v,
+    input  longint      seed,
     output logic        comp
 );
 
-  real amplitude_v;
-  real angular_hz;
-  real phase_rad;
-  real offset_v;
   real sampler_tau_s;
   real sampler_gain;
   real sampler_lag_rad;
-  real settle_tau_s;
-  real settle_window_s;
-  real comparator_noise_v;
-  real comparator_decision_s;
-  real comparator_tau_s;
-  real decision_window_s;
-  real ktc_noise_v;
   longint unsigned noise_state;
+  logic seeded;
 
   logic switch_on;
   real  held_v;
@@ -39,28 +42,19 @@ module invar_twin_channel
   longint late_decisions;
   longint samples;
 
-  // Take the run's figures from the model
-  task automatic configure(input real amplitude, input real frequency_hz, input real phase,
-                           input real offset, input real bandwidth_hz, input real settle_tau,
-                           input real settle_window, input real noise, input real decision,
-                           input real regeneration_tau, input real window, input real ktc,
-                           input longint unsigned seed);
-    amplitude_v           = amplitude;
-    angular_hz            = 2.0 * PI * frequency_hz;
-    phase_rad             = phase;
-    offset_v              = offset;
-    sampler_tau_s         = 1.0 / (2.0 * PI * bandwidth_hz);
-    sampler_gain          = 1.0 / $sqrt(1.0 + (angular_hz * sampler_tau_s) ** 2);
-    sampler_lag_rad       = $atan(angular_hz * sampler_tau_s);
-    settle_tau_s          = settle_tau;
-    settle_window_s       = settle_window;
-    comparator_noise_v    = noise;
-    comparator_decision_s = decision;
-    comparator_tau_s      = regeneration_tau;
-    decision_window_s     = window;
-    ktc_noise_v           = ktc;
-    noise_state           = splitmix(seed * 64'd2 + 64'(CHANNEL));
-  endtask
+  // Draw a uniform number in (0, 1) by xorshift64*
+  function automatic real uniform();
+    noise_state ^= noise_state >> 12;
+    noise_state ^= noise_state << 25;
+    noise_state ^= noise_state >> 27;
+    return (real'((noise_state * 64'h2545f4914f6cdd1d) >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  // Draw a unit Gaussian by Box-Muller
+  function automatic real gaussian();
+    real radius = $sqrt(-2.0 * $ln(uniform()));
+    return radius * $cos(2.0 * PI * uniform());
+  endfunction
 
   // Tracked input without the previous sample
   function automatic real steady_v(input real time_s);
@@ -84,6 +78,7 @@ module invar_twin_channel
     node_v         = 0.0;
     dac_target_v   = 0.0;
     fresh_sample   = 1'b0;
+    seeded         = 1'b0;
     late_decisions = 0;
     samples        = 0;
   end
@@ -92,6 +87,14 @@ module invar_twin_channel
   // The clock buffer's flop delays track by one cycle, so the switch closes at the edge after
   // track rises and opens at the edge after it falls, both through the same delay line.
   always @(posedge clk) begin
+    if (!seeded) begin
+      sampler_tau_s   = 1.0 / (2.0 * PI * sampler_bandwidth_hz);
+      sampler_gain    = 1.0 / $sqrt(1.0 + (angular_hz * sampler_tau_s) ** 2);
+      sampler_lag_rad = $atan(angular_hz * sampler_tau_s);
+      noise_state     = splitmix(64'(seed) * 64'd2 + 64'(CHANNEL));
+      seeded          = 1'b1;
+    end
+
     if (switch_on && !track) begin
       real open_s;
       real close_s;
@@ -99,7 +102,7 @@ module invar_twin_channel
       close_s = open_s - TRACK_WINDOW_S;
       held_v  = steady_v(open_s)
               + (held_v - steady_v(close_s)) * $exp(-TRACK_WINDOW_S / sampler_tau_s)
-              + ktc_noise_v * gaussian(noise_state);
+              + ktc_noise_v * gaussian();
       node_v       = held_v;
       dac_target_v = held_v;
       fresh_sample = 1'b1;
@@ -129,7 +132,7 @@ module invar_twin_channel
       dac_target_v = target_v;
       fresh_sample = 1'b0;
 
-      input_v = node_v + offset_v + comparator_noise_v * gaussian(noise_state);
+      input_v = node_v + offset_v + comparator_noise_v * gaussian();
       decision_s = (input_v == 0.0) ? decision_window_s + 1.0
                  : comparator_decision_s + comparator_tau_s * $ln(DECISION_REFERENCE_V / (input_v > 0.0 ? input_v : -input_v));
       if (decision_s > decision_window_s) late_decisions++;

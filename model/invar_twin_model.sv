@@ -37,6 +37,13 @@ module invar_twin_model
   real mid_code_delay_s;
   real instant_ch1_s;
   real instant_ch2_s;
+  real channel_setting[8];
+  real amplitude_v;
+  real frequency_hz;
+  real phase_rad;
+  real offset_ch1_v;
+  real offset_ch2_v;
+  longint seed;
 
   int iterations;
   int iteration = 0;
@@ -78,6 +85,21 @@ module invar_twin_model
     instant_ch2_s = line_delay_s(therm_ch2, bin_ch2, segment_delay_s, bit_delay_s) - mid_code_delay_s;
   end
 
+  // Both channels share the corner's figures and differ in offset
+  `define CHANNEL_SETTINGS \
+      .amplitude_v          (amplitude_v), \
+      .angular_hz           (2.0 * PI * frequency_hz), \
+      .phase_rad            (phase_rad), \
+      .sampler_bandwidth_hz (channel_setting[0]), \
+      .settle_tau_s         (channel_setting[1]), \
+      .settle_window_s      (channel_setting[2]), \
+      .comparator_noise_v   (channel_setting[3]), \
+      .comparator_decision_s(channel_setting[4]), \
+      .comparator_tau_s     (channel_setting[5]), \
+      .decision_window_s    (channel_setting[6]), \
+      .ktc_noise_v          (channel_setting[7]), \
+      .seed                 (seed)
+
   invar_twin_channel #(.CHANNEL(1)) channel_1 (
       .clk       (clk),
       .edge_count(edge_count),
@@ -86,6 +108,8 @@ module invar_twin_model
       .up        (up_ch1),
       .dn        (dn_ch1),
       .instant_s (instant_ch1_s),
+      .offset_v  (offset_ch1_v),
+      `CHANNEL_SETTINGS,
       .comp      (comp_ch1)
   );
 
@@ -97,6 +121,8 @@ module invar_twin_model
       .up        (up_ch2),
       .dn        (dn_ch2),
       .instant_s (instant_ch2_s),
+      .offset_v  (offset_ch2_v),
+      `CHANNEL_SETTINGS,
       .comp      (comp_ch2)
   );
 
@@ -208,10 +234,6 @@ module invar_twin_model
     string params_path;
     string trajectory_path;
     string record_path;
-    real amplitude_v;
-    real frequency_hz;
-    real phase_rad;
-    real seed;
 
     params_path     = string_plusarg("params");
     trajectory_path = string_plusarg("trajectory");
@@ -227,28 +249,19 @@ module invar_twin_model
     phase_rad         = real_plusarg("phase_deg", 0.0) * PI / 180.0;
     iterations        = int'(real_plusarg("iterations", 100.0));
     cal_en            = real_plusarg("cal_en", 1.0) != 0.0;
-    seed              = real_plusarg("seed", 1.0);
+    seed              = longint'(real_plusarg("seed", 1.0));
     if (iterations < 1) $fatal(1, "+iterations must be at least 1");
 
-    channel_1.configure(amplitude_v, frequency_hz, phase_rad, real_plusarg("offset_ch1_mv", 2.1213) * 1e-3,
-                        parameter_value["sampler_bandwidth_hz"], parameter_value["settle_tau_s"],
-                        parameter_value["settle_window_s"], parameter_value["comparator_noise_v"],
-                        parameter_value["comparator_decision_s"], parameter_value["comparator_tau_s"],
-                        parameter_value["decision_window_s"], parameter_value["ktc_noise_v"],
-                        longint'(seed));
-    channel_2.configure(amplitude_v, frequency_hz, phase_rad, real_plusarg("offset_ch2_mv", -2.1213) * 1e-3,
-                        parameter_value["sampler_bandwidth_hz"], parameter_value["settle_tau_s"],
-                        parameter_value["settle_window_s"], parameter_value["comparator_noise_v"],
-                        parameter_value["comparator_decision_s"], parameter_value["comparator_tau_s"],
-                        parameter_value["decision_window_s"], parameter_value["ktc_noise_v"],
-                        longint'(seed));
+    for (int k = 0; k < 8; k++) channel_setting[k] = parameter_by_index(k + 11);
+    offset_ch1_v = real_plusarg("offset_ch1_mv", 2.1213) * 1e-3;
+    offset_ch2_v = real_plusarg("offset_ch2_mv", -2.1213) * 1e-3;
 
     trajectory_file = $fopen(trajectory_path, "w");
     if (trajectory_file == 0) $fatal(1, "cannot write trajectory file %s", trajectory_path);
     record_file = $fopen(record_path, "w");
     if (record_file == 0) $fatal(1, "cannot write record file %s", record_path);
     $display("model: %s, skew %.1f ps, tone %.9g Hz, %0d iterations, seed %0d", params_path,
-             skew_under_test_s * 1e12, frequency_hz, iterations, longint'(seed));
+             skew_under_test_s * 1e12, frequency_hz, iterations, seed);
   end
 
   // Run the clock

@@ -44,18 +44,4 @@ package invar_twin_model_pkg;
     return (z == 0) ? 64'h1 : z;
   endfunction
 
-  // Draw a uniform number in (0, 1) by xorshift64*
-  function automatic real uniform(inout longint unsigned state);
-    state ^= state >> 12;
-    state ^= state << 25;
-    state ^= state >> 27;
-    return (real'((state * 64'h2545f4914f6cdd1d) >> 11) + 0.5) / 9007199254740992.0;
-  endfunction
-
-  // Draw a unit Gaussian by Box-Muller
-  function automatic real gaussian(inout longint unsigned state);
-    real radius = $sqrt(-2.0 * $ln(uniform(state)));
-    return radius * $cos(2.0 * PI * uniform(state));
-  endfunction
-
 endpackage

@@ -179,3 +179,9 @@ The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one 
 **First track window of the core testbench not settled.** In the first whole run of the clock core at ss_hot, the sampler script stopped on channel 1's first step, because the top plate was still slewing from its operating-point level when the input stepped. The step came 3 ns after the window's clock edge, and the drawn clock path at ss_hot opens the switch about 2.6 ns after that edge, so the plate had 0.4 ns to cover a level change of 0.4 V. Each level is now held for two windows, the first of which only settles the plates. The track phase rises later than it falls, because the non-overlapping buffer raises trk only once trkb has fallen, and at ss_cold it rises 4.3 ns after the clock edge (core_sampler, extracted). The input therefore steps 5.8 ns into the second window, which leaves 1.5 ns of tracking before the step at ss_cold and ends the 7 ns settling window 1.0 ns before track falls at ff_hot.
 
 **Retiming flop powered up tracking.** At ff_hot the operating point left channel 1's retiming flop holding a one, so trk started high and the sampler script, which finds the track windows, refused the table. The flop is cleared by the first rising clk edge, so the core testbench writes each track phase as low for its first 6 ns.
+
+## Model
+
+**Noise that ignored its seed.** The first model drew its Gaussian noise through package functions that took the generator state as an `inout` argument. Verilator 5.046 lost the state written back into the channel's module variable, so every draw used the same state, and runs with different seeds gave identical records (model run at tt, +80 ps, seeds 1 to 3, SNDR 45.128 dB each). Each channel now holds its own generator functions, which update the state directly. Records now differ by seed, and a kT/C noise of 3 mV alone gives 43.20 dB against 43.17 dB predicted.
+
+**Parameter names lost in static initializers.** A loop that declared `string name = parameter_name(k)` inside an initial block set the name only once, because such a variable is static, so every bit delay took bit_delay_s_0 and the delay of code 63 came out 25 ps short of code 64. Names are now looked up through a function.
