@@ -20,7 +20,8 @@ $(COSIM): $(RTL)
 	cd build/rtl && mv .so invar_twin_cosim.so || { cat vlnggen.log; exit 1; }
 
 # Real-number model around the controller's RTL, in Verilator
-MODEL_SOURCES := model/invar_twin_model_pkg.sv model/invar_twin_channel.sv model/invar_twin_model.sv
+MODEL_SOURCES := model/invar_twin_model_pkg.sv model/invar_twin_channel.sv model/invar_twin_converter.sv \
+                 model/invar_twin_model.sv
 MODEL_RTL := $(filter-out rtl/invar_twin_cosim.sv,$(RTL))
 MODEL := build/model/invar_twin_model
 

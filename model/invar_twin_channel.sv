@@ -88,16 +88,16 @@ module invar_twin_channel
   // track rises and opens at the edge after it falls, both through the same delay line.
   always @(posedge clk) begin
     if (!seeded) begin
-      sampler_tau_s   = 1.0 / (2.0 * PI * sampler_bandwidth_hz);
-      sampler_gain    = 1.0 / $sqrt(1.0 + (angular_hz * sampler_tau_s) ** 2);
-      sampler_lag_rad = $atan(angular_hz * sampler_tau_s);
-      noise_state     = splitmix(64'(seed) * 64'd2 + 64'(CHANNEL));
-      seeded          = 1'b1;
+      noise_state = splitmix(64'(seed) * 64'd2 + 64'(CHANNEL));
+      seeded      = 1'b1;
     end
 
     if (switch_on && !track) begin
       real open_s;
       real close_s;
+      sampler_tau_s   = 1.0 / (2.0 * PI * sampler_bandwidth_hz);
+      sampler_gain    = 1.0 / $sqrt(1.0 + (angular_hz * sampler_tau_s) ** 2);
+      sampler_lag_rad = $atan(angular_hz * sampler_tau_s);
       open_s  = real'(edge_count) * PERIOD_S + instant_s;
       close_s = open_s - TRACK_WINDOW_S;
       held_v  = steady_v(open_s)

@@ -11,20 +11,6 @@ module invar_twin_model
   logic cal_en = 1'b1;
   longint edge_count = 0;
 
-  logic       comp_ch1;
-  logic       comp_ch2;
-  logic       track_ch1;
-  logic       track_ch2;
-  logic       strobe_en_ch1;
-  logic       strobe_en_ch2;
-  logic [6:0] up_ch1;
-  logic [6:0] dn_ch1;
-  logic [6:0] up_ch2;
-  logic [6:0] dn_ch2;
-  logic [6:0] therm_ch1;
-  logic [3:0] bin_ch1;
-  logic [6:0] therm_ch2;
-  logic [3:0] bin_ch2;
   logic [7:0] dout;
   logic       dout_ch;
   logic       dout_valid;
@@ -34,9 +20,7 @@ module invar_twin_model
   real segment_delay_s[7];
   real bit_delay_s[4];
   real skew_under_test_s;
-  real mid_code_delay_s;
   real instant_ch1_s;
-  real instant_ch2_s;
   real channel_setting[8];
   real amplitude_v;
   real frequency_hz;
@@ -52,78 +36,39 @@ module invar_twin_model
   int trajectory_file;
   int record_file;
 
-  // Controller under test
-  invar_twin_ctrl controller (
-      .clk          (clk),
-      .rst_n        (rst_n),
-      .cal_en       (cal_en),
-      .comp_ch1     (comp_ch1),
-      .comp_ch2     (comp_ch2),
-      .track_ch1    (track_ch1),
-      .track_ch2    (track_ch2),
-      .strobe_en_ch1(strobe_en_ch1),
-      .strobe_en_ch2(strobe_en_ch2),
-      .up_ch1       (up_ch1),
-      .dn_ch1       (dn_ch1),
-      .up_ch2       (up_ch2),
-      .dn_ch2       (dn_ch2),
-      .therm_ch1    (therm_ch1),
-      .bin_ch1      (bin_ch1),
-      .therm_ch2    (therm_ch2),
-      .bin_ch2      (bin_ch2),
-      .dout         (dout),
-      .dout_ch      (dout_ch),
-      .dout_valid   (dout_valid),
-      .lms_code     (lms_code)
-  );
-
-  // Sampling instants from the decoded delay lines
-  // The delay at code 0 is common to both channels, so each instant is taken from mid-code.
-  always_comb begin
-    instant_ch1_s = skew_under_test_s + line_delay_s(therm_ch1, bin_ch1, segment_delay_s, bit_delay_s)
-                  - mid_code_delay_s;
-    instant_ch2_s = line_delay_s(therm_ch2, bin_ch2, segment_delay_s, bit_delay_s) - mid_code_delay_s;
-  end
-
-  // Both channels share the corner's figures and differ in offset
-  `define CHANNEL_SETTINGS \
-      .amplitude_v          (amplitude_v), \
-      .angular_hz           (2.0 * PI * frequency_hz), \
-      .phase_rad            (phase_rad), \
-      .sampler_bandwidth_hz (channel_setting[0]), \
-      .settle_tau_s         (channel_setting[1]), \
-      .settle_window_s      (channel_setting[2]), \
-      .comparator_noise_v   (channel_setting[3]), \
-      .comparator_decision_s(channel_setting[4]), \
-      .comparator_tau_s     (channel_setting[5]), \
-      .decision_window_s    (channel_setting[6]), \
-      .ktc_noise_v          (channel_setting[7]), \
-      .seed                 (seed)
-
-  invar_twin_channel #(.CHANNEL(1)) channel_1 (
-      .clk       (clk),
-      .edge_count(edge_count),
-      .track     (track_ch1),
-      .strobe_en (strobe_en_ch1),
-      .up        (up_ch1),
-      .dn        (dn_ch1),
-      .instant_s (instant_ch1_s),
-      .offset_v  (offset_ch1_v),
-      `CHANNEL_SETTINGS,
-      .comp      (comp_ch1)
-  );
-
-  invar_twin_channel #(.CHANNEL(2)) channel_2 (
-      .clk       (clk),
-      .edge_count(edge_count),
-      .track     (track_ch2),
-      .strobe_en (strobe_en_ch2),
-      .up        (up_ch2),
-      .dn        (dn_ch2),
-      .instant_s (instant_ch2_s),
-      .offset_v  (offset_ch2_v),
-      `CHANNEL_SETTINGS,
-      .comp      (comp_ch2)
+  // Converter under test
+  invar_twin_converter converter (
+      .clk              (clk),
+      .rst_n            (rst_n),
+      .cal_en           (cal_en),
+      .edge_count       (edge_count),
+      .segment_delay_s  (segment_delay_s),
+      .bit_delay_s      (bit_delay_s),
+      .channel_setting  (channel_setting),
+      .skew_under_test_s(skew_under_test_s),
+      .amplitude_v      (amplitude_v),
+      .frequency_hz     (frequency_hz),
+      .phase_rad        (phase_rad),
+      .offset_ch1_v     (offset_ch1_v),
+      .offset_ch2_v     (offset_ch2_v),
+      .seed             (seed),
+      .track_ch1        (),
+      .track_ch2        (),
+      .strobe_en_ch1    (),
+      .strobe_en_ch2    (),
+      .up_ch1           (),
+      .dn_ch1           (),
+      .up_ch2           (),
+      .dn_ch2           (),
+      .therm_ch1        (),
+      .bin_ch1          (),
+      .therm_ch2        (),
+      .bin_ch2          (),
+      .dout             (dout),
+      .dout_ch          (dout_ch),
+      .dout_valid       (dout_valid),
+      .lms_code         (lms_code),
+      .instant_ch1_s    (instant_ch1_s)
   );
 
   // Accept plain numbers only, so a unit suffix stops the run
@@ -242,7 +187,6 @@ module invar_twin_model
 
     for (int k = 0; k < 7; k++) segment_delay_s[k] = parameter_by_index(k);
     for (int k = 0; k < 4; k++) bit_delay_s[k] = parameter_by_index(k + 7);
-    mid_code_delay_s  = line_delay_s(7'b0001111, 4'b0000, segment_delay_s, bit_delay_s);
     skew_under_test_s = real_plusarg("skew_ps", 80.0) * 1e-12;
     frequency_hz      = coherent_hz(real_plusarg("freq_hz", 15.1055e6));
     amplitude_v       = FULL_SCALE_PEAK_V * 10.0 ** (real_plusarg("amplitude_dbfs", -1.0) / 20.0);
@@ -277,7 +221,7 @@ module invar_twin_model
   // The code written for an iteration is the one the loop steps from at its end, which was in
   // force for every channel 1 sample of the iteration except its first.
   always @(posedge clk) begin
-    if (rst_n && controller.skew_lms.iteration_done && iteration < iterations) begin
+    if (rst_n && converter.controller.skew_lms.iteration_done && iteration < iterations) begin
       iteration <= iteration + 1;
       $fdisplay(trajectory_file, "%0d %0d %.4f", iteration + 1, lms_code, instant_ch1_s * 1e12);
       if ((iteration + 1) % 10 == 0 || iteration + 1 == iterations)
@@ -292,7 +236,7 @@ module invar_twin_model
         $fclose(trajectory_file);
         $fclose(record_file);
         $display("model: recorded %0d words, late decisions %0d on channel 1 and %0d on channel 2",
-                 RECORD_WORDS, channel_1.late_decisions, channel_2.late_decisions);
+                 RECORD_WORDS, converter.channel_1.late_decisions, converter.channel_2.late_decisions);
         $finish;
       end
     end
