@@ -61,14 +61,17 @@ You need ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Magic
 
 | Command | What it does |
 |---|---|
-| `make all` | Builds the controller into build/rtl/invar_twin_cosim.so for d_cosim, and the drawn clock core (`make layout`) |
+| `make all` | Builds the controller into build/rtl/invar_twin_cosim.so for d_cosim, the model (`make model`) and the drawn clock core (`make layout`) |
+| `make model` | Builds the real-number model around the controller's RTL into build/model/invar_twin_model with Verilator |
+| `make cal` | Runs the model at tt and prints the code trajectory, the residual skew and the SNDR (see Model below) |
 | `make layout` | Draws the delay line, the clock buffer, the bootstrapped switch and the clock core from layout/*.tcl into build/layout, and runs Magic's DRC, the PDK's KLayout DRC deck, LVS with netgen and extraction of each cell (about 50 s) |
 | `make typical` | Runs the whole converter on transistors at tt and prints both channels' codes against the ideal |
 | `make corners` | Runs every testbench at every corner, the comparators' and clock paths' mismatch runs, and the delay sweep over ten mismatch samples at tt (benches/corners.toml), and prints one table |
 | `make crossed` | Runs the comparator, sampler and delay-line testbenches at five crossed corners (benches/crossed_corners.toml); the results are in doc/crossed_corners.md |
 | `make test` | Runs the pytest tests of the measurement scripts (the test command of CI) |
 | `make signoff` | Runs `signoff run signoff/invar_twin.toml` over every testbench at every corner |
-| `make cal`, `make datasheet` | Not built yet, so they stop with a message |
+| `make datasheet` | Not built yet, so it stops with a message |
+| `benches/logic/run.sh` | Builds and runs the logic testbench of the controller and prints `failures` and `checks` |
 
 CI runs `.ci/run`, which checks for the tools, builds with `make all`, runs `make test`, then runs `signoff run` whole on signoff/invar_twin.toml and signoff/clock_core.toml, and prints signoff/pending.
 
@@ -82,6 +85,29 @@ The clock core holds both channels' delay lines, clock buffers and bootstrapped 
 
 ![Drawn clock core](doc/clock_core.png)
 
+## Model
+
+The model is the controller's own RTL with two real-number channels, built by Verilator. Each channel samples the tone at its computed instant, which is the rising edge that starts cycle 2 plus the delay of its decoded code lines less the delay of code 64, and for channel 1 the skew under test. The sampler tracks as a first-order network over the 12.5 ns window, so the held value carries what is left of the previous sample. Each DAC move settles with settle_tau_s for settle_window_s before the next strobe, and the comparator adds its offset and Gaussian noise and decides in comparator_decision_s + comparator_tau_s ln(1 mV / |v|). A decision later than decision_window_s is not ready at the capturing edge, and the controller then reads the comparator's previous decision, which its SR stage still holds. kT/C noise is added to every sample. The noise follows `+seed`.
+
+The parameter file holds one `name = value` a line in SI units, with every name of the calibration interface. The model stops with an error on a missing, unknown, repeated or unparsable name. tests/cases/model_params_tt.txt holds rough tt figures for tests.
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| +params=FILE | required | parameter file |
+| +trajectory=FILE | required | one line `iteration code skew_ps` an iteration |
+| +record=FILE | required | the 8192 words after the last iteration, one line `channel code` each |
+| +skew_ps | 80 | channel 1's skew before calibration |
+| +freq_hz | 15.1055e6 | tone, moved onto its coherent bin of 8192 samples when within 0.01 bins |
+| +amplitude_dbfs, +phase_deg | -1, 0 | tone amplitude and start phase |
+| +offset_ch1_mv, +offset_ch2_mv | 2.1213, -2.1213 | comparator offsets |
+| +iterations | 100 | iterations before the record |
+| +seed | 1 | noise seed |
+| +cal_en | 1 | 0 freezes the code |
+
+`make cal` runs the model on build/cal/model_params_tt.txt, which the calibration testbench writes at tt. You can point it at another file with `PARAMS=`, for example `make cal PARAMS=tests/cases/model_params_tt.txt`. `F=` sets the tone and `SKEW=` the starting skew (`make cal F=15.1e6 SKEW=-60p`). With `PHASES=16` it runs 16 start phases within one 2.25 degree step of the tone, three at a time, and prints each residual and the worst. The runs are kept in build/cal/runs.
+
+The logic testbench runs two converters at once. One has 32-pair iterations, no noise and fast settling, so every word must equal the ideal code of its held sample, and it is driven to both ends of the code range, frozen with cal_en, and reset in the middle of an iteration. The other has the full 4096 pairs and the tt noise, and after six iterations of the tone it must hold its code through 50 iterations of noise alone. Checkers compare the frame phases, the DAC moves, the strobe count, the words, the delay lines and the estimator's sums and steps with their own reference every cycle.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -89,8 +115,9 @@ The clock core holds both channels' delay lines, clock buffers and bootstrapped 
 | spice/ | One hand-written subcircuit a block: bootstrap_switch, cdac, comparator, delay_line, clock_buffer, and the levels above them, channel, converter and clock_core |
 | layout/ | Magic Tcl scripts of the drawn leaves and the clock core, and the build and check script that `make layout` runs |
 | rtl/ | The controller in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a figure group, and the configurations that `make corners` and `make crossed` run |
-| scripts/ | Measurement scripts run after a testbench (delay steps, sampler bandwidth, staircase check) |
+| model/ | The real-number model of both channels around the controller, and the `make cal` script |
+| benches/ | ngspice testbenches, one a figure group, the configurations that `make corners` and `make crossed` run, and the logic testbench in benches/logic |
+| scripts/ | Measurement scripts run after a testbench (delay steps, sampler bandwidth, staircase check, SNDR and skew of a record) |
 | tests/ | pytest tests of the scripts, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configurations, the copies of the locked limits, and the open items |
 | doc/ | The design review table, the design notes, the crossed-corner results and the picture of the drawn core |

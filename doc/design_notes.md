@@ -185,3 +185,5 @@ The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one 
 **Noise that ignored its seed.** The first model drew its Gaussian noise through package functions that took the generator state as an `inout` argument. Verilator 5.046 lost the state written back into the channel's module variable, so every draw used the same state, and runs with different seeds gave identical records (model run at tt, +80 ps, seeds 1 to 3, SNDR 45.128 dB each). Each channel now holds its own generator functions, which update the state directly. Records now differ by seed, and a kT/C noise of 3 mV alone gives 43.20 dB against 43.17 dB predicted.
 
 **Parameter names lost in static initializers.** A loop that declared `string name = parameter_name(k)` inside an initial block set the name only once, because such a variable is static, so every bit delay took bit_delay_s_0 and the delay of code 63 came out 25 ps short of code 64. Names are now looked up through a function.
+
+**Noise-alone case that could not fail.** The logic testbench first held the code through noise alone with the comparator offsets of the calibration runs (+2.12 and -2.12 mV) against 0.5 mV of noise. Every word of a quiet input was then 128 on channel 1 and 127 on channel 2, the estimator's balance was exactly zero, and a controller with the activity floor removed still passed. The quiet iterations now run with no offset, so that noise alone flips the words on the mid-scale threshold. The testbench counts the quiet iterations whose balance is not zero and fails when fewer than half are, and the controller without its floor then fails 93 checks.
