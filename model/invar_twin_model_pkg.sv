@@ -1,4 +1,4 @@
-// Model constants, parameters and noise
+// Model constants and parameter names
 
 package invar_twin_model_pkg;
 

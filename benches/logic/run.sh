@@ -1,7 +1,5 @@
 #!/bin/sh
 # Logic testbench of the controller in the converter model
-# Prints `failures = N` and `checks = N`. The exit status is non-zero only when the testbench
-# cannot be built or run, or ends without its figures.
 
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -23,6 +21,7 @@ echo "logic bench: running"
 "$out/invar_twin_logic_bench" | tee "$out/logic_bench.log"
 
 # Refuse a run that ended without both figures
+# Failed checks are reported in the figures, so only a testbench that cannot run exits non-zero.
 grep -q '^failures = [0-9]*$' "$out/logic_bench.log" && grep -q '^checks = [0-9]*$' "$out/logic_bench.log" || {
     echo "logic bench: run ended without its figures" >&2
     exit 2
