@@ -118,12 +118,14 @@ module invar_twin_channel
     if (strobe_en) begin
       real target_v;
       real input_v;
+      real magnitude_v;
       real decision_s;
 
       target_v = dac_v();
       if (!fresh_sample) begin
+        automatic real before_move_s = PERIOD_S - settle_window_s;
         if (target_v != dac_target_v) begin
-          node_v = dac_target_v + (node_v - dac_target_v) * $exp(-(PERIOD_S - settle_window_s) / settle_tau_s);
+          node_v = dac_target_v + (node_v - dac_target_v) * $exp(-before_move_s / settle_tau_s);
           node_v = target_v + (node_v - target_v) * $exp(-settle_window_s / settle_tau_s);
         end else begin
           node_v = target_v + (node_v - target_v) * $exp(-PERIOD_S / settle_tau_s);
@@ -133,8 +135,9 @@ module invar_twin_channel
       fresh_sample = 1'b0;
 
       input_v = node_v + offset_v + comparator_noise_v * gaussian();
-      decision_s = (input_v == 0.0) ? decision_window_s + 1.0
-                 : comparator_decision_s + comparator_tau_s * $ln(DECISION_REFERENCE_V / (input_v > 0.0 ? input_v : -input_v));
+      magnitude_v = (input_v > 0.0) ? input_v : -input_v;
+      decision_s = (magnitude_v == 0.0) ? decision_window_s + 1.0
+                 : comparator_decision_s + comparator_tau_s * $ln(DECISION_REFERENCE_V / magnitude_v);
       if (decision_s > decision_window_s) late_decisions++;
       else comp <= input_v > 0.0;
     end

@@ -101,3 +101,15 @@ def test_missing_parameter_file_fails(model, tmp_path):
 def test_bad_plusarg_fails(model, tmp_path):
     result, _, _ = run(model, tmp_path, CASE, "+iterations=1", "+skew_ps=80ps")
     assert result.returncode != 0
+
+
+def test_late_decisions_hold_the_comparator(model, tmp_path):
+    print("decisions slower than the window at any input: the comparator never changes")
+    path = tmp_path / "late.txt"
+    path.write_text("\n".join("comparator_decision_s = 5e-9" if line.startswith("comparator_decision_s ") else line
+                              for line in open(CASE).read().splitlines()) + "\n")
+    result, _, record = run(model, tmp_path, str(path), "+iterations=1", "+cal_en=0")
+    assert result.returncode == 0, result.stdout + result.stderr
+    _, codes = sndr.read_record(str(record))
+    assert set(codes) == {0}
+    assert "late decisions 0 on" not in result.stdout
