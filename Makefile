@@ -5,7 +5,7 @@ RTL := rtl/invar_twin_phase.sv rtl/invar_twin_sar.sv rtl/invar_twin_delay_decode
        rtl/invar_twin_skew_lms.sv rtl/invar_twin_ctrl.sv rtl/invar_twin_cosim.sv
 COSIM := build/rtl/invar_twin_cosim.so
 
-.PHONY: all rtl model cal typical test signoff crossed corners layout layout-cells cal datasheet clean
+.PHONY: all rtl model typical test signoff crossed corners layout layout-cells cal datasheet clean
 
 all: rtl model layout
 
