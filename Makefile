@@ -50,6 +50,9 @@ LAYOUT_CELLS := delay_line bootstrap_switch clock_buffer clock_core
 layout:
 	sh layout/build.sh $(LAYOUT_CELLS)
 
+build/layout/clock_core.gds:
+	sh layout/build.sh $(LAYOUT_CELLS)
+
 # Drawing alone, for planted layout faults that the sign-off checks must catch
 layout-cells:
 	sh layout/build.sh --draw-only $(LAYOUT_CELLS)
@@ -77,21 +80,27 @@ crossed:
 	done; \
 	exit $$status
 
-# Model runs at tt from the calibration testbench's parameter file. Until that testbench
-# writes build/cal/model_params_tt.txt, give PARAMS=tests/cases/model_params_tt.txt.
+# Model runs at tt from the calibration testbench's parameter file, which the testbench's
+# block simulations at tt write on the first call (about 4 CPU-minutes).
 PARAMS ?= build/cal/model_params_tt.txt
 F ?= 15.1055e6
 SKEW ?= 80p
 PHASES ?= 1
 SEED ?= 1
 
-cal: $(MODEL)
+build/cal/model_params_tt.txt: $(MODEL) build/layout/clock_core.gds
+	signoff sim $(CONFIG) calibration --corner tt --out build/cal/blocks
+	mkdir -p build/cal && cp build/cal/blocks/spec/calibration/tt/model_params.txt $@
+
+cal: $(MODEL) $(PARAMS)
 	python3 model/cal.py --model $(MODEL) --params $(PARAMS) --freq $(F) --skew=$(SKEW) \
 		--phases $(PHASES) --seed $(SEED) --out build/cal/runs
 
+# Datasheet and its plots from the last whole sign-off run (make signoff, or CI's build folder)
+RUN ?= build/signoff/invar_twin
+
 datasheet:
-	@echo "make $@: not built yet; see signoff/pending for what is open" >&2
-	@exit 1
+	python3 scripts/datasheet.py --run $(RUN) --doc doc
 
 clean:
 	rm -rf build
