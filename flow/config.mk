@@ -1,0 +1,47 @@
+# invar-twin controller on sky130hd
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+REPO_DIR := $(abspath $(FLOW_DIR)/..)
+KIT_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = invar_twin_ctrl
+export DESIGN_NICKNAME = invar_twin_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(REPO_DIR)/rtl/invar_twin_phase.sv \
+                       $(REPO_DIR)/rtl/invar_twin_sar.sv \
+                       $(REPO_DIR)/rtl/invar_twin_delay_decode.sv \
+                       $(REPO_DIR)/rtl/invar_twin_skew_lms.sv \
+                       $(REPO_DIR)/rtl/invar_twin_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Synthesis
+# Full-adder cells made the skew estimator's accumulators a ripple chain of 11 ns at the slow
+# corner, so the adders are left to Yosys's Kogge-Stone map. ABC times with the typical Liberty,
+# which is about 2.5 times faster than the slow corner, so it gets a shorter period.
+export ADDER_MAP_FILE =
+export ABC_CLOCK_PERIOD_IN_PS = 2500
+
+# Both timing corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+# Floorplan and placement
+# Outputs leave straight from their registers, because a port buffer costs 0.25 ns at the slow
+# corner out of a clock-to-output budget of 1.5 ns.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+export DONT_BUFFER_PORTS = 1
+
+# Clock tree
+# Small leaf buffers under one strong root gave the shortest insertion delay of the trees tried.
+export CTS_ARGS = -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_8 -root_buf sky130_fd_sc_hd__clkbuf_16
+
+# Timing repair after the tree
+# The SDC is sourced again once the tree is built, so SDC_FILE is passed under its own name.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export CONTROLLER_SDC = $(FLOW_DIR)/constraint.sdc

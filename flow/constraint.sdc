@@ -1,0 +1,39 @@
+# invar-twin controller constraints
+
+# Corner values in ns
+# t_sd is the comparator testbench's strobe delay on the extracted clock buffer, the later of
+# the cold and hot corner.
+set period 6.25
+array set logic_delay {slow 1.5 fast 0.5}
+array set strobe_delay {slow 1.405 fast 0.674}
+
+if {![info exists ::env(FLOW_CORNER)] || ![info exists logic_delay($::env(FLOW_CORNER))]} {
+    error "constraint.sdc: set FLOW_CORNER to slow or fast"
+}
+set corner $::env(FLOW_CORNER)
+
+create_clock -name clk -period 6.25 [get_ports clk]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drive and load
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# Comparator decisions
+# A decision can only change after the strobe that follows the falling edge.
+set decision_late [expr {$period / 2 + $strobe_delay($corner) + 1.5}]
+set_input_delay -clock clk -max $decision_late [get_ports {comp_ch1 comp_ch2}]
+set_input_delay -clock clk -min [expr {$period / 2}] [get_ports {comp_ch1 comp_ch2}]
+
+# Reset and calibration enable
+# Both come from registers on clk outside the converter, with half a period for their wiring.
+set_input_delay -clock clk -max [expr {$period / 2}] [get_ports {rst_n cal_en}]
+set_input_delay -clock clk -min 0 [get_ports {rst_n cal_en}]
+
+# Outputs into the DAC drivers, the clock buffers and the delay lines
+# The lower bound is the clock edge at the port, not t_sd. Strobe enable now passes a latch
+# that is transparent only between strobes, so an early change cannot cut a strobe short, and
+# t_sd exceeds t_logic at tt and at the fast corners, which would leave no valid delay.
+set_output_delay -clock clk -max [expr {$period - $logic_delay($corner)}] [all_outputs]
+set_output_delay -clock clk -min 0 [all_outputs]
