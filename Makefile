@@ -5,7 +5,7 @@ RTL := rtl/invar_twin_phase.sv rtl/invar_twin_sar.sv rtl/invar_twin_delay_decode
        rtl/invar_twin_skew_lms.sv rtl/invar_twin_ctrl.sv rtl/invar_twin_cosim.sv
 COSIM := build/rtl/invar_twin_cosim.so
 
-.PHONY: all rtl typical test signoff crossed corners layout layout-cells cal datasheet clean
+.PHONY: all rtl typical test signoff crossed corners layout layout-cells flow reset-test cal datasheet clean
 
 all: rtl layout
 
@@ -62,6 +62,13 @@ crossed:
 		signoff sim $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) --out build/crossed/$$bench || status=1; \
 	done; \
 	exit $$status
+
+# Controller through OpenROAD-flow-scripts on sky130hd, with its slacks at the slow and fast corners
+flow:
+	sh flow/run.sh
+
+reset-test:
+	sh scripts/reset_test.sh
 
 cal datasheet:
 	@echo "make $@: not built yet; see signoff/pending for what is open" >&2
