@@ -130,6 +130,10 @@ The 127 steps of the two sweeps differ by 0.10 ps rms and at most 0.26 ps, which
 
 **Assertion at the reset edge.** In Icarus, up and dn are unknown at the first edge, so the up-and-dn check fired. It is gated by rst_n.
 
+**Accumulators mapped to full-adder chains.** The kit's adder map in OpenROAD-flow-scripts built the skew estimator's 21-bit balance and activity sums from fa and ha cells, which rippled for about 11 ns at the slow corner (ss_n40C_1v60) against the 6.25 ns period, a worst setup slack of -5.4 ns. The flow now leaves the adders to Yosys's Kogge-Stone map and gives ABC a 2.5 ns period, because ABC times with the typical Liberty. The worst internal path, distance_before into activity, then misses by 1.3 ns at the slow corner, which is still open.
+
+**Port buffers in the clock-to-output path.** The flow's default buffer on every output added about 0.25 ns at the slow corner and 0.08 ns at the fast corner to a clock-to-output budget of 1.5 and 0.5 ns. The outputs now leave straight from their registers (DONT_BUFFER_PORTS).
+
 ## Measurement scripts
 
 **A switch that does not track stopped the sampler script.** With the bootstrap capacitor a tenth of its size, the output at ss_hot moved only 1.4 mV after a step and the script stopped with an error, which is no measurement. The script now settles each step toward the level that the source settles to, and times a switch too slow to reach e^-3 inside the window from the error left at its end, so such a switch reads as a bandwidth near zero. In the first whole CI run the same fault stopped the script again at ss_cold, because the stuck output happened to sit within half a step of the next level. Such an output is now timed from what is left of the step at the window's end.
