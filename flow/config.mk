@@ -18,9 +18,12 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Synthesis
 # Full-adder cells made the skew estimator's accumulators a ripple chain of 11 ns at the slow
-# corner, so the adders are left to Yosys's Kogge-Stone map. ABC times with the typical Liberty,
-# which is about 2.5 times faster than the slow corner, so it gets a shorter period.
+# corner. The adders are kept as operators that OpenROAD can swap for faster ones while it
+# repairs timing, which needs the hierarchical flow. ABC times with the typical Liberty, which
+# is about 2.5 times faster than the slow corner, so it gets a shorter period.
 export ADDER_MAP_FILE =
+export SWAP_ARITH_OPERATORS = 1
+export OPENROAD_HIERARCHICAL = 1
 export ABC_CLOCK_PERIOD_IN_PS = 2500
 
 # Both timing corners
