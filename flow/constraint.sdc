@@ -12,6 +12,7 @@ if {![info exists ::env(FLOW_CORNER)] || ![info exists logic_delay($::env(FLOW_C
 }
 set corner $::env(FLOW_CORNER)
 
+# The period is written out because the flow's synthesis reads it from this line.
 create_clock -name clk -period 6.25 [get_ports clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
