@@ -57,7 +57,7 @@ There are two configurations. signoff/invar_twin.toml holds every row of the spe
 
 ## Using it
 
-You need ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`.
+You need ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with NumPy and pytest (and matplotlib for `make datasheet`), the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`.
 
 | Command | What it does |
 |---|---|
@@ -70,8 +70,10 @@ You need ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Magic
 | `make crossed` | Runs the comparator, sampler and delay-line testbenches at five crossed corners (benches/crossed_corners.toml); the results are in doc/crossed_corners.md |
 | `make test` | Runs the pytest tests of the measurement scripts (the test command of CI) |
 | `make signoff` | Runs `signoff run signoff/invar_twin.toml` over every testbench at every corner |
-| `make datasheet` | Not built yet, so it stops with a message |
-| `benches/logic/run.sh` | Builds and runs the logic testbench of the controller and prints `failures` and `checks` |
+| `make datasheet` | Writes doc/datasheet.md and its plots from the last whole sign-off run in build/signoff/invar_twin (`RUN=` names another run folder); needs matplotlib |
+| `make flow` | Runs the controller through OpenROAD-flow-scripts on sky130_fd_sc_hd into build/flow and prints its route violations and its setup and hold slack at the slow and fast corners |
+| `make reset-test` | Runs the controller's reset test in Icarus and prints the outputs still unknown after reset |
+| `sh scripts/logic.sh` | Builds and runs the logic testbench of the controller and the reset test, and prints `failures`, `checks` and `reset_unknown_outputs` |
 
 CI runs `.ci/run`, which checks for the tools, builds with `make all`, runs `make test`, then runs `signoff run` whole on signoff/invar_twin.toml and signoff/clock_core.toml, and prints signoff/pending.
 
@@ -108,6 +110,29 @@ The parameter file holds one `name = value` a line in SI units, with every name 
 
 The logic testbench runs two converters at once. One has 32-pair iterations, no noise and fast settling, so every word must equal the ideal code of its held sample, and it is driven to both ends of the code range, frozen with cal_en, and reset in the middle of an iteration. The other has the full 4096 pairs and the tt noise, and after six iterations of the tone it must hold its code through 50 iterations of noise alone. Checkers compare the frame phases, the DAC moves, the strobe count, the words, the delay lines and the estimator's sums and steps with their own reference every cycle.
 
+## Calibration testbench
+
+The calibration testbench (scripts/calibration.py, decks in benches/calibration) runs at each corner. It simulates the blocks through signoff's header and netlist, builds the model's parameter file from them, and runs the model from +80 ps and -80 ps on the coherent tone of 3867 cycles in 8192 samples (15.1055 MHz) at -1 dBFS, with the comparators' offsets 1.41 times 3 mV apart.
+
+| Parameter | Taken from | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| segment delays | 128-code sweep of the extracted delay line, least-squares fit | 40.2 to 42.0 ps | 52.5 to 53.9 ps | 34.3 to 36.0 ps |
+| bit delays (1, 2, 4, 8 units) | the same fit | 2.52, 5.08, 10.15, 20.75 ps | 3.31, 6.66, 13.23, 27.06 ps | 2.13, 4.39, 8.74, 17.78 ps |
+| sampler bandwidth | extracted switch and clock buffer tracking into the DAC, one 20 mV step | 310.6 MHz | 209.0 MHz | 381.5 MHz |
+| settle_tau_s | DAC and preamplifier after a 64 LSB move, driven at t_logic and t_edge | 0.470 ns | 0.483 ns | 0.440 ns |
+| t_sd, settle and decision windows | strobe delay of the extracted clock buffer | 0.894, 3.069, 2.131 ns | 1.408, 2.833, 1.617 ns | 0.680, 3.105, 2.345 ns |
+| decision time at 1 mV, regeneration tau | comparator decisions at 1 mV and 10 uV | 0.352 ns, 22.5 ps | 0.476 ns, 116.2 ps | 0.295 ns, 11.8 ps |
+| comparator noise | .noise of the preamplifier over its gain, an estimate that leaves out the latch | 0.221 mV | 0.180 mV | 0.263 mV |
+| kT/C noise | array capacitance from an AC run and the corner's temperature | 0.051 mV | 0.041 mV | 0.062 mV |
+
+These figures come from `signoff sim signoff/invar_twin.toml calibration` at each corner on 2026-12-20 (delay line, switch and clock buffer extracted, DAC and comparator schematic). The model's delay curve agrees with the transistors' within 0.58 to 0.88 ps at every corner, and the residual skew is 1.0 to 1.9 ps from either sign with an SNDR of 45.0 to 45.1 dB (model).
+
+A tone locked at exactly 15.1 MHz gives each channel only 160 phases. `make cal F=15.1e6 PHASES=16` runs it from +80 ps over 16 start phases within one 2.25 degree step on the tt parameters, and gave residuals of 5.9 to 19.6 ps (worst at 0.5625 degrees) and an SNDR of 44.8 to 45.4 dB (model, 2026-12-20). The same sweep on the coherent bin gave at most 1.33 ps. The locked tone is shown, not held to a row.
+
+## Controller flow
+
+flow/run.sh takes the controller (rtl/ without the d_cosim wrapper) through OpenROAD-flow-scripts on sky130_fd_sc_hd and times the routed design with OpenSTA at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5% derate. flow/constraint.sdc holds the interface that the converter relies on. Comparator decisions arrive T/2 + t_sd + 1.5 ns after the rising clock edge, and every output must reach its port within t_logic of the edge at the clk port (1.5 ns slow, 0.5 ns fast). The lower bound on the outputs is the clock edge itself, because strobe enable passes a latch that is transparent only between strobes, and t_sd exceeds t_logic at tt and at the fast corners.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -116,11 +141,12 @@ The logic testbench runs two converters at once. One has 32-pair iterations, no 
 | layout/ | Magic Tcl scripts of the drawn leaves and the clock core, and the build and check script that `make layout` runs |
 | rtl/ | The controller in SystemVerilog and its d_cosim wrapper |
 | model/ | The real-number model of both channels around the controller, and the `make cal` script |
+| flow/ | The controller's OpenROAD flow script, its settings and constraints |
 | benches/ | ngspice testbenches, one a figure group, the configurations that `make corners` and `make crossed` run, and the logic testbench in benches/logic |
-| scripts/ | Measurement scripts run after a testbench (delay steps, sampler bandwidth, staircase check, SNDR and skew of a record) |
+| scripts/ | Measurement scripts (delay steps and fit, sampler bandwidth, staircase check, SNDR and skew of a record), the calibration testbench, the logic testbench command, the reset test and the datasheet writer |
 | tests/ | pytest tests of the scripts, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configurations, the copies of the locked limits, and the open items |
-| doc/ | The design review table, the design notes, the crossed-corner results and the picture of the drawn core |
+| doc/ | The datasheet with its plots, the design review table, the design notes, the crossed-corner results and the picture of the drawn core |
 
 ## Controller interface
 
