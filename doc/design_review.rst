@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - A tone locked at exactly 15.1 MHz gives each channel only 160 phases, and the estimator's balance point then sits up to 21 ps from zero depending on the start phase. Dropping the pair that straddles an iteration boundary biases it by up to 8 ps more.
      - The calibration testbench uses the coherent bin nearest 15.1 MHz (3867 cycles in 8192 samples). The estimator counts 4096 complete pairs an iteration, including the pair whose later channel 2 word falls in the next iteration.
-     - The pair accounting is in the controller RTL now. The calibration testbench, the locked-tone sweep and the SNDR tests wait.
+     - Calibration testbench at every corner (residual_skew_late, residual_skew_early, sndr): 1.0 to 1.9 ps and 45.0 to 45.1 dB (model, 2026-12-20). `make cal F=15.1e6 PHASES=16` on the tt parameters gave 5.9 to 19.6 ps over 16 start phases of the locked tone, against at most 1.33 ps on the coherent bin, and the datasheet records it. pytest of the SNDR code at both tones.
    * - R2
      - serious
      - No gate of clk, track and strobe enable opens the switch at the start of cycle 2 only, so the sampling instant would follow the controller's registers or the track window would be cut.
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The controller's output path eats the DAC's half cycle, and d_cosim switches with no delay, so no testbench would see it.
      - The d_cosim model carries the corner's t_logic as output delay and the bridges its t_edge. The strobe is the falling clock edge delayed by t_sd in the clock buffer.
-     - Converter testbench at every corner. The flow's output constraints wait (see S3).
+     - Converter testbench at every corner. The flow holds every output within t_logic of the clock edge (see S3).
    * - R5
      - serious
      - Delay weights set by device width drift between corners, about 8.5 ps at the 15 to 16 carry at ss_cold.
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - CI came to about 43 minutes on 8 cores.
      - One code-stepping transient for the delay curve, the 3 mV bound for the offset difference in the calibration testbench, and each testbench timed when first run.
-     - The testbench times and the CI wall time in the README. The converter testbench runs longer than 8 minutes at tt and is reported there.
+     - The testbench times and the CI wall time in the README. The calibration testbench takes one 128-code transient and about 5 CPU-minutes at tt with its model runs. The converter testbench runs longer than 8 minutes at tt and is reported there.
    * - R8
      - minor
      - Levels at (c - 128) x 6.25 mV sit on code thresholds.
@@ -66,17 +66,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - Slow DAC and preamplifier settling misses the hardest decisions after the 64 LSB step, yet no staircase level lies there, so a 38 dB converter passes both function rows.
      - Staircase levels at codes 66 and 189, and a project row that holds the fitted error to 1.25 LSB at all five corners.
-     - Converter testbench and the row function_linearity_corners. The case was seen at tt (code 66 read 63) and fixed by faster preamplifier recovery. At ss_cold it still reads 63 and the row is open at 1.70 LSB. The model's settling term waits for the model.
+     - Converter testbench and the row function_linearity_corners at every corner. The model settles each DAC move with the time constant and window that the calibration testbench measures at the corner, and the planted fault msb_driver_unit_size (MSB drivers at the unit size) lowers the model's SNDR from 45.1 to 31.0 dB at tt.
    * - S2
      - serious
      - With no signal the loop walks its code at random, about 44 codes rms after 0.5 s.
      - The estimator also sums abs(e1) + abs(e2) and holds the code when that sum is below a threshold (a mean of 8 LSB).
-     - In the controller RTL now. The logic testbench case that holds the code through noise waits.
+     - Logic testbench (logic_bench): the full-size loop with the tt noise holds its code through 50 iterations of noise alone, with the input quiet.
    * - S3
      - serious
      - The routed controller is never held to the interface delays that the converter relies on, so positive slack can hide a shrunk settling window.
      - Comparator inputs constrained to arrive at T/2 + t_sd + 1.5 ns, and clock-to-output delay held between t_sd and t_logic at each corner, in the slack rows.
-     - Waits for the flow.
+     - Flow testbench (flow_setup_slow, flow_setup_fast). The lower bound on the outputs is the clock edge, not t_sd: since the strobe enable latch (L2) t_sd exceeds t_logic at tt and at the fast corners, so no delay would lie between them, and an early change can no longer cut a strobe short. Both setup rows are open (see the open items).
    * - S4
      - serious
      - The clock paths have no mismatch run, so a 40 ps sigma between the channels' instants would pass every row.
