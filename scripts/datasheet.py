@@ -127,18 +127,23 @@ def describe_run(run):
     return f"`signoff run` of commit {commit}, {stamp:%Y-%m-%d}"
 
 
+def finish(pyplot, figure, axes, xlabel, ylabel, path, legend=True):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3)
+    if legend:
+        axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
 def plot_delays(pyplot, spec, path):
     figure, axes = pyplot.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         table = read_columns(os.path.join(spec, "delay_line", corner, "delays.dat"), 2, fewest=128)
         axes.plot(table[:, 0], (table[:, 1] - table[0, 1]) * 1e3, label=corner)
-    axes.set_xlabel("code")
-    axes.set_ylabel("delay from code 0 (ps)")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
+    finish(pyplot, figure, axes, "code", "delay from code 0 (ps)", path)
 
 
 def plot_trajectory(pyplot, folder, path):
@@ -146,14 +151,8 @@ def plot_trajectory(pyplot, folder, path):
     for name in ("late", "early"):
         table = read_columns(one_file(folder, f"trajectory_{name}*"), 3)
         axes.plot(table[:, 0], table[:, 2], label=f"from {'+' if name == 'late' else '-'}80 ps")
-    axes.axhspan(-8, 8, color="0.85", label="8 ps")
-    axes.set_xlabel("iteration (8192 samples)")
-    axes.set_ylabel("skew (ps)")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
+    axes.axhspan(-8, 8, color="0.85", label="row, 8 ps")
+    finish(pyplot, figure, axes, "iteration (8192 samples)", "skew (ps)", path)
 
 
 def plot_spectrum(pyplot, folder, path):
@@ -164,13 +163,8 @@ def plot_spectrum(pyplot, folder, path):
     frequency = np.arange(len(spectrum)) * SAMPLE_RATE_HZ / len(record)
     figure, axes = pyplot.subplots(figsize=(6, 3.6))
     axes.plot(frequency / 1e6, spectrum_db, linewidth=0.6)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("power (dBFS)")
     axes.set_ylim(-110, 5)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
+    finish(pyplot, figure, axes, "frequency (MHz)", "power (dBFS)", path, legend=False)
 
 
 def plot_staircase(pyplot, folder, vdd, path):
@@ -183,13 +177,25 @@ def plot_staircase(pyplot, folder, vdd, path):
         mine = [entry for entry in taken if entry[0] == channel]
         axes.plot([entry[3] for entry in mine], [entry[2] - entry[3] for entry in mine], marker,
                   label=f"channel {channel}")
-    axes.set_xlabel("ideal code")
-    axes.set_ylabel("code less ideal (LSB)")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
+    finish(pyplot, figure, axes, "ideal code", "code less ideal (LSB)", path)
+
+
+def locked_tone(calibration, model, out):
+    """Worst residual and lowest SNDR of the locked 15.1 MHz tone over 16 start phases."""
+    params = os.path.join(calibration, "model_params.txt")
+    command = [sys.executable, "model/cal.py", "--model", model, "--params", params, "--freq", "15.1e6",
+               "--skew=80p", "--phases", "16", "--out", out]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DatasheetError(f"locked-tone sweep failed: {result.stderr.strip()[-200:]}")
+    found = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[1] == "=" and words[0] in ("worst_residual_skew_ps", "lowest_sndr_db"):
+            found[words[0]] = float(words[2])
+    if len(found) != 2:
+        raise DatasheetError("locked-tone sweep printed no worst residual or lowest SNDR")
+    return found["worst_residual_skew_ps"], found["lowest_sndr_db"]
 
 
 def corner_table(values, rows):
@@ -203,7 +209,7 @@ def corner_table(values, rows):
     return "\n".join(lines)
 
 
-def write_datasheet(run, doc, label):
+def write_datasheet(run, doc, label, model):
     spec = os.path.join(run, "spec")
     table = read_table(os.path.join(spec, "table.md"))
     values = read_values(os.path.join(spec, "values.csv"))
@@ -224,6 +230,8 @@ def write_datasheet(run, doc, label):
     calibration = os.path.join(spec, "calibration", "tt")
     plot_trajectory(pyplot, calibration, os.path.join(doc, "calibration_trajectory.png"))
     plot_spectrum(pyplot, calibration, os.path.join(doc, "spectrum.png"))
+    print("datasheet: running the locked tone over 16 start phases", file=sys.stderr)
+    locked_ps, locked_db = locked_tone(calibration, model, os.path.join("build", "datasheet", "locked"))
     print("datasheet: plotting the staircase", file=sys.stderr)
     plot_staircase(pyplot, os.path.join(spec, "converter", "tt"), 1.8, os.path.join(doc, "staircase.png"))
 
@@ -236,7 +244,7 @@ def write_datasheet(run, doc, label):
 
 This file is written by `make datasheet` (scripts/datasheet.py) from {label}. Do not edit it by hand.
 
-invar-twin is a two-channel time-interleaved 8-bit SAR ADC on SKY130 that converts at 32 MS/s from 1.8 V. Each channel samples with a bootstrapped switch, converts in ten cycles of a 160 MHz clock with a split-capacitor DAC and a preamplified double-tail comparator, and takes its sampling clock through a 7-bit delay line. A background loop compares each channel 1 sample with its channel 2 neighbours and moves channel 1's delay code by sign-LMS until the two channels sample at equal spacing. No reference channel or test signal is needed.
+invar-twin is a two-channel time-interleaved 8-bit SAR ADC on SKY130 that converts at 32 MS/s from 1.8 V. Each channel samples with a bootstrapped switch, converts in ten cycles of a 160 MHz clock with a split-capacitor DAC and a preamplified double-tail comparator, and takes its sampling clock through a 7-bit delay line. A background loop compares each channel 1 sample with its channel 2 neighbours and moves channel 1's delay code by sign-LMS until the two channels sample at equal spacing. No reference channel or test signal is needed.\n\nA tone locked exactly at 15.1 MHz repeats every 320 samples, so each channel sees only 160 of its phases and the estimator balances up to about 20 ps from zero. The rows are therefore held on the coherent bin nearest 15.1 MHz, and the locked tone is given below as a figure with no limit.
 
 ## Main figures
 
@@ -249,6 +257,7 @@ invar-twin is a two-channel time-interleaved 8-bit SAR ADC on SKY130 that conver
 | SNDR after calibration | {sndr_db:.2f} dB | worst corner ({sndr_corner}), 15.1055 MHz at -1 dBFS | model with the controller RTL, calibration testbench |
 | Residual skew from +80 ps | {late_ps:.2f} ps | worst corner ({late_corner}), mean over iterations 85 to 100 | model with the controller RTL |
 | Residual skew from -80 ps | {early_ps:.2f} ps | worst corner ({early_corner}) | model with the controller RTL |
+| Residual skew, tone locked at 15.1 MHz | {locked_ps:.1f} ps | worst of 16 start phases within one 2.25 degree step, from +80 ps, tt (SNDR at least {locked_db:.2f} dB) | model with the controller RTL, `make cal F=15.1e6 PHASES=16` on the tt parameters of the run |
 | Walden figure of merit | {fom * 1e15:.1f} fJ a conversion step | P / (2^ENOB fs), worst-corner SNDR, tt power | model SNDR, transistor power |
 
 ## Results against the specification
@@ -294,10 +303,11 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/invar_twin", help="sign-off run folder")
     parser.add_argument("--doc", default="doc", help="folder for the datasheet and its plots")
     parser.add_argument("--label", help="name of the run, for the captions")
+    parser.add_argument("--model", default="build/model/invar_twin_model", help="model binary for the locked tone")
     options = parser.parse_args(argv)
     try:
         label = options.label or describe_run(options.run)
-        write_datasheet(options.run, options.doc, label)
+        write_datasheet(options.run, options.doc, label, options.model)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
