@@ -178,5 +178,8 @@ Each testbench was timed on 2026-12-20 as one `signoff sim` a testbench, one ngs
 | delay_line | 4.7 min | all 128 codes, reltol 1e-4, 1 ns largest step |
 | converter | 10.7 min | both channels and the controller over 460 ns, six samples a channel |
 | core_sampler (clock core) | 3.9 min | both channels through the whole extracted core |
+| calibration | 5.2 min | block runs at the corner (delay sweep 3.4 min) and two model runs of 4 to 5 s |
+| logic | 0.5 min | logic testbench (about 25 s of it the Verilator build) and the reset test, once |
+| flow | 11.8 min, 7.5 min of wall time | the controller's OpenROAD flow and its timing at two corners, once |
 
 The whole CI run on a clean clone (build, `make layout`, tests, and `signoff run` on both configurations side by side at all five corners, with the planted faults) took 1,755 s of wall time on 8 cores and 170 CPU-minutes in all, measured with `time` around `.ci/run` on 2026-12-20 (commit e0f23be). A second whole run on a clean clone of 88ecb33, which changes only documents, comments and the order of the benches in the configuration, took 1,987 s and 193 CPU-minutes on the same machine, so the run is within its 200 CPU-minutes with little margin and can exceed 30 minutes of wall time. Both runs predate the shorter converter staircase and the delay sweep's 1 ns step, which took the converter from 14.3 to 10.7 CPU-minutes at tt and the sweep from 5.1 to 4.7, run side by side on a lightly loaded machine. The design notes give the figures before and after each change that brought the whole run within its budget.
