@@ -24,6 +24,7 @@ module invar_twin_skew_lms #(
   logic       pair_open;
   logic [7:0] distance_before;
   logic [7:0] distance_after;
+  logic       before_done;
   logic       pair_done;
 
   logic signed [BALANCE_BITS-1:0] balance;
@@ -45,9 +46,11 @@ module invar_twin_skew_lms #(
       pair_open       <= 1'b0;
       distance_before <= 8'd0;
       distance_after  <= 8'd0;
+      before_done     <= 1'b0;
       pair_done       <= 1'b0;
     end else begin
-      pair_done <= 1'b0;
+      before_done <= 1'b0;
+      pair_done   <= 1'b0;
 
       if (word_valid && word_ch) begin
         before_word <= word;
@@ -60,13 +63,16 @@ module invar_twin_skew_lms #(
       end else if (word_valid && !word_ch && before_seen) begin
         held_word       <= word;
         distance_before <= distance(word, before_word);
+        before_done     <= 1'b1;
         pair_open       <= 1'b1;
       end
     end
   end
 
   // Accumulate over one iteration and step the code
-  // Positive balance means channel 1 samples late, so its delay code steps down.
+  // Positive balance means channel 1 samples late, so its delay code steps down. Each distance
+  // is added in the cycle after it is found, so every sum takes one operand a cycle. The next
+  // pair's first distance comes six cycles after an iteration closes, after the sums are cleared.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       balance        <= '0;
@@ -85,10 +91,13 @@ module invar_twin_skew_lms #(
         if (balance > 0 && code != 7'd0) code <= code - 7'd1;
         else if (balance < 0 && code != 7'd127) code <= code + 7'd1;
       end
+    end else if (before_done) begin
+      balance  <= balance + BALANCE_BITS'(distance_before);
+      activity <= activity + ACTIVITY_BITS'(distance_before);
     end else if (pair_done) begin
-      // Add the pair and close the iteration on its last one
-      balance  <= balance + BALANCE_BITS'(distance_before) - BALANCE_BITS'(distance_after);
-      activity <= activity + ACTIVITY_BITS'(distance_before) + ACTIVITY_BITS'(distance_after);
+      // Close the pair, and the iteration on its last pair
+      balance  <= balance - BALANCE_BITS'(distance_after);
+      activity <= activity + ACTIVITY_BITS'(distance_after);
       if (pair_count == COUNT_BITS'(PAIRS - 1)) begin
         pair_count     <= '0;
         iteration_done <= 1'b1;
