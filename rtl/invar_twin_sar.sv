@@ -17,6 +17,11 @@ module invar_twin_sar (
   logic       armed;
   logic       armed_next;
   logic [6:0] bit_select;
+  logic       clearing;
+  (* keep *) logic [6:0] up_held_n;
+  (* keep *) logic [6:0] dn_held;
+  (* keep *) logic [6:0] decided_bit;
+  (* keep *) logic [6:0] decided_bit_n;
 
   // Look one cycle ahead
   // Outputs are decoded from the cycle that starts at the next edge, so they come straight from flops.
@@ -29,6 +34,15 @@ module invar_twin_sar (
   // Pick the bit decided by the last strobe
   assign bit_select = (upcoming >= 4'd3) ? 7'b1000000 >> (upcoming - 4'd3) : 7'd0;
 
+  // Prepare both outcomes of the decision
+  // The decision arrives late in the cycle, so it only passes the last gate before each
+  // register, an o21ai for up and an a21o for dn. keep stops synthesis from moving it deeper.
+  assign clearing      = !rst_n || upcoming == 4'd0;
+  assign up_held_n     = clearing ? 7'h7f : ~up;
+  assign dn_held       = clearing ? 7'd0 : dn;
+  assign decided_bit   = (clearing || !armed) ? 7'd0 : bit_select;
+  assign decided_bit_n = ~decided_bit;
+
   // Close the word with the eighth decision
   assign word      = {dn, comp};
   assign word_done = armed && upcoming == 4'd0;
@@ -38,21 +52,17 @@ module invar_twin_sar (
       armed     <= 1'b0;
       track     <= 1'b0;
       strobe_en <= 1'b0;
-      up        <= 7'd0;
-      dn        <= 7'd0;
     end else begin
       armed     <= armed_next;
       track     <= upcoming == 4'd9 || upcoming == 4'd0;
       strobe_en <= armed_next && upcoming >= 4'd2;
-
-      if (upcoming == 4'd0) begin
-        up <= 7'd0;
-        dn <= 7'd0;
-      end else if (armed) begin
-        up <= up | (comp ? 7'd0 : bit_select);
-        dn <= dn | (comp ? bit_select : 7'd0);
-      end
     end
+  end
+
+  // Apply the decision
+  always_ff @(posedge clk) begin
+    up <= ~(up_held_n & (decided_bit_n | {7{comp}}));
+    dn <= dn_held | (decided_bit & {7{comp}});
   end
 
 `ifndef SYNTHESIS
