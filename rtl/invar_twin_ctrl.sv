@@ -33,6 +33,12 @@ module invar_twin_ctrl #(
   logic [7:0] word_ch2;
   logic       word_done_ch1;
   logic       word_done_ch2;
+  (* keep *) logic take_ch1;
+  (* keep *) logic take_ch2;
+  (* keep *) logic keep_last;
+  logic [7:1] dout_upper;
+  logic       dout_last;
+  logic [7:0] loop_word;
 
   // Generate the frame phases
   invar_twin_phase phase (
@@ -73,19 +79,39 @@ module invar_twin_ctrl #(
   // The two channels close their words five cycles apart, so they never collide here.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      dout       <= 8'd0;
+      dout_upper <= 7'd0;
       dout_ch    <= 1'b0;
       dout_valid <= 1'b0;
     end else begin
       dout_valid <= word_done_ch1 | word_done_ch2;
       if (word_done_ch1) begin
-        dout    <= word_ch1;
-        dout_ch <= 1'b0;
+        dout_upper <= word_ch1[7:1];
+        dout_ch    <= 1'b0;
       end else if (word_done_ch2) begin
-        dout    <= word_ch2;
-        dout_ch <= 1'b1;
+        dout_upper <= word_ch2[7:1];
+        dout_ch    <= 1'b1;
       end
     end
+  end
+
+  // Take the last decision into the word
+  // The eighth decision arrives late in the cycle, so it only passes the gate before dout[0].
+  assign take_ch1  = rst_n && word_done_ch1;
+  assign take_ch2  = rst_n && !word_done_ch1 && word_done_ch2;
+  assign keep_last = rst_n && !word_done_ch1 && !word_done_ch2 && dout_last;
+
+  always_ff @(posedge clk) begin
+    dout_last <= (take_ch1 && comp_ch1) || (take_ch2 && comp_ch2) || keep_last;
+  end
+
+  assign dout = {dout_upper, dout_last};
+
+  // Copy the word for the skew loop
+  // The loop reads its own copy, so the dout pins drive nothing else. The copy loads only with
+  // a word and has no reset, which also keeps synthesis from merging it with dout.
+  always_ff @(posedge clk) begin
+    if (word_done_ch1) loop_word <= word_ch1;
+    else if (word_done_ch2) loop_word <= word_ch2;
   end
 
   // Run the skew loop on the output stream
@@ -96,7 +122,7 @@ module invar_twin_ctrl #(
       .clk       (clk),
       .rst_n     (rst_n),
       .cal_en    (cal_en),
-      .word      (dout),
+      .word      (loop_word),
       .word_ch   (dout_ch),
       .word_valid(dout_valid),
       .code      (lms_code)
