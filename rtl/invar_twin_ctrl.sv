@@ -33,9 +33,10 @@ module invar_twin_ctrl #(
   logic [7:0] word_ch2;
   logic       word_done_ch1;
   logic       word_done_ch2;
-  (* keep *) logic take_ch1;
-  (* keep *) logic take_ch2;
-  (* keep *) logic keep_last;
+  logic       take_ch1;
+  logic       take_ch2;
+  logic       keep_last;
+  logic       last_next;
   logic [7:1] dout_upper;
   logic       dout_last;
   logic [7:0] loop_word;
@@ -95,13 +96,23 @@ module invar_twin_ctrl #(
   end
 
   // Take the last decision into the word
-  // The eighth decision arrives late in the cycle, so it only passes the gate before dout[0].
+  // The eighth decision arrives late in the cycle, so it only passes the gate before dout[0],
+  // which the flow keeps apart in synthesis.
   assign take_ch1  = rst_n && word_done_ch1;
   assign take_ch2  = rst_n && !word_done_ch1 && word_done_ch2;
   assign keep_last = rst_n && !word_done_ch1 && !word_done_ch2 && dout_last;
 
+  invar_twin_last_gate last_gate (
+      .comp_ch1 (comp_ch1),
+      .comp_ch2 (comp_ch2),
+      .take_ch1 (take_ch1),
+      .take_ch2 (take_ch2),
+      .keep_last(keep_last),
+      .last_next(last_next)
+  );
+
   always_ff @(posedge clk) begin
-    dout_last <= (take_ch1 && comp_ch1) || (take_ch2 && comp_ch2) || keep_last;
+    dout_last <= last_next;
   end
 
   assign dout = {dout_upper, dout_last};
@@ -147,5 +158,20 @@ module invar_twin_ctrl #(
       .therm(therm_ch2),
       .bin  (bin_ch2)
   );
+
+endmodule
+
+// Last gate before dout[0]
+
+module invar_twin_last_gate (
+    input  logic comp_ch1,
+    input  logic comp_ch2,
+    input  logic take_ch1,
+    input  logic take_ch2,
+    input  logic keep_last,
+    output logic last_next
+);
+
+  assign last_next = (take_ch1 && comp_ch1) || (take_ch2 && comp_ch2) || keep_last;
 
 endmodule

@@ -18,10 +18,11 @@ module invar_twin_sar (
   logic       armed_next;
   logic [6:0] bit_select;
   logic       clearing;
-  (* keep *) logic [6:0] up_held_n;
-  (* keep *) logic [6:0] dn_held;
-  (* keep *) logic [6:0] decided_bit;
-  (* keep *) logic [6:0] decided_bit_n;
+  logic [6:0] up_held_n;
+  logic [6:0] dn_held;
+  logic [6:0] decided_bit;
+  logic [6:0] up_next;
+  logic [6:0] dn_next;
 
   // Look one cycle ahead
   // Outputs are decoded from the cycle that starts at the next edge, so they come straight from flops.
@@ -36,12 +37,21 @@ module invar_twin_sar (
 
   // Prepare both outcomes of the decision
   // The decision arrives late in the cycle, so it only passes the last gate before each
-  // register, an o21ai for up and an a21o for dn. keep stops synthesis from moving it deeper.
-  assign clearing      = !rst_n || upcoming == 4'd0;
-  assign up_held_n     = clearing ? 7'h7f : ~up;
-  assign dn_held       = clearing ? 7'd0 : dn;
-  assign decided_bit   = (clearing || !armed) ? 7'd0 : bit_select;
-  assign decided_bit_n = ~decided_bit;
+  // register. The gate is its own module, which the flow keeps apart in synthesis.
+  assign clearing    = !rst_n || upcoming == 4'd0;
+  assign up_held_n   = clearing ? 7'h7f : ~up;
+  assign dn_held     = clearing ? 7'd0 : dn;
+  assign decided_bit = (clearing || !armed) ? 7'd0 : bit_select;
+
+  invar_twin_decision_gate decision_gate (
+      .comp         (comp),
+      .up_held_n    (up_held_n),
+      .dn_held      (dn_held),
+      .decided_bit  (decided_bit),
+      .decided_bit_n(~decided_bit),
+      .up_next      (up_next),
+      .dn_next      (dn_next)
+  );
 
   // Close the word with the eighth decision
   assign word      = {dn, comp};
@@ -61,8 +71,8 @@ module invar_twin_sar (
 
   // Apply the decision
   always_ff @(posedge clk) begin
-    up <= ~(up_held_n & (decided_bit_n | {7{comp}}));
-    dn <= dn_held | (decided_bit & {7{comp}});
+    up <= up_next;
+    dn <= dn_next;
   end
 
 `ifndef SYNTHESIS
@@ -75,5 +85,23 @@ module invar_twin_sar (
     else $display("Error: up and dn both high in %m: up %b dn %b", up, dn);
   end
 `endif
+
+endmodule
+
+// Last gate before the DAC select registers
+
+module invar_twin_decision_gate (
+    input  logic       comp,
+    input  logic [6:0] up_held_n,
+    input  logic [6:0] dn_held,
+    input  logic [6:0] decided_bit,
+    input  logic [6:0] decided_bit_n,
+    output logic [6:0] up_next,
+    output logic [6:0] dn_next
+);
+
+  // Set the decided bit on up for a low decision, on dn for a high one
+  assign up_next = ~(up_held_n & (decided_bit_n | {7{comp}}));
+  assign dn_next = dn_held | (decided_bit & {7{comp}});
 
 endmodule

@@ -18,60 +18,72 @@ module invar_twin_skew_lms #(
   localparam int ACTIVITY_BITS = $clog2(2 * 255 * PAIRS + 1);
   localparam logic [31:0] ACTIVITY_FLOOR = ACTIVITY_MIN;
 
-  logic [7:0] before_word;
-  logic       before_seen;
-  logic [7:0] held_word;
-  logic       pair_open;
-  logic [7:0] distance_before;
-  logic [7:0] distance_after;
-  logic       before_done;
-  logic       pair_done;
+  logic [7:0]        before_word;
+  logic              before_seen;
+  logic [7:0]        held_word;
+  logic              pair_open;
+  logic [7:0]        other_word;
+  logic              word_greater;
+  logic signed [8:0] rise;
+  logic signed [8:0] fall;
+  logic [7:0]        activity_step;
+  logic signed [8:0] balance_step;
+  logic              step_due;
+  logic              pair_done;
 
   logic signed [BALANCE_BITS-1:0] balance;
   logic [ACTIVITY_BITS-1:0]       activity;
   logic [COUNT_BITS-1:0]          pair_count;
   logic                           iteration_done;
 
-  function automatic logic [7:0] distance(input logic [7:0] a, input logic [7:0] b);
-    return (a > b) ? a - b : b - a;
-  endfunction
+  // Measure the distance to the neighbour
+  // A channel 1 word is measured against the channel 2 word before it and counts positive in
+  // the balance. The next channel 2 word is measured against the held channel 1 word and counts
+  // negative, which only swaps the two differences.
+  assign other_word   = word_ch ? held_word : before_word;
+  assign word_greater = word > other_word;
+  assign rise         = $signed({1'b0, word}) - $signed({1'b0, other_word});
+  assign fall         = $signed({1'b0, other_word}) - $signed({1'b0, word});
 
   // Pair each channel 1 word with its channel 2 neighbours
   // The pair closes on the next channel 2 word, even when that word opens a new iteration.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      before_word     <= 8'd0;
-      before_seen     <= 1'b0;
-      held_word       <= 8'd0;
-      pair_open       <= 1'b0;
-      distance_before <= 8'd0;
-      distance_after  <= 8'd0;
-      before_done     <= 1'b0;
-      pair_done       <= 1'b0;
+      before_word   <= 8'd0;
+      before_seen   <= 1'b0;
+      held_word     <= 8'd0;
+      pair_open     <= 1'b0;
+      activity_step <= 8'd0;
+      balance_step  <= 9'sd0;
+      step_due      <= 1'b0;
+      pair_done     <= 1'b0;
     end else begin
-      before_done <= 1'b0;
-      pair_done   <= 1'b0;
+      step_due  <= 1'b0;
+      pair_done <= 1'b0;
 
       if (word_valid && word_ch) begin
         before_word <= word;
         before_seen <= 1'b1;
         if (pair_open) begin
-          distance_after <= distance(held_word, word);
-          pair_done      <= 1'b1;
-          pair_open      <= 1'b0;
+          activity_step <= word_greater ? rise[7:0] : fall[7:0];
+          balance_step  <= word_greater ? fall : rise;
+          step_due      <= 1'b1;
+          pair_done     <= 1'b1;
+          pair_open     <= 1'b0;
         end
       end else if (word_valid && !word_ch && before_seen) begin
-        held_word       <= word;
-        distance_before <= distance(word, before_word);
-        before_done     <= 1'b1;
-        pair_open       <= 1'b1;
+        held_word     <= word;
+        activity_step <= word_greater ? rise[7:0] : fall[7:0];
+        balance_step  <= word_greater ? rise : fall;
+        step_due      <= 1'b1;
+        pair_open     <= 1'b1;
       end
     end
   end
 
   // Accumulate over one iteration and step the code
   // Positive balance means channel 1 samples late, so its delay code steps down. Each distance
-  // is added in the cycle after it is found, so every sum takes one operand a cycle. The next
+  // is registered and added in the next cycle, so every sum takes one operand a cycle. The next
   // pair's first distance comes six cycles after an iteration closes, after the sums are cleared.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -91,18 +103,18 @@ module invar_twin_skew_lms #(
         if (balance > 0 && code != 7'd0) code <= code - 7'd1;
         else if (balance < 0 && code != 7'd127) code <= code + 7'd1;
       end
-    end else if (before_done) begin
-      balance  <= balance + BALANCE_BITS'(distance_before);
-      activity <= activity + ACTIVITY_BITS'(distance_before);
-    end else if (pair_done) begin
-      // Close the pair, and the iteration on its last pair
-      balance  <= balance - BALANCE_BITS'(distance_after);
-      activity <= activity + ACTIVITY_BITS'(distance_after);
-      if (pair_count == COUNT_BITS'(PAIRS - 1)) begin
-        pair_count     <= '0;
-        iteration_done <= 1'b1;
-      end else begin
-        pair_count <= pair_count + 1'b1;
+    end else if (step_due) begin
+      balance  <= balance + BALANCE_BITS'(balance_step);
+      activity <= activity + ACTIVITY_BITS'(activity_step);
+
+      // Close the iteration on its last pair
+      if (pair_done) begin
+        if (pair_count == COUNT_BITS'(PAIRS - 1)) begin
+          pair_count     <= '0;
+          iteration_done <= 1'b1;
+        end else begin
+          pair_count <= pair_count + 1'b1;
+        end
       end
     end
   end
