@@ -20,11 +20,13 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # Full-adder cells made the skew estimator's accumulators a ripple chain of 11 ns at the slow
 # corner. The adders are kept as operators that OpenROAD can swap for faster ones while it
 # repairs timing, which needs the hierarchical flow. ABC times with the typical Liberty, which
-# is about 2.5 times faster than the slow corner, so it gets a shorter period.
+# is about 2.5 times faster than the slow corner, so it gets a shorter period. At 2.5 ns it
+# built the estimator's subtractors as ripple chains of maj3 cells, about 1 ns each at the
+# slow corner.
 export ADDER_MAP_FILE =
 export SWAP_ARITH_OPERATORS = 1
 export OPENROAD_HIERARCHICAL = 1
-export ABC_CLOCK_PERIOD_IN_PS = 2500
+export ABC_CLOCK_PERIOD_IN_PS = 1500
 
 # Both timing corners
 export CORNERS = slow fast
@@ -38,9 +40,13 @@ export HOLD_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 export DONT_BUFFER_PORTS = 1
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 
 # Clock tree
-# Small leaf buffers under one strong root gave the shortest insertion delay of the trees tried.
+# The port registers take one clkbuf_16 straight from clk, and the tree is built for the other
+# registers. Small leaf buffers under one strong root gave the shortest insertion delay of the
+# balanced trees tried.
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 export CTS_ARGS = -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_8 -root_buf sky130_fd_sc_hd__clkbuf_16
 
 # Timing repair after the tree

@@ -40,6 +40,10 @@ module invar_twin_ctrl #(
   logic [7:1] dout_upper;
   logic       dout_last;
   logic [7:0] loop_word;
+  logic       loop_word_ch;
+  logic       loop_word_valid;
+  logic       loop_keep_last;
+  logic       loop_last_next;
 
   // Generate the frame phases
   invar_twin_phase phase (
@@ -97,7 +101,7 @@ module invar_twin_ctrl #(
 
   // Take the last decision into the word
   // The eighth decision arrives late in the cycle, so it only passes the gate before dout[0],
-  // which the flow keeps apart in synthesis.
+  // a module that synthesis keeps whole.
   assign take_ch1  = rst_n && word_done_ch1;
   assign take_ch2  = rst_n && !word_done_ch1 && word_done_ch2;
   assign keep_last = rst_n && !word_done_ch1 && !word_done_ch2 && dout_last;
@@ -118,11 +122,30 @@ module invar_twin_ctrl #(
   assign dout = {dout_upper, dout_last};
 
   // Copy the word for the skew loop
-  // The loop reads its own copy, so the dout pins drive nothing else. The copy loads only with
-  // a word and has no reset, which also keeps synthesis from merging it with dout.
+  // The loop reads its own copy, so the dout pins drive nothing else. The copy's last bit passes
+  // a gate of its own, and none of it has a reset, which keeps synthesis from merging the copy
+  // with dout.
+  assign loop_keep_last = rst_n && !word_done_ch1 && !word_done_ch2 && loop_word[0];
+
+  invar_twin_last_gate loop_last_gate (
+      .comp_ch1 (comp_ch1),
+      .comp_ch2 (comp_ch2),
+      .take_ch1 (take_ch1),
+      .take_ch2 (take_ch2),
+      .keep_last(loop_keep_last),
+      .last_next(loop_last_next)
+  );
+
   always_ff @(posedge clk) begin
-    if (word_done_ch1) loop_word <= word_ch1;
-    else if (word_done_ch2) loop_word <= word_ch2;
+    loop_word[0]    <= loop_last_next;
+    loop_word_valid <= word_done_ch1 | word_done_ch2;
+    if (word_done_ch1) begin
+      loop_word[7:1] <= word_ch1[7:1];
+      loop_word_ch   <= 1'b0;
+    end else if (word_done_ch2) begin
+      loop_word[7:1] <= word_ch2[7:1];
+      loop_word_ch   <= 1'b1;
+    end
   end
 
   // Run the skew loop on the output stream
@@ -134,8 +157,8 @@ module invar_twin_ctrl #(
       .rst_n     (rst_n),
       .cal_en    (cal_en),
       .word      (loop_word),
-      .word_ch   (dout_ch),
-      .word_valid(dout_valid),
+      .word_ch   (loop_word_ch),
+      .word_valid(loop_word_valid),
       .code      (lms_code)
   );
 
@@ -163,6 +186,7 @@ endmodule
 
 // Last gate before dout[0]
 
+(* keep_hierarchy *)
 module invar_twin_last_gate (
     input  logic comp_ch1,
     input  logic comp_ch2,

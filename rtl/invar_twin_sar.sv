@@ -37,7 +37,7 @@ module invar_twin_sar (
 
   // Prepare both outcomes of the decision
   // The decision arrives late in the cycle, so it only passes the last gate before each
-  // register. The gate is its own module, which the flow keeps apart in synthesis.
+  // register. The gate is a module that synthesis keeps whole (keep_hierarchy).
   assign clearing    = !rst_n || upcoming == 4'd0;
   assign up_held_n   = clearing ? 7'h7f : ~up;
   assign dn_held     = clearing ? 7'd0 : dn;
@@ -90,6 +90,7 @@ endmodule
 
 // Last gate before the DAC select registers
 
+(* keep_hierarchy *)
 module invar_twin_decision_gate (
     input  logic       comp,
     input  logic [6:0] up_held_n,

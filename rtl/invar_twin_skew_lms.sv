@@ -22,10 +22,12 @@ module invar_twin_skew_lms #(
   logic              before_seen;
   logic [7:0]        held_word;
   logic              pair_open;
-  logic [7:0]        other_word;
-  logic              word_greater;
-  logic signed [8:0] rise;
-  logic signed [8:0] fall;
+  logic              before_greater;
+  logic signed [8:0] before_rise;
+  logic signed [8:0] before_fall;
+  logic              after_greater;
+  logic signed [8:0] after_rise;
+  logic signed [8:0] after_fall;
   logic [7:0]        activity_step;
   logic signed [8:0] balance_step;
   logic              step_due;
@@ -36,14 +38,16 @@ module invar_twin_skew_lms #(
   logic [COUNT_BITS-1:0]          pair_count;
   logic                           iteration_done;
 
-  // Measure the distance to the neighbour
+  // Measure the distances to both neighbours
   // A channel 1 word is measured against the channel 2 word before it and counts positive in
   // the balance. The next channel 2 word is measured against the held channel 1 word and counts
   // negative, which only swaps the two differences.
-  assign other_word   = word_ch ? held_word : before_word;
-  assign word_greater = word > other_word;
-  assign rise         = $signed({1'b0, word}) - $signed({1'b0, other_word});
-  assign fall         = $signed({1'b0, other_word}) - $signed({1'b0, word});
+  assign before_greater = word > before_word;
+  assign before_rise    = $signed({1'b0, word}) - $signed({1'b0, before_word});
+  assign before_fall    = $signed({1'b0, before_word}) - $signed({1'b0, word});
+  assign after_greater  = word > held_word;
+  assign after_rise     = $signed({1'b0, word}) - $signed({1'b0, held_word});
+  assign after_fall     = $signed({1'b0, held_word}) - $signed({1'b0, word});
 
   // Pair each channel 1 word with its channel 2 neighbours
   // The pair closes on the next channel 2 word, even when that word opens a new iteration.
@@ -65,16 +69,16 @@ module invar_twin_skew_lms #(
         before_word <= word;
         before_seen <= 1'b1;
         if (pair_open) begin
-          activity_step <= word_greater ? rise[7:0] : fall[7:0];
-          balance_step  <= word_greater ? fall : rise;
+          activity_step <= after_greater ? after_rise[7:0] : after_fall[7:0];
+          balance_step  <= after_greater ? after_fall : after_rise;
           step_due      <= 1'b1;
           pair_done     <= 1'b1;
           pair_open     <= 1'b0;
         end
       end else if (word_valid && !word_ch && before_seen) begin
         held_word     <= word;
-        activity_step <= word_greater ? rise[7:0] : fall[7:0];
-        balance_step  <= word_greater ? rise : fall;
+        activity_step <= before_greater ? before_rise[7:0] : before_fall[7:0];
+        balance_step  <= before_greater ? before_rise : before_fall;
         step_due      <= 1'b1;
         pair_open     <= 1'b1;
       end
