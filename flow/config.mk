@@ -18,14 +18,12 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Synthesis
 # Full-adder cells made the skew estimator's accumulators a ripple chain of 11 ns at the slow
-# corner. The adders are kept as operators that OpenROAD can swap for faster ones while it
-# repairs timing, which needs the hierarchical flow. ABC times with the typical Liberty, which
-# is about 2.5 times faster than the slow corner, so it gets a shorter period. At 2.5 ns it
-# built the estimator's subtractors as ripple chains of maj3 cells, about 1 ns each at the
-# slow corner.
+# corner, so the kit's adder map is left out and Yosys maps adders to Kogge-Stone carry trees.
+# Operators kept for OpenROAD to swap went through abc_new, which built the estimator's adders
+# and subtractors as ripple chains of maj3 cells (about 1 ns each at the slow corner) and
+# dropped keep attributes. ABC times with the typical Liberty, which is about 2.5 times faster
+# than the slow corner, so it gets a shorter period.
 export ADDER_MAP_FILE =
-export SWAP_ARITH_OPERATORS = 1
-export OPENROAD_HIERARCHICAL = 1
 export ABC_CLOCK_PERIOD_IN_PS = 1500
 
 # Both timing corners

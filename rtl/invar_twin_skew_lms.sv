@@ -42,10 +42,10 @@ module invar_twin_skew_lms #(
   // A channel 1 word is measured against the channel 2 word before it and counts positive in
   // the balance. The next channel 2 word is measured against the held channel 1 word and counts
   // negative, which only swaps the two differences.
-  assign before_greater = word > before_word;
+  assign before_greater = !before_rise[8];
   assign before_rise    = $signed({1'b0, word}) - $signed({1'b0, before_word});
   assign before_fall    = $signed({1'b0, before_word}) - $signed({1'b0, word});
-  assign after_greater  = word > held_word;
+  assign after_greater  = !after_rise[8];
   assign after_rise     = $signed({1'b0, word}) - $signed({1'b0, held_word});
   assign after_fall     = $signed({1'b0, held_word}) - $signed({1'b0, word});
 
@@ -57,8 +57,6 @@ module invar_twin_skew_lms #(
       before_seen   <= 1'b0;
       held_word     <= 8'd0;
       pair_open     <= 1'b0;
-      activity_step <= 8'd0;
-      balance_step  <= 9'sd0;
       step_due      <= 1'b0;
       pair_done     <= 1'b0;
     end else begin
@@ -69,19 +67,28 @@ module invar_twin_skew_lms #(
         before_word <= word;
         before_seen <= 1'b1;
         if (pair_open) begin
-          activity_step <= after_greater ? after_rise[7:0] : after_fall[7:0];
-          balance_step  <= after_greater ? after_fall : after_rise;
           step_due      <= 1'b1;
           pair_done     <= 1'b1;
           pair_open     <= 1'b0;
         end
       end else if (word_valid && !word_ch && before_seen) begin
         held_word     <= word;
-        activity_step <= before_greater ? before_rise[7:0] : before_fall[7:0];
-        balance_step  <= before_greater ? before_rise : before_fall;
         step_due      <= 1'b1;
         pair_open     <= 1'b1;
       end
+    end
+  end
+
+  // Register the step of each word
+  // A step is only added when step_due is set, which reset clears, so the steps need no reset
+  // and reset stays out of their logic.
+  always_ff @(posedge clk) begin
+    if (word_valid && word_ch) begin
+      activity_step <= after_greater ? after_rise[7:0] : after_fall[7:0];
+      balance_step  <= after_greater ? after_fall : after_rise;
+    end else if (word_valid) begin
+      activity_step <= before_greater ? before_rise[7:0] : before_fall[7:0];
+      balance_step  <= before_greater ? before_rise : before_fall;
     end
   end
 
