@@ -53,12 +53,12 @@ module invar_twin_skew_lms #(
   // The pair closes on the next channel 2 word, even when that word opens a new iteration.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      before_word   <= 8'd0;
-      before_seen   <= 1'b0;
-      held_word     <= 8'd0;
-      pair_open     <= 1'b0;
-      step_due      <= 1'b0;
-      pair_done     <= 1'b0;
+      before_word <= 8'd0;
+      before_seen <= 1'b0;
+      held_word   <= 8'd0;
+      pair_open   <= 1'b0;
+      step_due    <= 1'b0;
+      pair_done   <= 1'b0;
     end else begin
       step_due  <= 1'b0;
       pair_done <= 1'b0;
@@ -67,14 +67,14 @@ module invar_twin_skew_lms #(
         before_word <= word;
         before_seen <= 1'b1;
         if (pair_open) begin
-          step_due      <= 1'b1;
-          pair_done     <= 1'b1;
-          pair_open     <= 1'b0;
+          step_due  <= 1'b1;
+          pair_done <= 1'b1;
+          pair_open <= 1'b0;
         end
       end else if (word_valid && !word_ch && before_seen) begin
-        held_word     <= word;
-        step_due      <= 1'b1;
-        pair_open     <= 1'b1;
+        held_word <= word;
+        step_due  <= 1'b1;
+        pair_open <= 1'b1;
       end
     end
   end
