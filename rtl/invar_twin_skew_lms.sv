@@ -80,13 +80,13 @@ module invar_twin_skew_lms #(
   end
 
   // Register the step of each word
-  // A step is only added when step_due is set, which reset clears, so the steps need no reset
-  // and reset stays out of their logic.
+  // A step is only added in the cycle after its word, when step_due is set, so the steps load
+  // every cycle with neither reset nor enable in their logic.
   always_ff @(posedge clk) begin
-    if (word_valid && word_ch) begin
+    if (word_ch) begin
       activity_step <= after_greater ? after_rise[7:0] : after_fall[7:0];
       balance_step  <= after_greater ? after_fall : after_rise;
-    end else if (word_valid) begin
+    end else begin
       activity_step <= before_greater ? before_rise[7:0] : before_fall[7:0];
       balance_step  <= before_greater ? before_rise : before_fall;
     end
