@@ -134,6 +134,44 @@ The 127 steps of the two sweeps differ by 0.10 ps rms and at most 0.26 ps, which
 
 **Port buffers in the clock-to-output path.** The flow's default buffer on every output added about 0.25 ns at the slow corner and 0.08 ns at the fast corner to a clock-to-output budget of 1.5 and 0.5 ns. The outputs now leave straight from their registers (DONT_BUFFER_PORTS).
 
+**Clock-to-output out of reach of a balanced tree.** Every output leaves a register, so its clock-to-output is the clock latency at that register plus the register's clock-to-Q. The flow of 2026-12-20 built a two-level tree (clkbuf_16 root, clkbuf_8 leaves) with 0.87 to 1.01 ns of latency at the slow corner (ss_n40C_1v60) and 0.30 to 0.36 ns at the fast corner (ff_n40C_1v95), and the outputs took 1.543 to 2.074 ns against 1.5 ns and 0.511 to 0.670 ns against 0.5 ns. In OpenSTA with no wire at all, the best balanced two-level tree of the kit's buffers over 160 dfxtp_2 sinks (clkbuf_16 root, 4 to 20 leaves of clkbuf_4, clkbuf_8 or buf_12, clk driven by buf_4 as in the SDC) has 0.60 ns of latency at the slow corner and 0.22 ns at the fast corner. Into 10 fF that gives a clock-to-output of 1.40 and 0.45 ns, which leaves 0.10 and 0.05 ns for the wiring of a tree that spans the block. The routed tree spent 0.27 to 0.41 ns on it, so t_logic is out of reach of a balanced sky130_fd_sc_hd tree with 160 sinks. Only the 60 port registers need the early edge, so the flow now gives them their own clock:
+
+| Step | Where | What |
+|---|---|---|
+| Pins | flow/pins.tcl | Every output, clk and both comparator inputs sit in one group on the bottom edge, clk in the middle and each comp input beside its channel's up and dn |
+| Stacks | flow/pre_cts.tcl | The port registers, found as the register fanin of the outputs, are stacked in four groups of 15 at their pins |
+| Buffers | flow/pre_cts.tcl | Each group takes one clkbuf_8 straight from clk, placed beside the clk pin, because the pin's buf_4 driver is weak and its net is kept short |
+| Tree | flow/pre_cts.tcl, post_cts.tcl | The buffers' inputs are left open while TritonCTS builds its tree for the other registers, because TritonCTS skips a net that already holds a clock buffer. They are joined to clk afterwards, and the tree's root is moved beside the clk pin |
+
+With a short clk net and about 30 fF of wire on each group's net, 60 sinks under four clkbuf_8 have 0.47 ns of latency at the slow corner and 0.17 ns at the fast corner, and a clock-to-output of 1.32 and 0.40 ns. Routed clock latencies are given with the attempts below. The port registers launch early into the other registers, so the hold repair adds delay there, and the other registers launch late into the port registers, which costs 0.44 ns of setup at the slow corner on paths such as the one from the balance to the code.
+
+**dout pins loaded by the skew estimator.** The dout registers also fed the skew estimator, so the resizer put buffers between each register and its pin (0.23 ns on dout[6] at the slow corner in the flow of 2026-12-20, 0.62 ns on dout[4] with the early port clock). dout_ch and dout_valid did the same. The estimator now reads its own copy of the word, its channel and its valid flag. The copy has no reset, so synthesis does not merge it with dout, and its last bit passes a gate of its own.
+
+**Comparator decisions deep in the logic.** The decision arrives 6.03 ns after the rising edge at the slow corner, 0.22 ns before the next, and synthesis had placed comp_ch1 and comp_ch2 up to four gates before up, dn and dout[0]. The SAR register and dout[0] now prepare both outcomes from registered state, so the decision only passes the last gate. keep attributes on the prepared wires did not survive synthesis, so each last gate is a module with the keep_hierarchy attribute (invar_twin_decision_gate, an o21ai for up and an a21o for dn, and invar_twin_last_gate, an a221o for dout[0]).
+
+**Estimator accumulators with three operands.** The pair's two distances were added into 21-bit sums in one cycle, and the sums missed by 0.50 ns at the slow corner. A pair comes at most every ten cycles and its two distances five cycles apart, so each distance is now registered as a step and added in the next cycle, with the sign swapped for the later one. Every sum then adds one registered operand a cycle, and the balance and activity that close an iteration are those of before. A step is only added in the cycle after its word, when step_due is set, so the steps load every cycle with neither reset nor enable, which keeps rst_n and its hold delay out of their logic. The sign of the nine-bit difference chooses between the two differences, so no comparator sits beside the subtractors.
+
+**Adders built as maj3 ripple chains.** With SWAP_ARITH_OPERATORS, Yosys kept only some adders as swappable modules and passed the rest to abc_new, which mapped them and the estimator's subtractors to chains of maj3 cells of about 1 ns each at the slow corner. The pair stage then took 8.6 ns (attempt 3). The flow now leaves the adders to Yosys's Kogge-Stone map and the standard ABC script (attempt 4). ABC's speed script gave the same netlist with a 1.0 ns period as with 1.5 ns, so the period is not what changed the adders.
+
+Each attempt of the flow testbench (flow/run.sh, routed, OpenSTA at one corner at a time) is given below. Clock-to-output is the range over the outputs. The last two columns are the worst slacks at the slow corner from comp_ch1 and comp_ch2 and between registers (OpenSTA on the routed netlist, as in flow/timing.tcl):
+
+| Attempt | Change | route_violations | Setup slow | Hold slow | Setup fast | Hold fast | Clock-to-output slow (ns) | Clock-to-output fast (ns) | Comparator | Internal |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | flow of 2026-12-20 | 0 | -0.574 | 0.690 | -0.170 | 0.239 | 1.543 to 2.074 | 0.511 to 0.670 | -0.53 | -0.50 |
+| 1 | one clkbuf_16 for the port registers, pins grouped, pair sum and difference registered with the distance, keep attributes | 0 | -5.831 | -0.099 | -0.210 | -0.038 | 1.405 to 2.221 | 0.462 to 0.710 | -0.645 | -5.831 |
+| 2 | registers stacked at their pins under four clkbuf_8, estimator's own word, each distance added in the cycle after it is found | 0 | -2.294 | 0.119 | 0.004 | 0.050 | 1.246 to 1.610 | 0.402 to 0.496 | -1.055 | -2.294 |
+| 3 | buffers and root beside the clk pin, last gates as kept modules, registered steps | 0 | -2.698 | 0.167 | -0.031 | 0.051 | 1.135 to 1.702 | 0.376 to 0.531 | -0.591 | -2.698 |
+| 4 | Kogge-Stone adders and ABC at 1.5 ns, separate subtractors, estimator's own channel, valid and last bit | 0 | -0.651 | 0.010 | 0.029 | 0.022 | 1.153 to 1.518 | 0.380 to 0.471 | -0.548 | -0.486 |
+| 5 | sign of the difference in place of the comparators | 0 | -0.554 | 0.210 | 0.039 | 0.060 | 1.173 to 1.489 | 0.384 to 0.461 | -0.554 | -0.548 |
+| 6 | steps without reset | 0 | -0.511 | 0.117 | 0.026 | 0.048 | 1.171 to 1.529 | 0.387 to 0.474 | -0.511 | -0.423 |
+| 7 | steps loaded every cycle, without enable | 0 | -0.583 | 0.252 | 0.029 | 0.102 | 1.130 to 1.516 | 0.376 to 0.471 | -0.583 | -0.186 |
+
+In attempt 4 the worst path came from rst_n. Its hold delay at the slow corner (1.69 ns in one dlygate4sd3_1, against about 1.0 ns of clock latency at the other registers) ran into the reset logic of the estimator's steps, which is why the steps lost their reset.
+
+The last attempt is the flow as committed. Its port registers see 0.529 to 0.550 ns of clock latency at the slow corner and 0.184 to 0.193 ns at the fast corner, and the other registers up to 0.980 and 0.347 ns. Attempts 5 to 7 changed nothing at the port registers, and their port paths still moved by a few tens of picoseconds with the placement. lms_code, whose register also drives the delay decoder and the code's own update, read between -0.029 and 0.014 ns of slack at the slow corner, and -0.016 ns in attempt 7.
+
+**Comparator decisions still late at the slow corner.** After the attempts above, the paths from comp_ch1 and comp_ch2 still miss at the slow corner, so flow_setup_slow is out of reach with its best figure of -0.511 ns (attempt 6). The fast corner meets every row. The worst path is dout[0]. A falling decision reaches the pin at 6.16 ns, the a221o_1 that takes it into dout[0] needs 0.81 ns and the register's setup 0.35 ns, while the capturing edge reaches the register 0.48 ns after the clock (with the early derate), so the register would have to be clocked 0.58 ns later. Its clock-to-output would then miss instead, because dout[0] leaves only 0.085 ns. The up and dn registers miss by up to 0.28 ns. A rising decision takes 0.30 ns at the pin with its 16 loads, the o21ai 0.30 ns and the register's setup 0.37 ns. What is left to try is a last gate of two levels for dout[0] (nand2 into nand3, about 0.4 ns), which ABC maps to an a221o unless each level is a kept module of its own, and fewer loads on each comp pin.
+
 ## Measurement scripts
 
 **A switch that does not track stopped the sampler script.** With the bootstrap capacitor a tenth of its size, the output at ss_hot moved only 1.4 mV after a step and the script stopped with an error, which is no measurement. The script now settles each step toward the level that the source settles to, and times a switch too slow to reach e^-3 inside the window from the error left at its end, so such a switch reads as a bandwidth near zero. In the first whole CI run the same fault stopped the script again at ss_cold, because the stuck output happened to sit within half a step of the next level. Such an output is now timed from what is left of the step at the window's end.
