@@ -20,8 +20,7 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # Full-adder cells made the skew estimator's accumulators a ripple chain of 11 ns at the slow
 # corner, so the kit's adder map is left out and Yosys maps adders to Kogge-Stone carry trees.
 # Operators kept for OpenROAD to swap went through abc_new, which built the estimator's adders
-# and subtractors as ripple chains of maj3 cells (about 1 ns each at the slow corner) and
-# dropped keep attributes. ABC times with the typical Liberty, which is about 2.5 times faster
+# and subtractors as ripple chains of maj3 cells (about 1 ns each at the slow corner). ABC times with the typical Liberty, which is about 2.5 times faster
 # than the slow corner, so it gets a shorter period.
 export ADDER_MAP_FILE =
 export ABC_CLOCK_PERIOD_IN_PS = 1500
@@ -41,9 +40,9 @@ export DONT_BUFFER_PORTS = 1
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 
 # Clock tree
-# The port registers take one clkbuf_16 straight from clk, and the tree is built for the other
-# registers. Small leaf buffers under one strong root gave the shortest insertion delay of the
-# balanced trees tried.
+# The port registers take four clkbuf_8 straight from clk (pre_cts.tcl), and the tree is built
+# for the other registers. Small leaf buffers under one strong root gave the shortest insertion
+# delay of the balanced trees tried.
 export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 export CTS_ARGS = -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_8 -root_buf sky130_fd_sc_hd__clkbuf_16
 

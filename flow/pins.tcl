@@ -1,8 +1,9 @@
 # Controller pin placement
 
 # Gather the register outputs round the clock
-# The port registers sit by their pins and share one buffer from clk, so their pins are kept
-# together on one edge with clk in the middle, each channel's decision beside its DAC selects.
+# The port registers are stacked by their pins and clocked from buffers beside the clk pin, so
+# their pins are kept together on one edge with clk in the middle, and each channel's decision
+# sits beside its DAC selects.
 proc bus_bits {name width} {
     set bits {}
     for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
