@@ -20,8 +20,9 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # Full-adder cells made the skew estimator's accumulators a ripple chain of 11 ns at the slow
 # corner, so the kit's adder map is left out and Yosys maps adders to Kogge-Stone carry trees.
 # Operators kept for OpenROAD to swap went through abc_new, which built the estimator's adders
-# and subtractors as ripple chains of maj3 cells (about 1 ns each at the slow corner). ABC times with the typical Liberty, which is about 2.5 times faster
-# than the slow corner, so it gets a shorter period.
+# and subtractors as ripple chains of maj3 cells (about 1 ns each at the slow corner). ABC
+# times with the typical Liberty, which is about 2.5 times faster than the slow corner, so it
+# gets a shorter period.
 export ADDER_MAP_FILE =
 export ABC_CLOCK_PERIOD_IN_PS = 1500
 
