@@ -123,8 +123,8 @@ module invar_twin_ctrl #(
 
   // Copy the word for the skew loop
   // The loop reads its own copy, so the dout pins drive nothing else. The copy's last bit passes
-  // a gate of its own, and none of it has a reset, which keeps synthesis from merging the copy
-  // with dout.
+  // a gate of its own, and the rest of the copy has no reset, which keeps synthesis from merging
+  // it with dout.
   assign loop_keep_last = rst_n && !word_done_ch1 && !word_done_ch2 && loop_word[0];
 
   invar_twin_last_gate loop_last_gate (

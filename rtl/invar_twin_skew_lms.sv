@@ -95,7 +95,7 @@ module invar_twin_skew_lms #(
   // Accumulate over one iteration and step the code
   // Positive balance means channel 1 samples late, so its delay code steps down. Each distance
   // is registered and added in the next cycle, so every sum takes one operand a cycle. The next
-  // pair's first distance comes six cycles after an iteration closes, after the sums are cleared.
+  // iteration's first step is added four cycles after the sums are cleared.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       balance        <= '0;
