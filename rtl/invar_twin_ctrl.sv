@@ -33,6 +33,17 @@ module invar_twin_ctrl #(
   logic [7:0] word_ch2;
   logic       word_done_ch1;
   logic       word_done_ch2;
+  logic       take_ch1;
+  logic       take_ch2;
+  logic       keep_last;
+  logic       last_next;
+  logic [7:1] dout_upper;
+  logic       dout_last;
+  logic [7:0] loop_word;
+  logic       loop_word_ch;
+  logic       loop_word_valid;
+  logic       loop_keep_last;
+  logic       loop_last_next;
 
   // Generate the frame phases
   invar_twin_phase phase (
@@ -73,18 +84,67 @@ module invar_twin_ctrl #(
   // The two channels close their words five cycles apart, so they never collide here.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      dout       <= 8'd0;
+      dout_upper <= 7'd0;
       dout_ch    <= 1'b0;
       dout_valid <= 1'b0;
     end else begin
       dout_valid <= word_done_ch1 | word_done_ch2;
       if (word_done_ch1) begin
-        dout    <= word_ch1;
-        dout_ch <= 1'b0;
+        dout_upper <= word_ch1[7:1];
+        dout_ch    <= 1'b0;
       end else if (word_done_ch2) begin
-        dout    <= word_ch2;
-        dout_ch <= 1'b1;
+        dout_upper <= word_ch2[7:1];
+        dout_ch    <= 1'b1;
       end
+    end
+  end
+
+  // Take the last decision into the word
+  // The eighth decision arrives late in the cycle, so it only passes the gate before dout[0],
+  // a module that synthesis keeps whole.
+  assign take_ch1  = rst_n && word_done_ch1;
+  assign take_ch2  = rst_n && !word_done_ch1 && word_done_ch2;
+  assign keep_last = rst_n && !word_done_ch1 && !word_done_ch2 && dout_last;
+
+  invar_twin_last_gate last_gate (
+      .comp_ch1 (comp_ch1),
+      .comp_ch2 (comp_ch2),
+      .take_ch1 (take_ch1),
+      .take_ch2 (take_ch2),
+      .keep_last(keep_last),
+      .last_next(last_next)
+  );
+
+  always_ff @(posedge clk) begin
+    dout_last <= last_next;
+  end
+
+  assign dout = {dout_upper, dout_last};
+
+  // Copy the word for the skew loop
+  // The loop reads its own copy, so the dout pins drive nothing else. The copy's last bit passes
+  // a gate of its own, and the rest of the copy has no reset, which keeps synthesis from merging
+  // it with dout.
+  assign loop_keep_last = rst_n && !word_done_ch1 && !word_done_ch2 && loop_word[0];
+
+  invar_twin_last_gate loop_last_gate (
+      .comp_ch1 (comp_ch1),
+      .comp_ch2 (comp_ch2),
+      .take_ch1 (take_ch1),
+      .take_ch2 (take_ch2),
+      .keep_last(loop_keep_last),
+      .last_next(loop_last_next)
+  );
+
+  always_ff @(posedge clk) begin
+    loop_word[0]    <= loop_last_next;
+    loop_word_valid <= word_done_ch1 | word_done_ch2;
+    if (word_done_ch1) begin
+      loop_word[7:1] <= word_ch1[7:1];
+      loop_word_ch   <= 1'b0;
+    end else if (word_done_ch2) begin
+      loop_word[7:1] <= word_ch2[7:1];
+      loop_word_ch   <= 1'b1;
     end
   end
 
@@ -96,9 +156,9 @@ module invar_twin_ctrl #(
       .clk       (clk),
       .rst_n     (rst_n),
       .cal_en    (cal_en),
-      .word      (dout),
-      .word_ch   (dout_ch),
-      .word_valid(dout_valid),
+      .word      (loop_word),
+      .word_ch   (loop_word_ch),
+      .word_valid(loop_word_valid),
       .code      (lms_code)
   );
 
@@ -121,5 +181,21 @@ module invar_twin_ctrl #(
       .therm(therm_ch2),
       .bin  (bin_ch2)
   );
+
+endmodule
+
+// Last gate before dout[0]
+
+(* keep_hierarchy *)
+module invar_twin_last_gate (
+    input  logic comp_ch1,
+    input  logic comp_ch2,
+    input  logic take_ch1,
+    input  logic take_ch2,
+    input  logic keep_last,
+    output logic last_next
+);
+
+  assign last_next = (take_ch1 && comp_ch1) || (take_ch2 && comp_ch2) || keep_last;
 
 endmodule

@@ -17,6 +17,12 @@ module invar_twin_sar (
   logic       armed;
   logic       armed_next;
   logic [6:0] bit_select;
+  logic       clearing;
+  logic [6:0] up_held_n;
+  logic [6:0] dn_held;
+  logic [6:0] decided_bit;
+  logic [6:0] up_next;
+  logic [6:0] dn_next;
 
   // Look one cycle ahead
   // Outputs are decoded from the cycle that starts at the next edge, so they come straight from flops.
@@ -29,6 +35,24 @@ module invar_twin_sar (
   // Pick the bit decided by the last strobe
   assign bit_select = (upcoming >= 4'd3) ? 7'b1000000 >> (upcoming - 4'd3) : 7'd0;
 
+  // Prepare both outcomes of the decision
+  // The decision arrives late in the cycle, so it only passes the last gate before each
+  // register. The gate is a module that synthesis keeps whole (keep_hierarchy).
+  assign clearing    = !rst_n || upcoming == 4'd0;
+  assign up_held_n   = clearing ? 7'h7f : ~up;
+  assign dn_held     = clearing ? 7'd0 : dn;
+  assign decided_bit = (clearing || !armed) ? 7'd0 : bit_select;
+
+  invar_twin_decision_gate decision_gate (
+      .comp         (comp),
+      .up_held_n    (up_held_n),
+      .dn_held      (dn_held),
+      .decided_bit  (decided_bit),
+      .decided_bit_n(~decided_bit),
+      .up_next      (up_next),
+      .dn_next      (dn_next)
+  );
+
   // Close the word with the eighth decision
   assign word      = {dn, comp};
   assign word_done = armed && upcoming == 4'd0;
@@ -38,21 +62,17 @@ module invar_twin_sar (
       armed     <= 1'b0;
       track     <= 1'b0;
       strobe_en <= 1'b0;
-      up        <= 7'd0;
-      dn        <= 7'd0;
     end else begin
       armed     <= armed_next;
       track     <= upcoming == 4'd9 || upcoming == 4'd0;
       strobe_en <= armed_next && upcoming >= 4'd2;
-
-      if (upcoming == 4'd0) begin
-        up <= 7'd0;
-        dn <= 7'd0;
-      end else if (armed) begin
-        up <= up | (comp ? 7'd0 : bit_select);
-        dn <= dn | (comp ? bit_select : 7'd0);
-      end
     end
+  end
+
+  // Apply the decision
+  always_ff @(posedge clk) begin
+    up <= up_next;
+    dn <= dn_next;
   end
 
 `ifndef SYNTHESIS
@@ -65,5 +85,24 @@ module invar_twin_sar (
     else $display("Error: up and dn both high in %m: up %b dn %b", up, dn);
   end
 `endif
+
+endmodule
+
+// Last gate before the DAC select registers
+
+(* keep_hierarchy *)
+module invar_twin_decision_gate (
+    input  logic       comp,
+    input  logic [6:0] up_held_n,
+    input  logic [6:0] dn_held,
+    input  logic [6:0] decided_bit,
+    input  logic [6:0] decided_bit_n,
+    output logic [6:0] up_next,
+    output logic [6:0] dn_next
+);
+
+  // Set the decided bit on up for a low decision, on dn for a high one
+  assign up_next = ~(up_held_n & (decided_bit_n | {7{comp}}));
+  assign dn_next = dn_held | (decided_bit & {7{comp}});
 
 endmodule

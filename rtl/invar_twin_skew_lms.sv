@@ -18,55 +18,84 @@ module invar_twin_skew_lms #(
   localparam int ACTIVITY_BITS = $clog2(2 * 255 * PAIRS + 1);
   localparam logic [31:0] ACTIVITY_FLOOR = ACTIVITY_MIN;
 
-  logic [7:0] before_word;
-  logic       before_seen;
-  logic [7:0] held_word;
-  logic       pair_open;
-  logic [7:0] distance_before;
-  logic [7:0] distance_after;
-  logic       pair_done;
+  logic [7:0]        before_word;
+  logic              before_seen;
+  logic [7:0]        held_word;
+  logic              pair_open;
+  logic              before_greater;
+  logic signed [8:0] before_rise;
+  logic signed [8:0] before_fall;
+  logic              after_greater;
+  logic signed [8:0] after_rise;
+  logic signed [8:0] after_fall;
+  logic [7:0]        activity_step;
+  logic signed [8:0] balance_step;
+  logic              step_due;
+  logic              pair_done;
 
   logic signed [BALANCE_BITS-1:0] balance;
   logic [ACTIVITY_BITS-1:0]       activity;
   logic [COUNT_BITS-1:0]          pair_count;
   logic                           iteration_done;
 
-  function automatic logic [7:0] distance(input logic [7:0] a, input logic [7:0] b);
-    return (a > b) ? a - b : b - a;
-  endfunction
+  // Measure the distances to both neighbours
+  // A channel 1 word is measured against the channel 2 word before it and counts positive in
+  // the balance. The next channel 2 word is measured against the held channel 1 word and counts
+  // negative, which only swaps the two differences.
+  assign before_greater = !before_rise[8];
+  assign before_rise    = $signed({1'b0, word}) - $signed({1'b0, before_word});
+  assign before_fall    = $signed({1'b0, before_word}) - $signed({1'b0, word});
+  assign after_greater  = !after_rise[8];
+  assign after_rise     = $signed({1'b0, word}) - $signed({1'b0, held_word});
+  assign after_fall     = $signed({1'b0, held_word}) - $signed({1'b0, word});
 
   // Pair each channel 1 word with its channel 2 neighbours
   // The pair closes on the next channel 2 word, even when that word opens a new iteration.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      before_word     <= 8'd0;
-      before_seen     <= 1'b0;
-      held_word       <= 8'd0;
-      pair_open       <= 1'b0;
-      distance_before <= 8'd0;
-      distance_after  <= 8'd0;
-      pair_done       <= 1'b0;
+      before_word <= 8'd0;
+      before_seen <= 1'b0;
+      held_word   <= 8'd0;
+      pair_open   <= 1'b0;
+      step_due    <= 1'b0;
+      pair_done   <= 1'b0;
     end else begin
+      step_due  <= 1'b0;
       pair_done <= 1'b0;
 
       if (word_valid && word_ch) begin
         before_word <= word;
         before_seen <= 1'b1;
         if (pair_open) begin
-          distance_after <= distance(held_word, word);
-          pair_done      <= 1'b1;
-          pair_open      <= 1'b0;
+          step_due  <= 1'b1;
+          pair_done <= 1'b1;
+          pair_open <= 1'b0;
         end
       end else if (word_valid && !word_ch && before_seen) begin
-        held_word       <= word;
-        distance_before <= distance(word, before_word);
-        pair_open       <= 1'b1;
+        held_word <= word;
+        step_due  <= 1'b1;
+        pair_open <= 1'b1;
       end
     end
   end
 
+  // Register the step of each word
+  // A step is only added in the cycle after its word, when step_due is set, so the steps load
+  // every cycle with neither reset nor enable in their logic.
+  always_ff @(posedge clk) begin
+    if (word_ch) begin
+      activity_step <= after_greater ? after_rise[7:0] : after_fall[7:0];
+      balance_step  <= after_greater ? after_fall : after_rise;
+    end else begin
+      activity_step <= before_greater ? before_rise[7:0] : before_fall[7:0];
+      balance_step  <= before_greater ? before_rise : before_fall;
+    end
+  end
+
   // Accumulate over one iteration and step the code
-  // Positive balance means channel 1 samples late, so its delay code steps down.
+  // Positive balance means channel 1 samples late, so its delay code steps down. Each distance
+  // is registered and added in the next cycle, so every sum takes one operand a cycle. The next
+  // iteration's first step is added four cycles after the sums are cleared.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       balance        <= '0;
@@ -85,15 +114,18 @@ module invar_twin_skew_lms #(
         if (balance > 0 && code != 7'd0) code <= code - 7'd1;
         else if (balance < 0 && code != 7'd127) code <= code + 7'd1;
       end
-    end else if (pair_done) begin
-      // Add the pair and close the iteration on its last one
-      balance  <= balance + BALANCE_BITS'(distance_before) - BALANCE_BITS'(distance_after);
-      activity <= activity + ACTIVITY_BITS'(distance_before) + ACTIVITY_BITS'(distance_after);
-      if (pair_count == COUNT_BITS'(PAIRS - 1)) begin
-        pair_count     <= '0;
-        iteration_done <= 1'b1;
-      end else begin
-        pair_count <= pair_count + 1'b1;
+    end else if (step_due) begin
+      balance  <= balance + BALANCE_BITS'(balance_step);
+      activity <= activity + ACTIVITY_BITS'(activity_step);
+
+      // Close the iteration on its last pair
+      if (pair_done) begin
+        if (pair_count == COUNT_BITS'(PAIRS - 1)) begin
+          pair_count     <= '0;
+          iteration_done <= 1'b1;
+        end else begin
+          pair_count <= pair_count + 1'b1;
+        end
       end
     end
   end
