@@ -130,7 +130,7 @@ The 127 steps of the two sweeps differ by 0.10 ps rms and at most 0.26 ps, which
 
 **Assertion at the reset edge.** In Icarus, up and dn are unknown at the first edge, so the up-and-dn check fired. It is gated by rst_n.
 
-**Accumulators mapped to full-adder chains.** The kit's adder map in OpenROAD-flow-scripts built the skew estimator's 21-bit balance and activity sums from fa and ha cells, which rippled for about 11 ns at the slow corner (ss_n40C_1v60) against the 6.25 ns period, a worst setup slack of -5.4 ns. Yosys's Kogge-Stone map alone left -1.3 ns. The adders are now kept as operators that OpenROAD swaps for faster ones while it repairs timing (SWAP_ARITH_OPERATORS in the hierarchical flow), and ABC gets a 2.5 ns period because it times with the typical Liberty. The worst internal path, into activity[15], then misses by 0.50 ns at the slow corner (flow testbench, 2026-12-20), which is still open.
+**Accumulators mapped to full-adder chains.** The kit's adder map in OpenROAD-flow-scripts built the skew estimator's 21-bit balance and activity sums from fa and ha cells, which rippled for about 11 ns at the slow corner (ss_n40C_1v60) against the 6.25 ns period, a worst setup slack of -5.4 ns. Yosys's Kogge-Stone map alone left -1.3 ns. The adders are now kept as operators that OpenROAD swaps for faster ones while it repairs timing (SWAP_ARITH_OPERATORS in the hierarchical flow), and ABC gets a 2.5 ns period because it times with the typical Liberty. The worst internal path, into activity[15], then missed by 0.50 ns at the slow corner (flow testbench, 2026-12-20). The later attempts below replaced this setting with Yosys's Kogge-Stone map and a one-operand sum a cycle.
 
 **Port buffers in the clock-to-output path.** The flow's default buffer on every output added about 0.25 ns at the slow corner and 0.08 ns at the fast corner to a clock-to-output budget of 1.5 and 0.5 ns. The outputs now leave straight from their registers (DONT_BUFFER_PORTS).
 
