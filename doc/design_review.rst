@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The routed controller is never held to the interface delays that the converter relies on, so positive slack can hide a shrunk settling window.
      - Comparator inputs constrained to arrive at T/2 + t_sd + 1.5 ns, and clock-to-output delay held between t_sd and t_logic at each corner, in the slack rows.
-     - Flow testbench (flow_setup_slow, flow_setup_fast). The lower bound on the outputs is the clock edge, not t_sd: since the strobe enable latch (L2) t_sd exceeds t_logic at tt and at the fast corners, so no delay would lie between them, and an early change can no longer cut a strobe short. Both setup rows are open (see the open items).
+     - Flow testbench (flow_setup_slow, flow_setup_fast). The lower bound on the outputs is the clock edge, not t_sd: since the strobe enable latch (L2) t_sd exceeds t_logic at tt and at the fast corners, so no delay would lie between them, and an early change can no longer cut a strobe short. The 60 registers that drive outputs get an early clock beside the clk pin, because no balanced tree of the kit's buffers over 160 sinks meets t_logic. The fast corner meets every row. flow_setup_slow is open, shown out of reach after seven attempts at -0.511 ns at best, because the comparator decisions arrive 6.03 ns after the edge and still pass a gate before their registers (flow testbench, 2026-12-20).
    * - S4
      - serious
      - The clock paths have no mismatch run, so a 40 ps sigma between the channels' instants would pass every row.

@@ -133,6 +133,8 @@ A tone locked at exactly 15.1 MHz gives each channel only 160 phases. `make cal 
 
 flow/run.sh takes the controller (rtl/ without the d_cosim wrapper) through OpenROAD-flow-scripts on sky130_fd_sc_hd and times the routed design with OpenSTA at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5% derate. flow/constraint.sdc holds the interface that the converter relies on. Comparator decisions arrive T/2 + t_sd + 1.5 ns after the rising clock edge, and every output must reach its port within t_logic of the edge at the clk port (1.5 ns slow, 0.5 ns fast). The lower bound on the outputs is the clock edge itself, because strobe enable passes a latch that is transparent only between strobes, and t_sd exceeds t_logic at tt and at the fast corners.
 
+A balanced clock tree over the controller's 160 registers takes 0.9 to 1.0 ns at the slow corner, which alone leaves no room in t_logic, so the 60 registers that drive outputs sit beside their pins on four clock buffers fed straight from clk (flow/pre_cts.tcl and flow/post_cts.tcl). Each comparator decision passes one gate before its register, and the skew estimator adds one operand a cycle. The routed controller has no route or antenna violation and meets hold at both corners and setup at the fast corner. Setup at the slow corner misses by 0.58 ns on the comparator decisions, which arrive 6.03 ns after the edge, and stands in signoff/pending with its attempts.
+
 ## Layout of the repository
 
 | Folder | Contents |
