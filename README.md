@@ -16,36 +16,42 @@ The converter calibrates its own timing skew in the background with no reference
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (signoff 1.6c, 2026-12-20, commit e0f23be). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, and the DAC and the comparator from their schematics. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons.
+The figures below come from one run of `.ci/run` on a clean clone (signoff 1.6c, commit 9187531, 2026-12-21). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, the DAC and the comparator from their schematics, and the calibration rows come from the real-number model with the controller's RTL, built from block runs at the same corner. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons. doc/datasheet.md gives the same run's figures at each corner, with its curves.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | comparator_decision | at most 1.5 ns | 0.537 ns | ss_hot | met |
 | comparator_offset_sigma | at most 3 mV | 1.99 mV | tt, sigma of 30 samples | met |
-| delay_monotonic | at least 0 ps | 1.890 ps | ff_cold | met |
-| delay_max_step | at most 5 ps | 3.946 ps | ss_cold | met |
+| delay_monotonic | at least 0 ps | 1.869 ps | ff_cold | met |
+| delay_max_step | at most 5 ps | 3.947 ps | ss_cold | met |
 | delay_range | at least 200 ps | 275.2 ps | ff_cold | met |
 | sampler_bandwidth | at least 160 MHz | 177.6 MHz | ss_hot | met |
-| residual_skew_late | at most 8 ps | not run | | open, part not built |
-| residual_skew_early | at most 8 ps | not run | | open, part not built |
-| sndr | at least 43 dB | not run | | open, part not built |
-| model_delay_agreement | at most 3 ps | not run | | open, part not built |
-| power | at most 1.5 mW | 0.547 mW | tt | met |
-| function_typical | at most 1.25 LSB | 0.483 LSB | tt | met |
-| function_corners | at most 4 LSB | 4 LSB | ff_cold and ff_hot | met, no margin |
-| logic_bench, logic_bench_checks, logic_reset | | not run | | open, part not built |
-| flow_route and the four flow slack rows | | not run | | open, part not built |
-| sndr_stretch, residual_skew_*_stretch | stretch | not run | | open, part not built |
-| function_linearity_corners | at most 1.25 LSB | 0.667 LSB | ss_hot | met |
+| residual_skew_late | at most 8 ps | 1.88 ps | ss_hot | met (model) |
+| residual_skew_early | at most 8 ps | 1.98 ps | ss_cold | met (model) |
+| sndr | at least 43 dB | 45.01 dB | ff_hot | met (model) |
+| model_delay_agreement | at most 3 ps | 0.88 ps | ss_hot | met |
+| power | at most 1.5 mW | 0.541 mW | tt | met |
+| function_typical | at most 1.25 LSB | 0.426 LSB | tt | met |
+| function_corners | at most 4 LSB | 4 LSB | ff_cold | met, no margin |
+| logic_bench, logic_bench_checks | 0 failures, at least 1000 checks | 0 failures of 108,837,352 checks | once | met |
+| logic_reset | 0 | 0 | once, Icarus | met |
+| flow_route | 0 | 0 | once | met |
+| flow_setup_slow | at least 0 ns | -0.583 ns | ss_n40C_1v60 | missed, open, out of reach after seven attempts |
+| flow_hold_slow | at least 0 ns | 0.252 ns | ss_n40C_1v60 | met |
+| flow_setup_fast | at least 0 ns | 0.029 ns | ff_n40C_1v95 | met |
+| flow_hold_fast | at least 0 ns | 0.102 ns | ff_n40C_1v95 | met |
+| sndr_stretch | at least 46 dB | 45.01 dB | ff_hot | missed (stretch, gates nothing) |
+| residual_skew_late_stretch, residual_skew_early_stretch | at most 4 ps | 1.88 and 1.98 ps | ss_hot, ss_cold | met (stretch) |
+| function_linearity_corners | at most 1.25 LSB | 0.702 LSB | ss_cold | met |
 | clock_skew_mismatch | at most 80 ps | 31.6 ps | tt, 3 sigma of 10 samples | met |
 | bootstrap_stress | at most 0 mV | 60.7 mV | ss_cold | missed, open, out of reach after three attempts |
 | core_sampler_bandwidth (clock core) | at least 160 MHz | 176.1 MHz | ss_hot, whole core extracted | met |
 
-The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF OPEN. Every failing row is in signoff/pending, and the planted bootstrap fault (a capacitor drawn short in the switch's layout script) was caught at every corner.
+The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF OPEN, with every failing row in signoff/pending. Its four planted faults were each caught: the bootstrap capacitor drawn short (sampler_bandwidth), the MSB drivers left at the unit size (sndr, through the model), the latch tail drawn ten times long (comparator_decision) and dout_valid left out of reset (logic_reset).
 
-The converter gives 8 strobes a conversion on both channels at every corner. Its sampling edge comes 0.88 ns (ff_cold) to 1.85 ns (ss_cold) after clk at code 64 on the extracted delay line and clock buffer. The gain error is 1.9% to 3.6% a channel, largest at the ff corners, where the top-plate parasitic is largest against the cap-low array, and that gain is what brings the raw code error to 4 LSB at the ends of the staircase. The fitted error is 0.48 to 0.67 LSB at every corner, including the levels decided right after the 64 LSB step. The filtered references move by at most 19 mV (vrefp) and 60 mV (vrefn) over the run.
+The converter gives 8 strobes a conversion on both channels at every corner. Its sampling edge comes 0.88 ns (ff_cold) to 1.85 ns (ss_cold) after clk at code 64 on the extracted delay line and clock buffer. The gain error is 2.0% to 3.4% a channel, largest at the ff corners, where the top-plate parasitic is largest against the cap-low array, and that gain is what brings the raw code error to 4 LSB at the ends of the staircase. The fitted error is 0.43 to 0.70 LSB at every corner, including the levels decided right after the 64 LSB step. The filtered references move by at most 19 mV (vrefp) and 59 mV (vrefn) over the run.
 
-The bootstrap_stress row asks that no device of the switch see more than vdd across its gate or channel at any instant. It reads 38 to 61 mV over vdd, as transients of tens of picoseconds, and three attempts are recorded against it in signoff/pending and the design notes.
+The bootstrap_stress row asks that no device of the switch see more than vdd across its gate or channel at any instant. It reads 38 to 61 mV over vdd, as transients of tens of picoseconds, and three attempts are recorded against it in signoff/pending and the design notes. flow_setup_slow misses on the comparator decisions, which the interface brings 6.03 ns after the clock edge at the slow corner (Controller flow, below).
 
 `make corners` was run once in a working tree, not a fresh clone, on 2026-12-20, before the clock buffer was extracted and the delay line's unit capacitor was shortened. It gave that day's CI figures at every corner. Over ten fixed-seed mismatch samples at tt, the delay sweep on the present extracted line (`signoff sim benches/corners.toml delay_line --corner tt`, run l7-2, 2026-12-20) gives a smallest step of 0.694 ps and a largest of 3.899 ps. The crossed corners are in doc/crossed_corners.md.
 
@@ -184,4 +190,4 @@ Each testbench was timed on 2026-12-20 as one `signoff sim` a testbench, one ngs
 | logic | 0.5 min | logic testbench (about 25 s of it the Verilator build) and the reset test, once |
 | flow | 11.8 min, 7.5 min of wall time | the controller's OpenROAD flow and its timing at two corners, once |
 
-The whole CI run on a clean clone (build, `make layout`, tests, and `signoff run` on both configurations side by side at all five corners, with the planted faults) took 1,755 s of wall time on 8 cores and 170 CPU-minutes in all, measured with `time` around `.ci/run` on 2026-12-20 (commit e0f23be). A second whole run on a clean clone of 88ecb33, which changes only documents, comments and the order of the benches in the configuration, took 1,987 s and 193 CPU-minutes on the same machine, so the run is within its 200 CPU-minutes with little margin and can exceed 30 minutes of wall time. Both runs predate the shorter converter staircase and the delay sweep's 1 ns step, which took the converter from 14.3 to 10.7 CPU-minutes at tt and the sweep from 5.1 to 4.7, run side by side on a lightly loaded machine. The design notes give the figures before and after each change that brought the whole run within its budget.
+The whole CI run on a clean clone of 9187531 (build, `make layout`, tests, and `signoff run` on both configurations side by side at all five corners, with the planted faults) took 2,339 s of wall time on 8 cores and 235 CPU-minutes in all, measured with `time` around `.ci/run` with an empty HOME on 2026-12-21. Of those, about 12 CPU-minutes are the controller's flow and about 4 the builds and tests, so the simulations took about 219 CPU-minutes, against 200, and the run took 39 minutes against the 30 aimed at. The two runs before the calibration, logic and flow testbenches took 170 and 193 CPU-minutes and 1,755 and 1,987 s (commits e0f23be and 88ecb33). The calibration testbench and its planted fault add about 50 CPU-minutes over the ten corner runs. The design notes give the figures before and after each change that brought the earlier run within its budget.

@@ -235,3 +235,5 @@ The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one 
 **Parameter names lost in static initializers.** A loop that declared `string name = parameter_name(k)` inside an initial block set the name only once, because such a variable is static, so every bit delay took bit_delay_s_0 and the delay of code 63 came out 25 ps short of code 64. Names are now looked up through a function.
 
 **Noise-alone case that could not fail.** The logic testbench first held the code through noise alone with the comparator offsets of the calibration runs (+2.12 and -2.12 mV) against 0.5 mV of noise. Every word of a quiet input was then 128 on channel 1 and 127 on channel 2, the estimator's balance was exactly zero, and a controller with the activity floor removed still passed. The quiet iterations now run with no offset, so that noise alone flips the words on the mid-scale threshold. The testbench counts the quiet iterations whose balance is not zero and fails when fewer than half are, and the controller without its floor then fails 93 checks.
+
+**Whole CI run over its budget with the calibration testbench.** With the calibration, logic and flow testbenches in place, one `.ci/run` on a clean clone of 9187531 took 2,339 s on 8 cores and 235 CPU-minutes (`time` around `.ci/run`, 2026-12-21), against 30 minutes and 200 CPU-minutes. The specification rows took 1,564 s and the planted faults 650 s of it. The calibration testbench costs about 5 CPU-minutes a corner, 3.4 of them its 128-code sweep, and the planted fault msb_driver_unit_size reruns it at all five corners, so together they add about 50 CPU-minutes, and the flow about 12. The budget is open in signoff/pending. The sweep could share the delay-line testbench's run only if benches shared results, which signoff does not allow, so what is left to cut lies in the sweeps' tolerances, the clock-skew testbench (19 CPU-minutes) and the choice of the benches that the faults rerun.
