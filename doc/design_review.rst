@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - L1
      - serious
      - The first CI run took 3,984 s on 8 cores, about 330 CPU-minutes, with the converter testbench at 40 to 46 minutes a corner and the delay sweep at 20. It could not land on a 2-core machine.
-     - The converter testbench uses KLU, a 200 ps step and trapezoidal integration, and each channel converts four levels of its own and the two after the 64 LSB step in 6 frames. The delay sweep steps one code a cycle on the line alone, with a 1 ns largest step. The clock-skew testbench takes each channel's first frame. The delay sweep and the clock-skew testbench integrate trapezoidally, and CI runs both configurations side by side. A whole CI run on a clean clone then took 1,755 s on 8 cores and 170 CPU-minutes with every leaf of the clock core extracted (2026-12-20). The figures before and after each change are in the design notes.
+     - The converter testbench uses KLU, a 200 ps step and trapezoidal integration, and each channel converts four levels of its own and the two after the 64 LSB step in 6 frames. The delay sweep steps one code a cycle on the line alone, with a 1 ns largest step. The clock-skew testbench takes each channel's first frame. The delay sweep and the clock-skew testbench integrate trapezoidally, and CI runs both configurations side by side. A whole CI run on a clean clone then took 1,755 s on 8 cores and 170 CPU-minutes with every leaf of the clock core extracted (2026-12-20). With the calibration, logic and flow testbenches added, the run took 2,339 s and 235 CPU-minutes (commit 9187531, 2026-12-21), which is open. The figures before and after each change are in the design notes.
      - The README's run section: each testbench's CPU time at tt, the total CPU time and the wall time of a whole CI run on a clean clone.
    * - L2
      - serious
