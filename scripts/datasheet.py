@@ -12,6 +12,13 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import delay_steps  # noqa: E402
+import skew  # noqa: E402
+import sndr  # noqa: E402
+import staircase  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SAMPLE_RATE_HZ = 32e6
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -82,30 +89,6 @@ def walden_fom(power_w, sndr_db, sample_rate_hz):
     return power_w / (2 ** enob * sample_rate_hz)
 
 
-def read_columns(path, columns, fewest=2):
-    """Numeric columns of a whitespace table, skipping lines that begin with '*' or '#'."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0][0] in "*#":
-            continue
-        try:
-            numbers = [float(word) for word in words]
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: not a number: {line[:60]}") from None
-        if len(numbers) < columns:
-            raise DatasheetError(f"{path}:{number}: expected {columns} columns")
-        rows.append(numbers[:columns])
-    if len(rows) < fewest:
-        raise DatasheetError(f"{path}: only {len(rows)} rows")
-    return np.array(rows)
-
-
 def one_file(folder, pattern):
     found = sorted(glob.glob(os.path.join(folder, pattern)))
     if not found:
@@ -138,29 +121,48 @@ def finish(pyplot, figure, axes, xlabel, ylabel, path, legend=True):
     pyplot.close(figure)
 
 
-def plot_delays(pyplot, spec, path):
-    figure, axes = pyplot.subplots(figsize=(6, 3.6))
+def corner_delays(spec):
+    """Delays of every code at every corner, from the delay-line testbench's runs, in ps from code 0."""
+    curves = {}
     for corner in CORNERS:
-        table = read_columns(os.path.join(spec, "delay_line", corner, "delays.dat"), 2, fewest=128)
-        axes.plot(table[:, 0], (table[:, 1] - table[0, 1]) * 1e3, label=corner)
+        path = os.path.join(spec, "delay_line", corner, "delays.dat")
+        try:
+            delays = delay_steps.read_delays(path)
+        except (OSError, ValueError) as error:
+            raise DatasheetError(str(error)) from None
+        curves[corner] = (np.array(delays) - delays[0]) * 1e3
+    return curves
+
+
+def plot_delays(pyplot, spec, path):
+    curves = corner_delays(spec)
+    figure, axes = pyplot.subplots(figsize=(6, 3.6))
+    for corner, curve in curves.items():
+        axes.plot(range(len(curve)), curve, label=corner)
     finish(pyplot, figure, axes, "code", "delay from code 0 (ps)", path)
 
 
 def plot_trajectory(pyplot, folder, path):
     figure, axes = pyplot.subplots(figsize=(6, 3.6))
     for name in ("late", "early"):
-        table = read_columns(one_file(folder, f"trajectory_{name}*"), 3)
-        axes.plot(table[:, 0], table[:, 2], label=f"from {'+' if name == 'late' else '-'}80 ps")
+        try:
+            rows = skew.read_trajectory(one_file(folder, f"trajectory_{name}*"))
+        except sndr.RecordError as error:
+            raise DatasheetError(str(error)) from None
+        axes.plot([row[0] for row in rows], [row[2] for row in rows], label=f"from {'+' if name == 'late' else '-'}80 ps")
     axes.axhspan(-8, 8, color="0.85", label="row, 8 ps")
     finish(pyplot, figure, axes, "iteration (8192 samples)", "skew (ps)", path)
 
 
 def plot_spectrum(pyplot, folder, path):
-    record = read_columns(one_file(folder, "record_late*"), 2, fewest=8192)[:8192, 1]
-    spectrum = np.abs(np.fft.rfft(record - np.mean(record))) ** 2
-    full_scale = (256 / 2) ** 2 * (len(record) / 2) ** 2
-    spectrum_db = 10 * np.log10(np.maximum(spectrum / full_scale, 1e-20))
-    frequency = np.arange(len(spectrum)) * SAMPLE_RATE_HZ / len(record)
+    try:
+        _, codes = sndr.read_record(one_file(folder, "record_late*"))
+    except sndr.RecordError as error:
+        raise DatasheetError(str(error)) from None
+    volts = sndr.code_volts(codes)
+    power = sndr.one_sided_power(np.fft.rfft(volts - volts.mean()), len(volts))
+    spectrum_db = 10 * np.log10(np.maximum(power / (0.8 ** 2 / 2), 1e-20))
+    frequency = np.arange(len(power)) * SAMPLE_RATE_HZ / len(volts)
     figure, axes = pyplot.subplots(figsize=(6, 3.6))
     axes.plot(frequency / 1e6, spectrum_db, linewidth=0.6)
     axes.set_ylim(-110, 5)
@@ -168,9 +170,6 @@ def plot_spectrum(pyplot, folder, path):
 
 
 def plot_staircase(pyplot, folder, vdd, path):
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    import staircase
-
     taken = staircase.samples(staircase.read_table(os.path.join(folder, "converter.dat")), vdd)
     figure, axes = pyplot.subplots(figsize=(6, 3.6))
     for channel, marker in ((1, "o"), (2, "s")):
@@ -211,6 +210,7 @@ def corner_table(values, rows):
 
 def write_datasheet(run, doc, label, model):
     spec = os.path.join(run, "spec")
+    os.makedirs(doc, exist_ok=True)
     table = read_table(os.path.join(spec, "table.md"))
     values = read_values(os.path.join(spec, "values.csv"))
 

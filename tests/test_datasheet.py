@@ -93,6 +93,24 @@ def test_figure_of_merit_needs_power():
         datasheet.walden_fom(0.0, 45.0, 32e6)
 
 
-def test_short_delay_file_fails(tmp_path):
+def test_garbled_delay_file_fails(tmp_path):
+    for corner in datasheet.CORNERS:
+        folder = tmp_path / "delay_line" / corner
+        folder.mkdir(parents=True)
+        lines = [f"{code} {0.5 + code * 0.003:.4f}" for code in range(128)]
+        if corner == "ss_hot":
+            lines[40] = "40 0.62x"
+        (folder / "delays.dat").write_text("* code delay_ns\n" + "\n".join(lines) + "\n")
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_columns(write(tmp_path, "delays.dat", "* code delay_ns\n0 0.5\n1 0.50x\n"), 2)
+        datasheet.corner_delays(tmp_path)
+
+
+def test_delay_curves_from_code_zero(tmp_path):
+    for corner in datasheet.CORNERS:
+        folder = tmp_path / "delay_line" / corner
+        folder.mkdir(parents=True)
+        lines = [f"{code} {0.5 + code * 0.003:.4f}" for code in range(128)]
+        (folder / "delays.dat").write_text("\n".join(lines) + "\n")
+    curves = datasheet.corner_delays(tmp_path)
+    assert curves["tt"][0] == 0
+    assert curves["ff_hot"][127] == pytest.approx(381.0, abs=0.01)
