@@ -13,6 +13,8 @@ import numpy as np
 
 import delay_fit
 import sampler_bandwidth
+import skew
+import sndr
 from wrdata import BenchDataError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,7 +31,6 @@ NOISE_BAND_HZ = (1e3, 100e9)
 SKEWS_PS = (80, -80)
 TONE_HZ = 15.1055e6
 ITERATIONS = 100
-RESIDUAL_FIRST = 85
 MODEL_ARGUMENTS = [f"+freq_hz={TONE_HZ:.6g}", "+amplitude_dbfs=-1", "+phase_deg=0",
                    f"+iterations={ITERATIONS}", "+offset_ch1_mv=2.1213", "+offset_ch2_mv=-2.1213",
                    "+seed=1"]
@@ -80,10 +81,24 @@ def environment():
     return values
 
 
+def deck_body(name):
+    """Body of a deck: the delay-line testbench for the sweep, benches/calibration for the rest."""
+    if name != "delay_sweep":
+        return (BODIES / f"{name}.sp").read_text()
+
+    # Loosen the sweep's trtol from 1 to 2
+    # The steps then scatter by about 0.2 ps rms, which the fit and its comparison share, and the
+    # sweep takes 3.4 CPU-minutes at tt instead of 4.7. A later .options line wins in ngspice.
+    lines = (ROOT / "benches" / "delay_line.sp").read_text().splitlines()
+    if lines[-1].strip().lower() != ".end":
+        raise CalibrationError("benches/delay_line.sp does not end with .end")
+    return "\n".join(lines[1:-1] + [".options trtol=2", ".end"]) + "\n"
+
+
 def write_deck(folder, name, header, netlist):
     """The deck NAME.sp in the run folder: title, header, netlist, then the body."""
     title, _ = DECKS[name]
-    body = (BODIES / f"{name}.sp").read_text()
+    body = deck_body(name)
     path = Path(folder) / f"{name}.sp"
     path.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     return path
@@ -219,44 +234,16 @@ def write_parameters(path, parameters, corner):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_trajectory(path, iterations):
-    """Skew in ps of iterations 1 to N, from lines `iteration code skew_ps`."""
-    skews = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text[0] in "*#":
-            continue
-        fields = text.split()
-        if len(fields) != 3:
-            raise CalibrationError(f"{path}:{number}: expected iteration, code and skew, got {text!r}")
-        try:
-            iteration, code, skew = int(fields[0]), int(fields[1]), float(fields[2])
-        except ValueError:
-            raise CalibrationError(f"{path}:{number}: cannot read {text!r}") from None
-        if not 1 <= iteration <= iterations or not 0 <= code <= 127 or not math.isfinite(skew):
-            raise CalibrationError(f"{path}:{number}: out of range: {text!r}")
-        if iteration in skews:
-            raise CalibrationError(f"{path}:{number}: iteration {iteration} given twice")
-        skews[iteration] = skew
-    if len(skews) != iterations:
-        raise CalibrationError(f"{path}: {len(skews)} iterations, expected {iterations}")
-    return [skews[iteration] for iteration in range(1, iterations + 1)]
-
-
-def residual_skew(skews, first=RESIDUAL_FIRST):
-    """Mean |skew| over iterations `first` to the last."""
-    tail = skews[first - 1:]
-    if not tail:
-        raise CalibrationError(f"no iterations from {first} on")
-    return sum(abs(skew) for skew in tail) / len(tail)
+def trajectory_residual(path):
+    """Mean |skew| in ps over the settled iterations of a model trajectory."""
+    try:
+        return skew.residual_skew_ps(skew.read_trajectory(str(path)))
+    except sndr.RecordError as error:
+        raise CalibrationError(f"trajectory: {error}") from None
 
 
 def record_sndr(path):
-    """SNDR in dB of a model record on the test tone, by the model's own SNDR code."""
-    try:
-        import sndr
-    except ImportError:
-        raise CalibrationError("scripts/sndr.py is not there yet, so no SNDR can be given") from None
+    """SNDR in dB of a model record on the test tone."""
     try:
         value = float(sndr.record_sndr_db(str(path), TONE_HZ))
     except sndr.RecordError as error:
@@ -296,7 +283,7 @@ def run_model(folder, parameters_path):
     figures = {}
     sndr_values = []
     for label, (_, trajectory, record) in runs.items():
-        figures[f"residual_skew_{label}_ps"] = residual_skew(read_trajectory(trajectory, ITERATIONS))
+        figures[f"residual_skew_{label}_ps"] = trajectory_residual(trajectory)
         sndr_values.append(record_sndr(record))
         figures[f"sndr_{label}_db"] = sndr_values[-1]
     figures["sndr_db"] = min(sndr_values)

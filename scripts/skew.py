@@ -89,7 +89,10 @@ def read_trajectory(path):
         try:
             if len(fields) != 3:
                 raise ValueError
-            rows.append((int(fields[0]), int(fields[1]), float(fields[2])))
+            row = (int(fields[0]), int(fields[1]), float(fields[2]))
+            if not 0 <= row[1] <= 127 or not math.isfinite(row[2]):
+                raise ValueError
+            rows.append(row)
         except ValueError as error:
             raise RecordError(f"{path}:{number}: expected `iteration code skew_ps`, got {line!r}") from error
 

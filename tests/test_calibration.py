@@ -124,8 +124,7 @@ def write_trajectory(folder, skews, codes=None):
 def test_residual_skew_known(tmp_path):
     print("skews of alternating sign equal to the iteration")
     skews = [(-1) ** index * index for index in range(1, 101)]
-    read = calibration.read_trajectory(write_trajectory(tmp_path, skews), 100)
-    assert calibration.residual_skew(read) == pytest.approx(92.5)
+    assert calibration.trajectory_residual(write_trajectory(tmp_path, skews)) == pytest.approx(92.5)
 
 
 @pytest.mark.parametrize("change", ["short", "garbled", "twice", "code"])
@@ -143,7 +142,7 @@ def test_trajectory_refuses_bad_lines(tmp_path, change):
         lines[50] = "51 128 1.0"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(CalibrationError):
-        calibration.read_trajectory(path, 100)
+        calibration.trajectory_residual(path)
 
 
 def test_model_missing_fails(tmp_path, monkeypatch):
@@ -180,8 +179,17 @@ def test_clean_log_passes():
     calibration.check_log("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1\nt_sd_s = 8.9e-10\n", "decision")
 
 
-def test_sndr_missing_fails(monkeypatch):
-    print("no SNDR code")
-    monkeypatch.setitem(sys.modules, "sndr", None)
-    with pytest.raises(CalibrationError, match="sndr.py"):
-        calibration.record_sndr("record_late.txt")
+def test_garbled_record_fails(tmp_path):
+    print("garbled model record")
+    path = tmp_path / "record_late.txt"
+    path.write_text("".join(f"{1 + index % 2} {128 + index % 7}\n" for index in range(8192)) + "2 12x\n")
+    with pytest.raises(CalibrationError, match="SNDR"):
+        calibration.record_sndr(path)
+
+
+def test_sweep_is_the_delay_line_testbench_with_trtol_2():
+    print("delay sweep deck body")
+    body = calibration.deck_body("delay_sweep").splitlines()
+    project = (calibration.ROOT / "benches" / "delay_line.sp").read_text().splitlines()
+    assert body[:-2] == project[1:-1]
+    assert body[-2:] == [".options trtol=2", ".end"]
