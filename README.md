@@ -118,7 +118,7 @@ The logic testbench runs two converters at once. One has 32-pair iterations, no 
 
 ## Calibration testbench
 
-The calibration testbench (scripts/calibration.py, decks in benches/calibration) runs at each corner. It simulates the blocks through signoff's header and netlist, builds the model's parameter file from them, and runs the model from +80 ps and -80 ps on the coherent tone of 3867 cycles in 8192 samples (15.1055 MHz) at -1 dBFS, with the comparators' offsets 1.41 times 3 mV apart.
+The calibration testbench (scripts/calibration.py, with the delay-line testbench for its sweep and its other decks in benches/calibration) runs at each corner. It simulates the blocks through signoff's header and netlist, builds the model's parameter file from them, and runs the model from +80 ps and -80 ps on the coherent tone of 3867 cycles in 8192 samples (15.1055 MHz) at -1 dBFS, with the comparators' offsets 1.41 times 3 mV apart.
 
 | Parameter | Taken from | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
