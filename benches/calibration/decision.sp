@@ -25,6 +25,7 @@ VIDLE idle_src 0 0
 RSEN strobe_en_src strobe_en 300
 RREQ idle_src trk_req 300
 XCLK clk trk_req strobe_en dl dl trk trkb strobe vdd 0 clock_buffer
+* bootstrap switch gates, estimated
 CTRK trk 0 8f
 CTRKB trkb 0 35f
 VTP tp_src 0 {vcm+vin/2}
@@ -34,6 +35,7 @@ RTN tn_src topn 1G
 RIDLE idle_src idle 300
 XDAC topp topn idle idle idle idle idle idle idle idle idle idle idle idle idle idle vrefp vrefn vdd 0 cdac
 XCMP topp topn strobe outp outn vdd 0 comparator
+* comparator outputs, wire and controller input pin, estimated
 CLP outp 0 12f
 CLN outn 0 12f
 .ends decision_case

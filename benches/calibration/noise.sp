@@ -20,6 +20,7 @@ RIDLE idle_src idle 300
 XDAC topp topn idle idle idle idle idle idle idle idle idle idle idle idle idle idle vrefp vrefn vdd 0 cdac
 VSTB strobe 0 0
 XCMP topp topn strobe outp outn vdd 0 comparator
+* comparator outputs, wire and controller input pin, estimated
 CLP outp 0 12f
 CLN outn 0 12f
 

@@ -40,6 +40,7 @@ RCTLS idle_src ctl_s 500
 XDACS topp_s topn_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s
 + vrefp vrefn vdd 0 cdac
 XCMPS topp_s topn_s strobe_s outp_s outn_s vdd 0 comparator
+* comparator outputs, wire and controller input pin, estimated
 CLPS outp_s 0 12f
 CLNS outn_s 0 12f
 
@@ -53,6 +54,7 @@ VSELR select_ref_src 0 pwl(0 0 0.5n 0 {0.5n+t_edge} {vdd})
 RSEN strobe_en_src strobe_en 300
 RREQ idle_src trk_req 300
 XCLK clk trk_req strobe_en dl dl trk trkb strobe vdd 0 clock_buffer
+* bootstrap switch gates, estimated
 CTRK trk 0 8f
 CTRKB trkb 0 35f
 VTP tp_src 0 {vcm-0.1995}
@@ -63,6 +65,7 @@ RSEL select_src up6 300
 RIDLE idle_src idle 300
 XDAC topp topn idle idle idle idle idle idle up6 idle idle idle idle idle idle idle vrefp vrefn vdd 0 cdac
 XCMP topp topn strobe outp outn vdd 0 comparator
+* comparator outputs, wire and controller input pin, estimated
 CLP outp 0 12f
 CLN outn 0 12f
 .ends settling_case
