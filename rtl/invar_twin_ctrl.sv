@@ -37,13 +37,13 @@ module invar_twin_ctrl #(
   logic       take_ch2;
   logic       keep_last;
   logic       last_next;
+  logic [7:1] stage_upper;
+  logic       stage_last;
+  logic       stage_ch;
+  logic       stage_valid;
   logic [7:1] dout_upper;
   logic       dout_last;
-  logic [7:0] loop_word;
-  logic       loop_word_ch;
-  logic       loop_word_valid;
-  logic       loop_keep_last;
-  logic       loop_last_next;
+  logic [6:0] code;
 
   // Generate the frame phases
   invar_twin_phase phase (
@@ -80,31 +80,13 @@ module invar_twin_ctrl #(
       .word_done(word_done_ch2)
   );
 
-  // Interleave the words
-  // The two channels close their words five cycles apart, so they never collide here.
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
-      dout_upper <= 7'd0;
-      dout_ch    <= 1'b0;
-      dout_valid <= 1'b0;
-    end else begin
-      dout_valid <= word_done_ch1 | word_done_ch2;
-      if (word_done_ch1) begin
-        dout_upper <= word_ch1[7:1];
-        dout_ch    <= 1'b0;
-      end else if (word_done_ch2) begin
-        dout_upper <= word_ch2[7:1];
-        dout_ch    <= 1'b1;
-      end
-    end
-  end
-
-  // Take the last decision into the word
-  // The eighth decision arrives late in the cycle, so it only passes the gate before dout[0],
-  // a module that synthesis keeps whole.
+  // Stage the words
+  // The two channels close their words five cycles apart, so they never collide here. The
+  // eighth decision arrives late in the cycle, so it passes only the gate before stage_last, a
+  // module that synthesis keeps whole, and reaches dout one cycle later from a register.
   assign take_ch1  = rst_n && word_done_ch1;
   assign take_ch2  = rst_n && !word_done_ch1 && word_done_ch2;
-  assign keep_last = rst_n && !word_done_ch1 && !word_done_ch2 && dout_last;
+  assign keep_last = rst_n && !word_done_ch1 && !word_done_ch2 && stage_last;
 
   invar_twin_last_gate last_gate (
       .comp_ch1 (comp_ch1),
@@ -116,39 +98,42 @@ module invar_twin_ctrl #(
   );
 
   always_ff @(posedge clk) begin
-    dout_last <= last_next;
+    stage_last <= last_next;
+    if (!rst_n) begin
+      stage_upper <= 7'd0;
+      stage_ch    <= 1'b0;
+      stage_valid <= 1'b0;
+    end else begin
+      stage_valid <= word_done_ch1 | word_done_ch2;
+      if (word_done_ch1) begin
+        stage_upper <= word_ch1[7:1];
+        stage_ch    <= 1'b0;
+      end else if (word_done_ch2) begin
+        stage_upper <= word_ch2[7:1];
+        stage_ch    <= 1'b1;
+      end
+    end
+  end
+
+  // Present the word
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      dout_upper <= 7'd0;
+      dout_last  <= 1'b0;
+      dout_ch    <= 1'b0;
+      dout_valid <= 1'b0;
+    end else begin
+      dout_upper <= stage_upper;
+      dout_last  <= stage_last;
+      dout_ch    <= stage_ch;
+      dout_valid <= stage_valid;
+    end
   end
 
   assign dout = {dout_upper, dout_last};
 
-  // Copy the word for the skew loop
-  // The loop reads its own copy, so the dout pins drive nothing else. The copy's last bit passes
-  // a gate of its own, and the rest of the copy has no reset, which keeps synthesis from merging
-  // it with dout.
-  assign loop_keep_last = rst_n && !word_done_ch1 && !word_done_ch2 && loop_word[0];
-
-  invar_twin_last_gate loop_last_gate (
-      .comp_ch1 (comp_ch1),
-      .comp_ch2 (comp_ch2),
-      .take_ch1 (take_ch1),
-      .take_ch2 (take_ch2),
-      .keep_last(loop_keep_last),
-      .last_next(loop_last_next)
-  );
-
-  always_ff @(posedge clk) begin
-    loop_word[0]    <= loop_last_next;
-    loop_word_valid <= word_done_ch1 | word_done_ch2;
-    if (word_done_ch1) begin
-      loop_word[7:1] <= word_ch1[7:1];
-      loop_word_ch   <= 1'b0;
-    end else if (word_done_ch2) begin
-      loop_word[7:1] <= word_ch2[7:1];
-      loop_word_ch   <= 1'b1;
-    end
-  end
-
-  // Run the skew loop on the output stream
+  // Run the skew loop on the staged words
+  // The loop reads the stage, so the dout pins drive nothing else.
   invar_twin_skew_lms #(
       .PAIRS       (PAIRS),
       .ACTIVITY_MIN(ACTIVITY_MIN)
@@ -156,20 +141,31 @@ module invar_twin_ctrl #(
       .clk       (clk),
       .rst_n     (rst_n),
       .cal_en    (cal_en),
-      .word      (loop_word),
-      .word_ch   (loop_word_ch),
-      .word_valid(loop_word_valid),
-      .code      (lms_code)
+      .word      ({stage_upper, stage_last}),
+      .word_ch   (stage_ch),
+      .word_valid(stage_valid),
+      .code      (code)
+  );
+
+  // Register the code for its pin
+  // The delay lines decode the loop's own code register, and lms_code leaves one cycle later
+  // from a register of its own beside its pin. It is a module that synthesis keeps whole, so
+  // its low bits are not merged with the bin lines' registers, which hold the same value.
+  invar_twin_code_port code_port (
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .code    (code),
+      .lms_code(lms_code)
   );
 
   // Decode the delay codes
-  // Channel 2 stays at mid-code. The loop moves lms_code in channel 1 cycle 8 and the decoded
+  // Channel 2 stays at mid-code. The loop moves its code in channel 1 cycle 8 and the decoded
   // lines follow in cycle 9, while that delay line is idle between its sampling edge (cycle 2)
   // and its next track edge (cycle 0).
   invar_twin_delay_decode delay_ch1 (
       .clk  (clk),
       .rst_n(rst_n),
-      .code (lms_code),
+      .code (code),
       .therm(therm_ch1),
       .bin  (bin_ch1)
   );
@@ -184,7 +180,7 @@ module invar_twin_ctrl #(
 
 endmodule
 
-// Last gate before dout[0]
+// Last gate before the staged eighth decision
 
 (* keep_hierarchy *)
 module invar_twin_last_gate (
@@ -197,5 +193,22 @@ module invar_twin_last_gate (
 );
 
   assign last_next = (take_ch1 && comp_ch1) || (take_ch2 && comp_ch2) || keep_last;
+
+endmodule
+
+// Port register of the delay code
+
+(* keep_hierarchy *)
+module invar_twin_code_port (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [6:0] code,
+    output logic [6:0] lms_code
+);
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) lms_code <= 7'd64;
+    else lms_code <= code;
+  end
 
 endmodule

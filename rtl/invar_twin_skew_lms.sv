@@ -17,6 +17,8 @@ module invar_twin_skew_lms #(
   localparam int BALANCE_BITS  = $clog2(255 * PAIRS + 1) + 1;
   localparam int ACTIVITY_BITS = $clog2(2 * 255 * PAIRS + 1);
   localparam logic [31:0] ACTIVITY_FLOOR = ACTIVITY_MIN;
+  localparam int BALANCE_UPPER  = BALANCE_BITS - 9;
+  localparam int ACTIVITY_UPPER = ACTIVITY_BITS - 8;
 
   logic [7:0]        before_word;
   logic              before_seen;
@@ -35,8 +37,19 @@ module invar_twin_skew_lms #(
 
   logic signed [BALANCE_BITS-1:0] balance;
   logic [ACTIVITY_BITS-1:0]       activity;
+  logic [8:0]                     balance_low;
+  logic [BALANCE_UPPER-1:0]       balance_upper;
+  logic [BALANCE_UPPER-1:0]       balance_upper_up;
+  logic [BALANCE_UPPER-1:0]       balance_upper_down;
+  logic [9:0]                     balance_low_sum;
+  logic [7:0]                     activity_low;
+  logic [ACTIVITY_UPPER-1:0]      activity_upper;
+  logic [ACTIVITY_UPPER-1:0]      activity_upper_up;
+  logic [8:0]                     activity_low_sum;
   logic [COUNT_BITS-1:0]          pair_count;
   logic                           iteration_done;
+  logic [6:0]                     code_down;
+  logic [6:0]                     code_up;
 
   // Measure the distances to both neighbours
   // A channel 1 word is measured against the channel 2 word before it and counts positive in
@@ -92,31 +105,61 @@ module invar_twin_skew_lms #(
     end
   end
 
+  // Split each sum at its step's width
+  // Words arrive at least five cycles apart, so the upper part's neighbours are registered
+  // long before the next step, and an add is only the lower part's adder and a choice between
+  // registers. A step's sign counts as a borrow from the upper part.
+  assign balance          = {balance_upper, balance_low};
+  assign activity         = {activity_upper, activity_low};
+  assign balance_low_sum  = {1'b0, balance_low} + {1'b0, balance_step[8:0]};
+  assign activity_low_sum = {1'b0, activity_low} + {1'b0, activity_step};
+
+  always_ff @(posedge clk) begin
+    balance_upper_up   <= balance_upper + 1'b1;
+    balance_upper_down <= balance_upper - 1'b1;
+    activity_upper_up  <= activity_upper + 1'b1;
+  end
+
+  // Prepare both steps of the code
+  // The code holds for a whole iteration, so its neighbours are ready long before the balance,
+  // and the step at the iteration's end is only a choice between registers. Each saturates.
+  always_ff @(posedge clk) begin
+    code_down <= (code == 7'd0) ? code : code - 7'd1;
+    code_up   <= (code == 7'd127) ? code : code + 7'd1;
+  end
+
   // Accumulate over one iteration and step the code
   // Positive balance means channel 1 samples late, so its delay code steps down. Each distance
   // is registered and added in the next cycle, so every sum takes one operand a cycle. The next
   // iteration's first step is added four cycles after the sums are cleared.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      balance        <= '0;
-      activity       <= '0;
+      balance_low    <= '0;
+      balance_upper  <= '0;
+      activity_low   <= '0;
+      activity_upper <= '0;
       pair_count     <= '0;
       iteration_done <= 1'b0;
       code           <= 7'd64;
     end else if (iteration_done) begin
       iteration_done <= 1'b0;
-      balance        <= '0;
-      activity       <= '0;
+      balance_low    <= '0;
+      balance_upper  <= '0;
+      activity_low   <= '0;
+      activity_upper <= '0;
 
       // Step only when enabled and the input is busy
       // A quiet input would let noise on the last bits walk the code at random.
       if (cal_en && 32'(activity) >= ACTIVITY_FLOOR) begin
-        if (balance > 0 && code != 7'd0) code <= code - 7'd1;
-        else if (balance < 0 && code != 7'd127) code <= code + 7'd1;
+        if (balance > 0) code <= code_down;
+        else if (balance < 0) code <= code_up;
       end
     end else if (step_due) begin
-      balance  <= balance + BALANCE_BITS'(balance_step);
-      activity <= activity + ACTIVITY_BITS'(activity_step);
+      balance_low  <= balance_low_sum[8:0];
+      activity_low <= activity_low_sum[7:0];
+      if (balance_low_sum[9] && !balance_step[8]) balance_upper <= balance_upper_up;
+      else if (!balance_low_sum[9] && balance_step[8]) balance_upper <= balance_upper_down;
+      if (activity_low_sum[8]) activity_upper <= activity_upper_up;
 
       // Close the iteration on its last pair
       if (pair_done) begin
@@ -129,5 +172,16 @@ module invar_twin_skew_lms #(
       end
     end
   end
+
+`ifndef SYNTHESIS
+  // Check the spacing of the steps
+  // The upper parts' neighbours are one cycle old, so two steps in a row would add stale ones.
+  logic step_due_last;
+  always @(posedge clk) begin
+    step_due_last <= step_due;
+    assert (!rst_n || !(step_due && step_due_last))
+    else $display("Error: sum steps in consecutive cycles in %m");
+  end
+`endif
 
 endmodule

@@ -92,15 +92,18 @@ module invar_twin_logic_bench
   `CONVERTER(full_loop, 4096, 65536, typical_setting, COHERENT_HZ, 2.1213e-3, 1'b0)
 
   // Wait for iterations of one converter and the step that ends the last
+  // lms_code leaves from its own register, so it shows the step one edge after the loop's code.
   task automatic wait_short(input int count);
     int target = short_loop_iterations + count;
     while (short_loop_iterations < target) @(posedge clk);
+    @(posedge clk);
     #1;
   endtask
 
   task automatic wait_full(input int count);
     int target = full_loop_iterations + count;
     while (full_loop_iterations < target) @(posedge clk);
+    @(posedge clk);
     #1;
   endtask
 

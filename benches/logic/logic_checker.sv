@@ -67,10 +67,11 @@ module invar_twin_logic_checker
   longint     finished_balance[$];
   longint     finished_activity[$];
 
-  logic       step_due;
+  int         step_due_in;
   logic [6:0] expected_code;
   logic [6:0] code_last_cycle;
   logic       iteration_last_cycle;
+  logic       iteration_two_cycles_ago;
   logic [6:0] therm_last_cycle;
   logic [3:0] bin_last_cycle;
 
@@ -160,7 +161,7 @@ module invar_twin_logic_checker
       reference_pairs    = 0;
       finished_balance.delete();
       finished_activity.delete();
-      step_due           = 1'b0;
+      step_due_in        = 0;
     end else if (edges > 0) begin
       index    = edges - 1;
       cycle[1] = int'((9 + index) % 10);
@@ -194,17 +195,19 @@ module invar_twin_logic_checker
       end
 
       // Check the delay lines
+      // The lines and lms_code are both registered from the loop's code, so they move together.
       `CHECK(therm_ch2 == 7'b0001111 && bin_ch2 == 4'd0, "channel 2 lines moved from 64");
-      `CHECK(therm_ch1 == segment_lines(code_last_cycle) && bin_ch1 == code_last_cycle[3:0],
-            $sformatf("channel 1 lines %b %b for code %0d", therm_ch1, bin_ch1, code_last_cycle));
+      `CHECK(therm_ch1 == segment_lines(lms_code) && bin_ch1 == lms_code[3:0],
+            $sformatf("channel 1 lines %b %b for code %0d", therm_ch1, bin_ch1, lms_code));
       if (therm_ch1 != therm_last_cycle || bin_ch1 != bin_last_cycle)
         `CHECK(cycle[0] >= 3, $sformatf("channel 1 lines changed in its cycle %0d", cycle[0]));
       if (lms_code != code_last_cycle)
-        `CHECK(iteration_last_cycle, "code moved outside the end of an iteration");
+        `CHECK(iteration_two_cycles_ago, "code moved outside the end of an iteration");
 
       // Check the interleaved words
+      // A word is presented in its channel's cycle 1, one cycle after the eighth decision is staged.
       if (dout_valid) begin
-        `CHECK(cycle[dout_ch ? 1 : 0] == 0, $sformatf("word of channel %0d in its cycle %0d",
+        `CHECK(cycle[dout_ch ? 1 : 0] == 1, $sformatf("word of channel %0d in its cycle %0d",
                                                      dout_ch + 1, cycle[dout_ch ? 1 : 0]));
         if (seen_word) begin
           `CHECK(dout_ch != last_word_ch, "two words in a row from one channel");
@@ -243,10 +246,12 @@ module invar_twin_logic_checker
       end
 
       // Check the step taken after the last iteration
-      if (step_due) begin
-        `CHECK(lms_code == expected_code, $sformatf("code %0d after the iteration, expected %0d",
-                                                   lms_code, expected_code));
-        step_due = 1'b0;
+      // lms_code shows the step two edges after the iteration closes.
+      if (step_due_in > 0) begin
+        step_due_in--;
+        if (step_due_in == 0)
+          `CHECK(lms_code == expected_code, $sformatf("code %0d after the iteration, expected %0d",
+                                                     lms_code, expected_code));
       end
 
       // Check the estimator's sums and work out the step
@@ -272,13 +277,14 @@ module invar_twin_logic_checker
           if (!active && expected_balance != 0) unbalanced_quiet_iterations++;
           if (cal_en && active && expected_balance > 0 && lms_code == 7'd0) held_at_low_end++;
           if (cal_en && active && expected_balance < 0 && lms_code == 7'd127) held_at_high_end++;
-          step_due = 1'b1;
+          step_due_in = 2;
         end
       end
     end
 
-    code_last_cycle      = lms_code;
-    iteration_last_cycle = iteration_done;
+    code_last_cycle          = lms_code;
+    iteration_two_cycles_ago = iteration_last_cycle;
+    iteration_last_cycle     = iteration_done;
     therm_last_cycle     = therm_ch1;
     bin_last_cycle       = bin_ch1;
   end
