@@ -58,8 +58,21 @@ CIC1 comp1 0 2f
 CIC2 comp2 0 2f
 
 * controller inputs
-ACKIN [clk rst_src cal_src comp1 comp2] [dclk drst dcal dcomp1 dcomp2] in_bridge
+ACKIN [clk rst_src cal_src comp1 comp2] [dclk drst dcal dcomp1_pin dcomp2_pin] in_bridge
 .model in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+
+* Decision capture
+* The controller's constraints guarantee only decisions that reach comp within the decision
+* budget of the strobe (the comparator_decision_budget row), so each decision is taken at
+* exactly that time, and a later one leaves the previous decision in its place.
+.param decision_budget = 1.0n
+ASTB [xconv.xch1.strobe xconv.xch2.strobe] [dstrobe1 dstrobe2] in_bridge
+ABUD1 dstrobe1 dcapture1 budget_delay
+ABUD2 dstrobe2 dcapture2 budget_delay
+.model budget_delay d_buffer(rise_delay={decision_budget} fall_delay=1p)
+ACAP1 dcomp1_pin dcapture1 NULL NULL dcomp1 NULL capture
+ACAP2 dcomp2_pin dcapture2 NULL NULL dcomp2 NULL capture
+.model capture d_dff(clk_delay=1p rise_delay=1p fall_delay=1p ic=0)
 
 * controller, outputs delayed by t_logic
 * d_cosim takes each vector's highest bit first

@@ -26,11 +26,19 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export ADDER_MAP_FILE =
 export ABC_CLOCK_PERIOD_IN_PS = 1500
 
+# Cells left out
+# ABC maps with the typical Liberty, where wide ORs and majority gates look cheap, but at the
+# slow corner an or4_4 took 1.6 ns and a maj3_1 about 0.9 ns on the estimator's paths.
+export DONT_USE_CELLS += sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
+                         sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__nor4b_* sky130_fd_sc_hd__nor4bb_* \
+                         sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__maj3_1
+
 # Both timing corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.05
+# Hold repair aims 0.1 ns past zero, because routing took up to 0.06 ns of a 0.05 ns margin.
+export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan and placement
 # Outputs leave straight from their registers, because a port buffer costs 0.25 ns at the slow

@@ -12,6 +12,13 @@ if {![info exists ::env(FLOW_CORNER)] || ![info exists logic_delay($::env(FLOW_C
 }
 set corner $::env(FLOW_CORNER)
 
+# Decision budget
+# flow/run.sh reads it from the comparator_decision_budget row of the sign-off configuration.
+if {![info exists ::env(DECISION_BUDGET_NS)] || ![string is double -strict $::env(DECISION_BUDGET_NS)]} {
+    error "constraint.sdc: DECISION_BUDGET_NS is not set to a number"
+}
+set decision_budget $::env(DECISION_BUDGET_NS)
+
 # The period is written out because the flow's synthesis reads it from this line.
 create_clock -name clk -period 6.25 [get_ports clk]
 set_timing_derate -early 0.95
@@ -22,10 +29,20 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Comparator decisions
-# A decision can only change after the strobe that follows the falling edge.
-set decision_late [expr {$period / 2 + $strobe_delay($corner) + 1.5}]
-set_input_delay -clock clk -max $decision_late [get_ports {comp_ch1 comp_ch2}]
-set_input_delay -clock clk -min [expr {$period / 2}] [get_ports {comp_ch1 comp_ch2}]
+# A decision can only change after the strobe that follows the falling edge. comp leaves the
+# comparator's output inverter (3 um pfet, 1.5 um nfet), driven here by the slightly weaker
+# inv_2. The budget is timed at comp into 50 fF, which already holds the inverter's own delay,
+# and OpenSTA adds the driving cell's delay into the routed load to the input delay. The
+# input delay is therefore taken at the inverter's input: the inv_2's delay into 50 fF from
+# the kit's Liberty (rise and fall at comp) is taken off.
+array set driver_rise {slow 0.352 fast 0.124}
+array set driver_fall {slow 0.121 fast 0.057}
+set comparator_ports [get_ports {comp_ch1 comp_ch2}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $comparator_ports
+set decision_late [expr {$period / 2 + $strobe_delay($corner) + $decision_budget}]
+set_input_delay -clock clk -max -rise [expr {$decision_late - $driver_rise($corner)}] $comparator_ports
+set_input_delay -clock clk -max -fall [expr {$decision_late - $driver_fall($corner)}] $comparator_ports
+set_input_delay -clock clk -min [expr {$period / 2}] $comparator_ports
 
 # Reset and calibration enable
 # Both come from registers on clk outside the converter, with half a period for their wiring.

@@ -20,6 +20,11 @@ if {![llength $registers]} {
     error "pre_cts.tcl: no port registers found"
 }
 puts "pre_cts: [llength $registers] port registers"
+set register_names {}
+foreach member $registers {
+    lappend register_names [[[sta::sta_to_db_pin [lindex $member 1]] getInst] getName]
+}
+
 
 # Stack them by their pins
 # Global placement spreads them over the lower half of the die, which lengthens the clock nets
@@ -69,3 +74,13 @@ foreach buffer [get_cells port_clock_buffer_*] {
     [$buffer findITerm A] disconnect
     [[$buffer findITerm X] getNet] setSigType CLOCK
 }
+
+# Give each port register twice the drive
+# A dfxtp_1 took 1.0 ns from clock to its pin through 20 fF of routed wire at the slow corner,
+# and the resizer sees that wire only once it is routed.
+foreach name $register_names {
+    if {[[[$block findInst $name] getMaster] getName] eq "sky130_fd_sc_hd__dfxtp_1"} {
+        replace_cell $name sky130_fd_sc_hd__dfxtp_2
+    }
+}
+detailed_placement

@@ -10,6 +10,14 @@ results=$work/results/$design
 reports=$work/reports/$design
 kit_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
+# Take the comparator's decision budget from its row
+DECISION_BUDGET_NS=$(python3 scripts/decision_budget.py) || {
+    echo "flow: no decision budget in signoff/invar_twin.toml" >&2
+    exit 1
+}
+export DECISION_BUDGET_NS
+echo "flow: comparator decisions due T/2 + t_sd + $DECISION_BUDGET_NS ns"
+
 # Place and route
 # The flow repairs both corners against the slow corner's constraints, whose comparator
 # input delay is the later one.

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import decision_budget
 import delay_fit
 import sampler_bandwidth
 import skew
@@ -23,7 +24,6 @@ MODEL = ROOT / "build" / "model" / "invar_twin_model"
 
 PERIOD_S = 6.25e-9
 DRIVER_S = 0.2e-9
-SETUP_S = 0.1e-9
 MSB_STEP_V = 0.4
 BOLTZMANN = 1.380649e-23
 NOISE_BAND_HZ = (1e3, 100e9)
@@ -331,9 +331,10 @@ def main():
         output_noise = integrated_noise(*read_noise_spectrum(Path(folder) / "noise.dat"))
         error, settle_window, settle_tau = settling_figures(results["settling"], gain, setting["SIGNOFF_T_LOGIC"])
         t_sd = results["settling"]["t_sd_s"]
-        decision_window = PERIOD_S / 2 - t_sd - SETUP_S
-        if decision_window <= 0:
-            raise CalibrationError(f"decision window {decision_window:.3g} s")
+        try:
+            decision_window = decision_budget.decision_budget_ns() * 1e-9
+        except decision_budget.BudgetError as error:
+            raise CalibrationError(str(error)) from None
 
         parameters = {}
         for line, delay in enumerate(segment_delays):
