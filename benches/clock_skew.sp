@@ -1,12 +1,12 @@
 Sampling skew between channels
 
 * Bench timing
-* Ten-cycle frame. Channel 2 tracks in cycles 0 and 1 and channel 1 five cycles later,
-* so channel 2 samples at the rise of cycle 2 and channel 1 at the rise of cycle 7.
+* Channel 1 tracks from the second rising edge and samples at the fourth, and channel 2 tracks
+* from the fifth and samples at the seventh. Neither channel's clock path switches while the
+* other samples, as in the converter, where the two instants are five cycles apart.
 .param tper = 6.25n
 .param tstart = 1n
 .param rdrv = 300
-.param frame = {10*tper}
 .param level = 1.4
 
 * Supply and the shared clock
@@ -15,10 +15,12 @@ Vclk clksrc 0 pulse(0 {vdd} {tstart} {t_edge} {t_edge} {tper/2 - t_edge} {tper})
 Rclk clksrc clk 100
 
 * Controller outputs, t_logic after a rising edge
-Vreq2 req2src 0 pulse(0 {vdd} {tstart + 9*tper + t_logic} {t_edge} {t_edge} {2*tper - t_edge} {frame})
-Rreq2 req2src trk_req2 {rdrv}
-Vreq1 req1src 0 pulse(0 {vdd} {tstart + 4*tper + t_logic} {t_edge} {t_edge} {2*tper - t_edge} {frame})
+Vreq1 req1src 0 pwl(0 0 {tstart + t_logic} 0 {tstart + t_logic + t_edge} {vdd}
++ {tstart + 2*tper + t_logic} {vdd} {tstart + 2*tper + t_logic + t_edge} 0)
 Rreq1 req1src trk_req1 {rdrv}
+Vreq2 req2src 0 pwl(0 0 {tstart + 3*tper + t_logic} 0 {tstart + 3*tper + t_logic + t_edge} {vdd}
++ {tstart + 5*tper + t_logic} {vdd} {tstart + 5*tper + t_logic + t_edge} 0)
+Rreq2 req2src trk_req2 {rdrv}
 Vsen sensrc 0 {vdd}
 Rsen1 sensrc strobe_en1 {rdrv}
 Rsen2 sensrc strobe_en2 {rdrv}
@@ -59,18 +61,17 @@ CDACN2 outn2 0 3.1p
 CSTB1 strobe1 0 20f
 CSTB2 strobe2 0 20f
 
-* Sampling instants, first frame of each channel
-* Channel 1 requests track first, so its first instant comes five cycles before channel 2's.
+* Sampling instants
 * Each instant is the mean of the two switch gates falling through the level.
-.meas tran gp1 when v(xsw1.xp.g)={level} fall=1 td={tstart + 6*tper}
-.meas tran gn1 when v(xsw1.xn.g)={level} fall=1 td={tstart + 6*tper}
-.meas tran gp2 when v(xsw2.xp.g)={level} fall=1 td={tstart + 11*tper}
-.meas tran gn2 when v(xsw2.xn.g)={level} fall=1 td={tstart + 11*tper}
-.meas tran skew_ps param='((gp1 + gn1)/2 - (gp2 + gn2)/2 + 5*tper) * 1e12'
+.meas tran gp1 when v(xsw1.xp.g)={level} fall=1 td={tstart + 2.5*tper}
+.meas tran gn1 when v(xsw1.xn.g)={level} fall=1 td={tstart + 2.5*tper}
+.meas tran gp2 when v(xsw2.xp.g)={level} fall=1 td={tstart + 5.5*tper}
+.meas tran gn2 when v(xsw2.xn.g)={level} fall=1 td={tstart + 5.5*tper}
+.meas tran skew_ps param='((gp1 + gn1)/2 - (gp2 + gn2)/2 + 3*tper) * 1e12'
 
 * Tolerances as in the delay sweep, so solver scatter stays well under a picosecond
 .options reltol=1e-4 trtol=1 klu method=trap
-.tran 200p {tstart + 13*tper}
+.tran 200p {tstart + 6.5*tper}
 .save v(xsw1.xp.g) v(xsw1.xn.g) v(xsw2.xp.g) v(xsw2.xn.g)
 
 .end

@@ -237,3 +237,20 @@ The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one 
 **Noise-alone case that could not fail.** The logic testbench first held the code through noise alone with the comparator offsets of the calibration runs (+2.12 and -2.12 mV) against 0.5 mV of noise. Every word of a quiet input was then 128 on channel 1 and 127 on channel 2, the estimator's balance was exactly zero, and a controller with the activity floor removed still passed. The quiet iterations now run with no offset, so that noise alone flips the words on the mid-scale threshold. The testbench counts the quiet iterations whose balance is not zero and fails when fewer than half are, and the controller without its floor then fails 93 checks.
 
 **Whole CI run over its budget with the calibration testbench.** With the calibration, logic and flow testbenches in place, one `.ci/run` on a clean clone of 9187531 took 2,339 s on 8 cores and 235 CPU-minutes (`time` around `.ci/run`, 2026-12-21), against 30 minutes and 200 CPU-minutes. The specification rows took 1,564 s and the planted faults 650 s of it. The calibration testbench costs about 5 CPU-minutes a corner, 3.4 of them its 128-code sweep, and the planted fault msb_driver_unit_size reruns it at all five corners, so together they add about 50 CPU-minutes, and the flow about 12. The budget is open in signoff/pending. The sweep could share the delay-line testbench's run only if benches shared results, which signoff does not allow, so what is left to cut lies in the sweeps' tolerances, the clock-skew testbench (19 CPU-minutes) and the choice of the benches that the faults rerun.
+
+**Clock-skew testbench over its share of the run.** The mismatch run of both clock paths simulated 13 cycles a sample, because each channel sampled in its own first frame, five cycles apart as in the converter. It took 19.1 CPU-minutes for ten samples at tt. Both channels sampling at the same edge took 6.8 CPU-minutes (run skew_new), but every sample's skew came out 3 to 7% larger than before and the three-sigma figure 33.2 ps against 31.6 ps, because both switches then kick the shared input at once. Channel 1 now tracks from the second edge and samples at the fourth, and channel 2 tracks from the fifth and samples at the seventh, so neither clock path switches while the other samples. The run is 6.5 cycles long and took 12.6 CPU-minutes for ten samples at tt on a loaded machine, where the old testbench took 17.9 (runs skew_new2 and skew_old, side by side, delay line, switch and clock buffer extracted). Each sample moved by at most 0.19 ps, and the three-sigma figure went from 31.56 to 31.59 ps.
+
+| Sample | Before (ps) | After (ps) |
+|---|---|---|
+| 1 | 7.364 | 7.339 |
+| 2 | 23.746 | 23.763 |
+| 3 | -4.071 | -4.110 |
+| 4 | -3.177 | -3.144 |
+| 5 | -5.917 | -5.975 |
+| 6 | 10.656 | 10.673 |
+| 7 | -3.772 | -3.604 |
+| 8 | 4.847 | 5.033 |
+| 9 | 9.284 | 9.284 |
+| 10 | -0.032 | 0.022 |
+
+**Looser tolerances in the calibration sweep.** The 128-code sweep of the calibration testbench spends three quarters of its time evaluating devices (ngspice's load time, 284 of 378 s on a loaded machine). With reltol 2e-4 in place of 1e-4 it took 10% less CPU time, but its delays moved by up to 1.6 ps and its steps by 0.36 ps rms. With 4e-4 it took 26% less, the delays moved by up to 2.9 ps and the smallest step fell from 2.10 to 0.98 ps (sweep deck of the calibration testbench at tt, runs swA and swB against cal_old). Either would eat most of model_delay_agreement's 3 ps, so the sweep keeps reltol 1e-4 and trtol 2.
