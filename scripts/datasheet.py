@@ -9,6 +9,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
@@ -23,6 +24,23 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SAMPLE_RATE_HZ = 32e6
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIGS = [os.path.join(ROOT, "signoff", name) for name in ("invar_twin.toml", "clock_core.toml")]
+
+# Where each testbench's figures come from
+EXTRACTED_CORE = "extracted delay line, bootstrapped switch and clock buffer"
+SOURCES = {
+    "comparator": f"schematic comparator and DAC, {EXTRACTED_CORE.replace('delay line, ', '')}",
+    "offset": "schematic comparator with mismatch, extracted clock buffer",
+    "delay_line": "extracted delay line",
+    "sampler": f"{EXTRACTED_CORE.replace('delay line, ', '')}, schematic DAC and comparator",
+    "clock_skew": f"{EXTRACTED_CORE} with mismatch",
+    "converter": f"transistors: {EXTRACTED_CORE}, schematic DAC and comparator",
+    "calibration": f"model with the controller RTL, on block runs of the {EXTRACTED_CORE} and the schematic DAC and comparator",
+    "core_sampler": "extracted clock core",
+    "logic": "controller RTL in the model (Verilator) and in Icarus",
+    "flow": "routed controller, OpenSTA on the kit's Liberty",
+}
 
 
 class DatasheetError(Exception):
@@ -81,6 +99,29 @@ def worst(values, row, highest=True):
     return max(found) if highest else min(found)
 
 
+def row_sources(configs):
+    """{row: source} for every [[spec]] row of the configurations and the files they include."""
+    sources = {}
+    for path in configs:
+        pending = [path]
+        while pending:
+            name = pending.pop()
+            try:
+                with open(name, "rb") as handle:
+                    settings = tomllib.load(handle)
+            except (OSError, tomllib.TOMLDecodeError) as error:
+                raise DatasheetError(f"cannot read {name}: {error}") from None
+            if "include" in settings:
+                pending.append(os.path.join(ROOT, settings["include"]))
+            for row in settings.get("spec", []):
+                bench = str(row.get("figure", "")).split(".")[0]
+                if bench not in SOURCES:
+                    raise DatasheetError(f"{name}: row {row.get('name')} comes from testbench {bench!r}, "
+                                         "which has no source")
+                sources[row["name"]] = SOURCES[bench]
+    return sources
+
+
 def walden_fom(power_w, sndr_db, sample_rate_hz):
     """Energy a conversion step, P / (2^ENOB fs), in joules."""
     if power_w <= 0 or sample_rate_hz <= 0:
@@ -100,7 +141,9 @@ def describe_run(run):
     """Commit and date of the run folder's checkout."""
     report = os.path.join(run, "report.json")
     if not os.path.exists(report):
-        raise DatasheetError(f"{report} is missing, so {run} holds no finished sign-off run")
+        raise DatasheetError(f"{report} is missing, so {run} holds no finished sign-off run. "
+                             "Run `make signoff` (or `signoff run signoff/invar_twin.toml`) first, or name "
+                             "another run folder with RUN=")
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(report), datetime.timezone.utc)
     try:
         commit = subprocess.run(["git", "-C", run, "rev-parse", "--short", "HEAD"], capture_output=True,
@@ -235,9 +278,13 @@ def write_datasheet(run, doc, label, model):
     print("datasheet: plotting the staircase", file=sys.stderr)
     plot_staircase(pyplot, os.path.join(spec, "converter", "tt"), 1.8, os.path.join(doc, "staircase.png"))
 
-    results = ["| Row | Limit | Worst | Unit | Where | Status |", "|---|---|---|---|---|---|"]
+    sources = row_sources(CONFIGS)
+    results = ["| Row | Limit | Worst | Unit | Where | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in table:
-        results.append(f"| {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Where']} | {row['Status']} |")
+        if row["Row"] not in sources:
+            raise DatasheetError(f"row {row['Row']} of the run is in no configuration")
+        results.append(f"| {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | {row['Where']} | "
+                       f"{sources[row['Row']]} | {row['Status']} |")
 
     corner_rows = sorted({name for name, corner in values if corner in CORNERS})
     text = f"""# invar-twin datasheet
@@ -262,7 +309,7 @@ invar-twin is a two-channel time-interleaved 8-bit SAR ADC on SKY130 that conver
 
 ## Results against the specification
 
-Every row of the specification and of the project's own rows, worst over the corners at which it holds. The status says whether the figure came from the schematic or from an extracted layout, as the run judged it.
+Every row of the specification and of the project's own rows, worst over the corners at which it holds. The source column gives what each testbench simulates. The status is the sign-off's verdict, whose wording ("on the schematic") does not tell the model or the extracted leaves apart.
 
 {chr(10).join(results)}
 

@@ -114,3 +114,30 @@ def test_delay_curves_from_code_zero(tmp_path):
     curves = datasheet.corner_delays(tmp_path)
     assert curves["tt"][0] == 0
     assert curves["ff_hot"][127] == pytest.approx(381.0, abs=0.01)
+
+
+def test_every_row_of_the_project_has_a_source():
+    sources = datasheet.row_sources(datasheet.CONFIGS)
+    assert sources["sndr"].startswith("model")
+    assert sources["delay_max_step"] == "extracted delay line"
+    assert sources["function_corners"].startswith("transistors")
+    assert sources["core_sampler_bandwidth"] == "extracted clock core"
+
+
+def test_row_of_an_unknown_testbench_fails(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[[spec]]\nname = "mystery"\nfigure = "nobench.figure"\nmax = 1\n')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.row_sources([str(path)])
+
+
+def test_garbled_configuration_fails(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[[spec]\nname = ')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.row_sources([str(path)])
+
+
+def test_fresh_clone_names_the_command(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make signoff"):
+        datasheet.describe_run(str(tmp_path))
