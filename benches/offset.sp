@@ -44,9 +44,9 @@ CTRKB trkb 0 35f
 
 XDUT inp inn strobe outp outn vdd 0 comparator
 
-* register input and wire
-CLP outp 0 12f
-CLN outn 0 12f
+* controller pin and its wire, estimated
+CLP outp 0 50f
+CLN outn 0 50f
 
 .save v(inp) v(inn) v(outp) v(strobe)
 

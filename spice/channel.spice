@@ -12,8 +12,8 @@ XSW inp inn topp topn trk trkb vdd vss bootstrap_switch
 XDAC topp topn up0 up1 up2 up3 up4 up5 up6 dn0 dn1 dn2 dn3 dn4 dn5 dn6 vrefp vrefn vdd vss cdac
 XCMP topp topn strobe comp compb vdd vss comparator
 
-* decision route to the controller, 10 fF estimated
-CWC comp vss 10f
+* controller pin load, about 16 gate inputs and their wire, 50 fF estimated
+CWC comp vss 50f
 * complement is used only for balance, same estimate
-CWCB compb vss 10f
+CWCB compb vss 50f
 .ends channel

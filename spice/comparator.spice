@@ -3,21 +3,21 @@
 .subckt comparator inp inn strobe outp outn vdd vss
 
 * Bias reference
-XRB vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=130 ; 9 uA at tt, keeps the tail under 60 uA at ff_cold
+XRB vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=138 ; 8.8 uA at tt, keeps the tail under 60 uA at ff_cold
 XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; L=0.5 to match the tail
 XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 5x reference, wide for headroom at ss_cold
 
 * Preamplifier
-XM1 pre_n inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.45 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 0.45 um long for offset, four fingers halve the output junction
-XM2 pre_p inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.45 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 0.45 um long for offset, four fingers halve the output junction
-XRL1 vdd pre_n vss sky130_fd_pr__res_high_po w=0.35 l=22 ; gain about 10, which divides the latch offset
-XRL2 vdd pre_p vss sky130_fd_pr__res_high_po w=0.35 l=22 ; gain about 10, which divides the latch offset
+XM1 pre_n inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.45 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; area halved for the top-plate budget, offset still under 3 mV
+XM2 pre_p inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.45 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; area halved for the top-plate budget, offset still under 3 mV
+XRL1 vdd pre_n vss sky130_fd_pr__res_high_po w=0.35 l=22 ; gain about 8 with the smaller pair, which divides the latch offset
+XRL2 vdd pre_p vss sky130_fd_pr__res_high_po w=0.35 l=22 ; gain about 8 with the smaller pair, which divides the latch offset
 
 * Miller neutralization
 * Each input drives an off device on the opposite output, source tied to drain, whose two overlaps
 * cancel the input device's Cgd across the gain. It also lowers the large-signal top-plate charge.
-XMN1 pre_p inp pre_p vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; nulls the gain term at ff_cold
-XMN2 pre_n inn pre_n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; nulls the gain term at ff_cold
+XMN1 pre_p inp pre_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; input charge near constant over the input range
+XMN2 pre_n inn pre_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; input charge near constant over the input range
 
 * Strobe inverter
 XMSN strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; early enable of the second stage
@@ -47,8 +47,8 @@ XMEQ pre_p eq_b pre_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 
 * Latch first stage
 XMLT ltail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow enough that the second stage is enabled mid-integration
-XML1 di_p pre_p ltail vss sky130_fd_pr__nfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 8 mV pair offset, 0.7 mV at the input
-XML2 di_n pre_n ltail vss sky130_fd_pr__nfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 8 mV pair offset, 0.7 mV at the input
+XML1 di_p pre_p ltail vss sky130_fd_pr__nfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 8 mV pair offset, about 1 mV at the input
+XML2 di_n pre_n ltail vss sky130_fd_pr__nfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 8 mV pair offset, about 1 mV at the input
 XMR1 di_p strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset within the 3.1 ns low phase
 XMR2 di_n strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset within the 3.1 ns low phase
 
@@ -68,13 +68,20 @@ XMSN2 reset_b lat_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.1
 XMSP2 reset_b lat_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on the latch
 
 * Output NAND latch
-XMQP1 outp set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives 12 fF
-XMQP2 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives 12 fF
-XMQN1 outp set_b qs_p vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
-XMQN2 qs_p outn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
-XMQP3 outn reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives 12 fF
-XMQP4 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives 12 fF
-XMQN3 outn reset_b qs_n vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
-XMQN4 qs_n outp vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
+XMQP1 q_p set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives the buffer and the other NAND
+XMQP2 q_p q_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives the buffer and the other NAND
+XMQN1 q_p set_b qs_p vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
+XMQN2 qs_p q_n vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
+XMQP3 q_n reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives the buffer and the other NAND
+XMQP4 q_n q_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; drives the buffer and the other NAND
+XMQN3 q_n reset_b qs_n vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
+XMQN4 qs_n q_p vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; two in series
+
+* Output buffers
+* Each output inverts the opposite NAND, so a falling outp follows the first NAND to switch.
+XMBN1 outp q_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; 50 fF pin load in about 0.1 ns at ss_cold
+XMBP1 outp q_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 50 fF pin load in about 0.1 ns at ss_cold
+XMBN2 outn q_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; same as outp, for balance
+XMBP2 outn q_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as outp, for balance
 
 .ends comparator
