@@ -79,8 +79,8 @@ XMQN4 qs_n q_p vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3
 
 * Output buffers
 * Each output inverts the opposite NAND, so a falling outp follows the first NAND to switch.
-XMBN1 outp q_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; 50 fF pin load in about 0.1 ns at ss_cold
-XMBP1 outp q_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 50 fF pin load in about 0.1 ns at ss_cold
+XMBN1 outp q_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; sized for the controller's 50 fF pin load
+XMBP1 outp q_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sized for the controller's 50 fF pin load
 XMBN2 outn q_p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; same as outp, for balance
 XMBP2 outn q_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as outp, for balance
 

@@ -61,6 +61,28 @@ The largest step at every corner is one where b3 turns on, and at sf_cold those 
 
 **Timestep too small at ff.** With a 2 ps transient step, ngspice stopped at the strobe's falling edge at both ff corners. The comparator testbench uses 4 ps.
 
+**Decision timed on the wrong edge and into too small a load.** The controller reads only outp (comp), and each comp pin drives about 16 gate inputs of the routed controller and their wire, 35 to 50 fF. The comparator testbench timed the -1 mV case on outn rising, and the calibration testbench's decision deck timed only the rising edge, both into 12 fF. outp falls one NAND after outn rises, through two 1.3 um NMOS in series, so with the earlier comparator and 50 fF on outp the falling decision took 0.749 ns at tt and 0.542 ns at ff_cold against 0.501 and 0.372 ns for the rising one (runs cmpb_tt and cmpb_ff_cold, comparator testbench as below, earlier comparator). Each output is now an inverter (3 um PMOS, 1.5 um NMOS) driven from the opposite node of the NAND latch, so the NANDs drive only the inverter gates and each other, and outp falls as soon as the first NAND switches. outn has the same buffer, so the latch stays balanced. The comparator testbench now times +1 mV on outp rising and -1 mV on outp falling, with 50 fF on each output, and prints the worse as decision_ns only when every measure has run. The decision deck of the calibration testbench decides +1 mV, -1 mV, +0.01 mV and -0.01 mV into the same load and gives the worse edge of each input to the model. At tt the calibration testbench then reads a 1 mV decision of 0.512 ns, a regeneration time constant of 22.4 ps, a preamplifier gain of 8.05, an input-referred noise of 0.308 mV and an SNDR of 45.07 dB (run cal_tt).
+
+**Top-plate parasitic above its budget.** The input pair was sized for offset, and its charge was the largest share of the top-plate parasitic. In a quasi-static ramp of the differential input from 709 mV to zero with the strobe low (a scratch deck of the comparator alone, runs cin2 and cin3, schematic), the earlier comparator took 36.5 fF a side at tt and 37.8 fF at ff_cold, and 62 to 63 fF small-signal at vcm. The input pair is now 12 um by 0.45 um in two fingers, half its earlier area, and the neutralization devices are 10 um wide. Those widths leave the input charge nearly the same over the whole range: 19.2 fF (large-signal) and 22.8 fF (small-signal) a side at tt, 19.6 and 20.2 fF at ff_cold. Neutralization devices 8 um wide gave 29 fF small-signal at both corners, and 14 um gave 9.4 fF at tt and 2.4 fF at ff_cold. The load resistors stay at 22 um. At 30 um the gain went from 8.4 to 11 at tt, but the large-signal charge rose to 31 to 35 fF over tt, ss_cold and ff_cold, because at full swing the conducting input device entered triode.
+
+The offset sigma went from 1.99 to 2.68 mV over 30 samples at tt (run offf, schematic). The input pair sets it. Over the first 19 samples (runs offE1 and offE2 in copies of the worktree), with the 8 um neutralization devices of that step, doubling the latch devices of both stages, or making the load resistors four times larger in area at the same value, moved no sample by more than 0.6 mV and left the largest (-6.8 and +5.7 mV) in place.
+
+The share below is the parasitic over the array, taken from the comparator testbench. Its two copies are each one channel's top plates, with the sampling switch held open, the DAC and the comparator, and both channels are the same netlist. The ideal 64 LSB move is half of vrefp - vrefn, and the share is the ideal move over the measured one, less one. That move spans -390 mV to +1 mV, where the small-signal charge still counts. A short deck of the same blocks with bits 6 to 4 moved from 709 mV to about 10 mV, the converter's largest level, gave 1.80% at tt and 2.12% at ff_cold against 2.53% and 3.02% for the earlier comparator (runs sharef and shareb). The switch's share in that deck is 0.58% at tt and 0.68% at ff_cold, and the DAC's own top-plate wiring 0.39% and 0.44%. The switch, clock buffer and delay line are extracted, the comparator and DAC are schematic. Each run is one corner of the comparator testbench, named cmpf_CORNER.
+
+| Corner | top_share_rising_pct | decision_rise_ns | decision_fall_ns | decision_ns | preamp_ua | t_sd_ns |
+|---|---|---|---|---|---|---|
+| tt | 2.167 | 0.514 | 0.438 | 0.514 | 44.0 | 0.889 |
+| ss_cold | 2.114 | 0.744 | 0.609 | 0.744 | 36.2 | 1.405 |
+| ss_hot | 2.130 | 0.752 | 0.645 | 0.752 | 33.1 | 1.319 |
+| ff_cold | 2.404 | 0.365 | 0.305 | 0.365 | 59.3 | 0.626 |
+| ff_hot | 2.457 | 0.418 | 0.360 | 0.418 | 53.3 | 0.674 |
+
+The falling case gives the same share within 0.001%. The earlier comparator gave 3.077% at tt and 3.547% at ff_cold (runs cmpb_tt and cmpb_ff_cold). In the converter testbench (schematic comparator and DAC, extracted leaves), the largest raw code error is 2 LSB at tt and 3 LSB at ff_cold, the error after the fit 0.283 and 0.572 LSB, and the gain error 1.83% and 1.84% at tt and 2.31% and 2.58% at ff_cold for channels 1 and 2 (runs convf_tt and convf_ff_cold), against 2.92% and 3.3 to 3.6% before.
+
+**Preamplifier tail above 60 uA at ff_cold.** The comparator testbench read 62.5 uA of preamplifier tail current at ff_cold, and 63.1 uA with the earlier input pair (run cmpb_ff_cold), because the reference resistor's current rises by about a third from tt to ff_cold. The reference resistor went from 130 to 138 um, so the tail takes 59.3 uA at ff_cold and 44.0 uA at tt.
+
+**Tracking bandwidth at 1.3 V lowered by the smaller input pair.** The sampler testbench at ss_hot reads 176.99 MHz with the present comparator and 177.64 MHz with the earlier one (runs samp_ss_hot and sampb_ss_hot, extracted switch and clock buffer). The worst step is the positive side at 1.31 V, while the steps at 0.49 and 0.9 V got faster (209.66 against 208.95 MHz, 197.59 against 195.67 MHz). Runs in copies of the worktree tie the loss to the input pair's size: the earlier 24 um pair with every other change gave 177.73 MHz, while the 12 um pair gave 176.93 MHz with the earlier 14 um neutralization devices, 176.86 MHz with the tail junctions halved and 177.13 MHz with the earlier 130 um reference resistor. At that level the comparator's small-signal input capacitance is half the earlier one (23 against 46 fF, scratch run cin4), so the loss does not come from the capacitance at the operating point, and its mechanism was not found. The margin to the 160 MHz row is 17.0 MHz against 17.6 MHz before.
+
 ## DAC and references
 
 **References settled only through an ideal resistor.** The converter testbench fed vrefp and vrefn through 10 ohm against about 3 pF of on-chip decoupling a rail, and the vrefn decoupling was a PMOS on vdd, which coupled supply noise into vrefn. Through a real pin (1 to 2 nH of bond wire) such a rail rings near 2 GHz. Each array now has its own reference filter, a 20 ohm poly resistor into 40 pF a rail (an inverted NMOS on vrefp, and on vrefn a PMOS in accumulation with its well on vss). With the other channel's filter in parallel the resistors damp a 2 nH bond wire, and the testbench now feeds each reference from an off-chip source with 100 nF at the package, 2 nH and 0.5 ohm. At tt (run conv-ref-tt, schematic) the codes were the same as with the ideal feed, and the largest excursions of the filtered rails over the run were 14 mV on vrefp and 36 mV on vrefn.
