@@ -44,6 +44,7 @@ module invar_twin_ctrl #(
   logic [7:1] dout_upper;
   logic       dout_last;
   logic [6:0] code;
+  logic [6:0] code_next;
 
   // Generate the frame phases
   invar_twin_phase phase (
@@ -144,28 +145,29 @@ module invar_twin_ctrl #(
       .word      ({stage_upper, stage_last}),
       .word_ch   (stage_ch),
       .word_valid(stage_valid),
-      .code      (code)
+      .code      (code),
+      .code_next (code_next)
   );
 
   // Register the code for its pin
-  // The delay lines decode the loop's own code register, and lms_code leaves one cycle later
-  // from a register of its own beside its pin. It is a module that synthesis keeps whole, so
-  // its low bits are not merged with the bin lines' registers, which hold the same value.
+  // lms_code leaves from a register of its own beside its pin, loaded with the loop's code. It
+  // is a module that synthesis keeps whole, so its low bits are not merged with the bin lines'
+  // registers, which hold the same value.
   invar_twin_code_port code_port (
       .clk     (clk),
       .rst_n   (rst_n),
-      .code    (code),
+      .code    (code_next),
       .lms_code(lms_code)
   );
 
   // Decode the delay codes
-  // Channel 2 stays at mid-code. The loop moves its code in channel 1 cycle 8 and the decoded
-  // lines follow in cycle 9, while that delay line is idle between its sampling edge (cycle 2)
-  // and its next track edge (cycle 0).
+  // Channel 2 stays at mid-code. The loop decides its step in channel 1 cycle 8, and its code
+  // and the decoded lines move together in cycle 9, while that delay line is idle between its
+  // sampling edge (cycle 2) and its next track edge (cycle 0).
   invar_twin_delay_decode delay_ch1 (
       .clk  (clk),
       .rst_n(rst_n),
-      .code (code),
+      .code (code_next),
       .therm(therm_ch1),
       .bin  (bin_ch1)
   );

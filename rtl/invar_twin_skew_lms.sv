@@ -10,7 +10,8 @@ module invar_twin_skew_lms #(
     input  logic [7:0] word,
     input  logic       word_ch,
     input  logic       word_valid,
-    output logic [6:0] code
+    output logic [6:0] code,
+    output logic [6:0] code_next
 );
 
   localparam int COUNT_BITS    = $clog2(PAIRS);
@@ -50,6 +51,8 @@ module invar_twin_skew_lms #(
   logic                           iteration_done;
   logic [6:0]                     code_down;
   logic [6:0]                     code_up;
+  logic                           step_down;
+  logic                           step_up;
 
   // Measure the distances to both neighbours
   // A channel 1 word is measured against the channel 2 word before it and counts positive in
@@ -128,10 +131,30 @@ module invar_twin_skew_lms #(
     code_up   <= (code == 7'd127) ? code : code + 7'd1;
   end
 
-  // Accumulate over one iteration and step the code
-  // Positive balance means channel 1 samples late, so its delay code steps down. Each distance
-  // is registered and added in the next cycle, so every sum takes one operand a cycle. The next
-  // iteration's first step is added four cycles after the sums are cleared.
+  // Decide the step in the cycle after the iteration closes
+  // Positive balance means channel 1 samples late, so its delay code steps down. Only an
+  // enabled loop on a busy input steps, because a quiet input would let noise on the last bits
+  // walk the code at random. The code and the delay lines both load code_next one edge later.
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      step_down <= 1'b0;
+      step_up   <= 1'b0;
+    end else begin
+      step_down <= iteration_done && cal_en && 32'(activity) >= ACTIVITY_FLOOR && balance > 0;
+      step_up   <= iteration_done && cal_en && 32'(activity) >= ACTIVITY_FLOOR && balance < 0;
+    end
+  end
+
+  assign code_next = step_down ? code_down : (step_up ? code_up : code);
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) code <= 7'd64;
+    else code <= code_next;
+  end
+
+  // Accumulate over one iteration
+  // Each distance is registered and added in the next cycle, so every sum takes one operand a
+  // cycle. The next iteration's first step is added four cycles after the sums are cleared.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       balance_low    <= '0;
@@ -140,20 +163,12 @@ module invar_twin_skew_lms #(
       activity_upper <= '0;
       pair_count     <= '0;
       iteration_done <= 1'b0;
-      code           <= 7'd64;
     end else if (iteration_done) begin
       iteration_done <= 1'b0;
       balance_low    <= '0;
       balance_upper  <= '0;
       activity_low   <= '0;
       activity_upper <= '0;
-
-      // Step only when enabled and the input is busy
-      // A quiet input would let noise on the last bits walk the code at random.
-      if (cal_en && 32'(activity) >= ACTIVITY_FLOOR) begin
-        if (balance > 0) code <= code_down;
-        else if (balance < 0) code <= code_up;
-      end
     end else if (step_due) begin
       balance_low  <= balance_low_sum[8:0];
       activity_low <= activity_low_sum[7:0];

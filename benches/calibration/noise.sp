@@ -20,9 +20,9 @@ RIDLE idle_src idle 300
 XDAC topp topn idle idle idle idle idle idle idle idle idle idle idle idle idle idle vrefp vrefn vdd 0 cdac
 VSTB strobe 0 0
 XCMP topp topn strobe outp outn vdd 0 comparator
-* comparator outputs, wire and controller input pin, estimated
-CLP outp 0 12f
-CLN outn 0 12f
+* controller pin load, about 16 gate inputs and their wire, 50 fF estimated
+CLP outp 0 50f
+CLN outn 0 50f
 
 .control
 * Differential gain, and capacitance of one side's top plate from its current at 10 MHz

@@ -40,9 +40,9 @@ RCTLS idle_src ctl_s 500
 XDACS topp_s topn_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s ctl_s
 + vrefp vrefn vdd 0 cdac
 XCMPS topp_s topn_s strobe_s outp_s outn_s vdd 0 comparator
-* comparator outputs, wire and controller input pin, estimated
-CLPS outp_s 0 12f
-CLNS outn_s 0 12f
+* controller pin load, about 16 gate inputs and their wire, 50 fF estimated
+CLPS outp_s 0 50f
+CLNS outn_s 0 50f
 
 * Settling copies, -399 mV on the top plates moved up by 64 LSB
 * The moving copy's MSB moves t_logic after the rise at 13.5 ns. The reference copy's MSB moved
@@ -65,9 +65,9 @@ RSEL select_src up6 300
 RIDLE idle_src idle 300
 XDAC topp topn idle idle idle idle idle idle up6 idle idle idle idle idle idle idle vrefp vrefn vdd 0 cdac
 XCMP topp topn strobe outp outn vdd 0 comparator
-* comparator outputs, wire and controller input pin, estimated
-CLP outp 0 12f
-CLN outn 0 12f
+* controller pin load, about 16 gate inputs and their wire, 50 fF estimated
+CLP outp 0 50f
+CLN outn 0 50f
 .ends settling_case
 
 XMOVE clk strobe_en_src idle_src select_src topp topn strobe vrefp vrefn vdd settling_case

@@ -59,7 +59,7 @@ The largest step at every corner is one where b3 turns on, and at sf_cold those 
 
 **Offset sigma above 3 mV once the clock buffer was in the testbench.** Strobing the offset testbench from the clock buffer put its devices ahead of the comparator's in the netlist, which changed the comparator's mismatch draws. Over the new 30 samples at tt, sigma was 3.45 mV, with samples at 7.8 and 9.7 mV. The old testbench with an idle clock buffer added gave the same offsets within 0.1 mV, so the rise came from the draws and not from the testbench or the equalizer. In the 9.7 mV sample the input pair's thresholds differed by 7.0 mV. In another sample the latch's second-stage devices differed by 27 to 35 mV, and only the preamplifier gain of about 6 divides them. Because the equalizer now handles recovery, the loads went back to about 22 kohm (22 um, gain about 10), the input pair was lengthened to 0.45 um, and the second-stage devices were doubled in width. Sigma is now 2.46 mV over 30 samples at tt (schematic). The input capacitance rose from 48.6 to 64.1 fF a side at tt, measured small-signal at vcm with the strobe low (the 43 to 44.5 fF above came from another method). In the converter testbench the gain error is now 2.90% at tt, 2.33% at ss_cold (2.05% before) 3.61% at ff_cold and 3.57% at ff_hot, where the largest raw code error reaches the 4 LSB limit (schematic). This margin is still open.
 
-**Timestep too small at ff.** With a 2 ps transient step, ngspice stopped at the strobe's falling edge at both ff corners. The comparator testbench uses 4 ps.
+**Timestep too small at ff.** With a 2 ps transient step, ngspice stopped at the strobe's falling edge at both ff corners. The comparator testbench now uses 10 ps.
 
 **Decision timed on the wrong edge and into too small a load.** The controller reads only outp (comp), and each comp pin drives about 16 gate inputs of the routed controller and their wire, 35 to 50 fF. The comparator testbench timed the -1 mV case on outn rising, and the calibration testbench's decision deck timed only the rising edge, both into 12 fF. outp falls one NAND after outn rises, through two 1.3 um NMOS in series, so with the earlier comparator and 50 fF on outp the falling decision took 0.749 ns at tt and 0.542 ns at ff_cold against 0.501 and 0.372 ns for the rising one (runs cmpb_tt and cmpb_ff_cold, comparator testbench as below, earlier comparator). Each output is now an inverter (3 um PMOS, 1.5 um NMOS) driven from the opposite node of the NAND latch, so the NANDs drive only the inverter gates and each other, and outp falls as soon as the first NAND switches. outn has the same buffer, so the latch stays balanced. The comparator testbench now times +1 mV on outp rising and -1 mV on outp falling, with 50 fF on each output, and prints the worse as decision_ns only when every measure has run. The decision deck of the calibration testbench decides +1 mV, -1 mV, +0.01 mV and -0.01 mV into the same load and gives the worse edge of each input to the model. At tt the calibration testbench then reads a 1 mV decision of 0.512 ns, a regeneration time constant of 22.4 ps, a preamplifier gain of 8.05, an input-referred noise of 0.308 mV and an SNDR of 45.07 dB (run cal_tt).
 
