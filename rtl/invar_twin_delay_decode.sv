@@ -1,5 +1,9 @@
 // Delay code decoder
 
+// The decoder loads the loop's next code, so its registers hold the same bits as the loop's own
+// code register. Synthesis keeps it whole, so that they are not merged and the lines keep their
+// own port registers.
+(* keep_hierarchy *)
 module invar_twin_delay_decode #(
     parameter logic [6:0] RESET_CODE = 7'd64
 ) (

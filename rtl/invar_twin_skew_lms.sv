@@ -25,12 +25,13 @@ module invar_twin_skew_lms #(
   logic              before_seen;
   logic [7:0]        held_word;
   logic              pair_open;
-  logic              before_greater;
-  logic signed [8:0] before_rise;
-  logic signed [8:0] before_fall;
-  logic              after_greater;
-  logic signed [8:0] after_rise;
-  logic signed [8:0] after_fall;
+  logic [7:0]        reference_word;
+  logic signed [8:0] rise;
+  logic signed [8:0] fall;
+  logic signed [8:0] distance_rise;
+  logic signed [8:0] distance_fall;
+  logic              distance_after;
+  logic              distance_greater;
   logic [7:0]        activity_step;
   logic signed [8:0] balance_step;
   logic              step_due;
@@ -54,16 +55,12 @@ module invar_twin_skew_lms #(
   logic                           step_down;
   logic                           step_up;
 
-  // Measure the distances to both neighbours
-  // A channel 1 word is measured against the channel 2 word before it and counts positive in
-  // the balance. The next channel 2 word is measured against the held channel 1 word and counts
-  // negative, which only swaps the two differences.
-  assign before_greater = !before_rise[8];
-  assign before_rise    = $signed({1'b0, word}) - $signed({1'b0, before_word});
-  assign before_fall    = $signed({1'b0, before_word}) - $signed({1'b0, word});
-  assign after_greater  = !after_rise[8];
-  assign after_rise     = $signed({1'b0, word}) - $signed({1'b0, held_word});
-  assign after_fall     = $signed({1'b0, held_word}) - $signed({1'b0, word});
+  // Measure the distance to the neighbour
+  // A channel 1 word is measured against the channel 2 word before it, and a channel 2 word
+  // against the held channel 1 word. Both differences are found at once, so no negation follows.
+  assign reference_word = word_ch ? held_word : before_word;
+  assign rise           = $signed({1'b0, word}) - $signed({1'b0, reference_word});
+  assign fall           = $signed({1'b0, reference_word}) - $signed({1'b0, word});
 
   // Pair each channel 1 word with its channel 2 neighbours
   // The pair closes on the next channel 2 word, even when that word opens a new iteration.
@@ -95,18 +92,20 @@ module invar_twin_skew_lms #(
     end
   end
 
-  // Register the step of each word
-  // A step is only added in the cycle after its word, when step_due is set, so the steps load
-  // every cycle with neither reset nor enable in their logic.
+  // Register both differences of each word
+  // A step is only added in the cycle after its word, when step_due is set, so the differences
+  // load every cycle with neither reset nor enable in their logic. The sign of the rise picks
+  // the distance in the adding cycle. A channel 1 distance counts positive in the balance and a
+  // channel 2 distance negative, which only swaps the two differences.
   always_ff @(posedge clk) begin
-    if (word_ch) begin
-      activity_step <= after_greater ? after_rise[7:0] : after_fall[7:0];
-      balance_step  <= after_greater ? after_fall : after_rise;
-    end else begin
-      activity_step <= before_greater ? before_rise[7:0] : before_fall[7:0];
-      balance_step  <= before_greater ? before_rise : before_fall;
-    end
+    distance_rise  <= rise;
+    distance_fall  <= fall;
+    distance_after <= word_ch;
   end
+
+  assign distance_greater = !distance_rise[8];
+  assign activity_step    = distance_greater ? distance_rise[7:0] : distance_fall[7:0];
+  assign balance_step     = (distance_greater ^ distance_after) ? distance_rise : distance_fall;
 
   // Split each sum at its step's width
   // Words arrive at least five cycles apart, so the upper part's neighbours are registered
