@@ -11,6 +11,11 @@ proc inv {in wn wp {l 0.15}} {
     return [list $in $in $wn $wp $l]
 }
 
+# MOS load on a net, as {net net wn wp l} between two rail columns
+proc capacitor {net wn wp l} {
+    return [list $net $net $wn $wp $l]
+}
+
 # Transmission gate, nfet on en and pfet on enb
 proc tg {en enb} {
     return [list $en $enb 0.42 0.84 0.15]
@@ -38,13 +43,16 @@ set strips [list \
         [inv slaveb 0.42 0.84] $rails [inv slave 0.42 0.84] {slaveb slaveb}] \
     [list $rails [inv slave 1.5 1.5] {dl_in dl_in}] \
     [list {ck ck} [inv ckb 1 2] $rails [inv clk 1 2] {ckb ckb}] \
-    [list {sd1 sd1} [inv ckb 0.42 0.84 0.35] $rails [inv sd1 0.42 0.84 0.35] {sd2 sd2}] \
-    [list {sd3 sd3} [inv sd2 0.42 0.84 0.35] $rails [inv sd3 0.42 0.84 0.35] {sd4 sd4}] \
-    [list {sdb sdb} [inv sd4 0.42 0.84] $rails [inv sdb 0.42 0.84] {sdd sdd}] \
+    [list $rails [inv clk 1.26 2.52] {sdc sdc}] \
+    [list $rails [inv sdc 2.52 2.52] {sd1 sd1}] \
+    [list $rails [capacitor sd1 4 4 3.5] $rails] \
+    [list {sd2 sd2} [inv sd1 2.52 5.04] {vss sd2_mid} [inv enlb 2.52 5.04] {sd2 vdd}] \
+    [list $rails [capacitor sd2 4 4 3] $rails] \
+    [list $rails [inv sd2 2 4] {sdo sdo}] \
+    [list $rails [inv sdo 3 6] {strobe strobe}] \
+    [list {sdb sdb} [inv sd2 0.42 0.84] $rails [inv sdb 0.42 0.84] {sdd sdd}] \
     [list {strobe_en strobe_en} [tg sdb sdd] {enl enl} [tg sdd sdb] {enlq enlq} \
-        [inv enlb 0.42 0.84] $rails [inv enl 0.42 0.84] {enlb enlb}] \
-    [list {vss strobeb} [inv enlq 0.84 0.84] {strobe_mid vdd} [inv sdd 0.84 0.84] {strobeb strobeb}] \
-    [list $rails [inv strobeb 1 2] {strobe strobe}]]
+        [inv enlb 0.42 0.84] $rails [inv enl 0.42 0.84] {enlb enlb}]]
 
 # Place columns and gates along x
 set x 0
@@ -340,6 +348,28 @@ ptap_rail [expr {$x_left - 0.3}] $x_right $y_vss
 ntap_rail [expr {$x_left - 0.3}] $x_right $y_vdd
 set y_well [expr {[tcl::mathfunc::min {*}[dict values $yp_of]] - 0.45}]
 rect nwell [expr {$x_left - 0.5}] $y_well [expr {$x_right + 0.2}] [expr {$y_vdd + 0.4}]
+
+# MIM load of sd2, above the devices
+# sd2's link column carries its metal2 on up to the plate's height, and metal4 runs from there
+# to the top plate. The capacitor sits far enough right that the landing pad keeps 1.34 um
+# from its capm, and the bottom plate's strip goes up to the vdd rail.
+set y_mim 4.5
+set mim_size 4.3
+set xc [dict get $link_of sd2]
+set xm [expr {$xc + $mim_size / 2.0 + 2.4}]
+device cap_mim_m3_1 $xm $y_mim w $mim_size l $mim_size
+set x_top [expr {$xm - 0.73}]
+set x_bottom [expr {$xm + $mim_size / 2.0 + 0.67}]
+vwire metal2 $xc [expr {[yp_at $xc] + 0.16}] $y_mim 0.26
+via2 $xc $y_mim
+via3 $xc $y_mim
+pad metal3 $xc $y_mim 0.49 0.49
+hwire metal4 $y_mim $xc $x_top 0.4
+vwire metal4 $x_bottom $y_mim $y_vdd 0.4
+via1 $x_bottom $y_vdd h
+via2 $x_bottom $y_vdd
+via3 $x_bottom $y_vdd
+pad metal3 $x_bottom $y_vdd 0.49 0.49
 
 # Port pads, drawn to the 0.24 um2 area rule of metal3 and metal4
 dict for {net xs} $stacks {

@@ -14,20 +14,18 @@ XMNA out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 XMNB out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends clock_buffer_nor
 
-* Two-input NAND
-.subckt clock_buffer_nand a b out vdd vss wn=0.84 wp=0.84
-XMPA out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XMPB out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XMNA out a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMNB mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends clock_buffer_nand
-
 * Transmission gate
 .subckt clock_buffer_tg a b en enb vdd vss
 * minimum devices, the flop nodes carry one inverter gate each
 XMN a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP a enb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends clock_buffer_tg
+
+* MOS load, each device with its source and drain on its own rail
+.subckt clock_buffer_load node vdd vss wn=0.42 wp=0.84 l=1
+XMP vdd node vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMN vss node vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends clock_buffer_load
 
 .subckt clock_buffer clk trk_req strobe_en dl_in dl_out trk trkb strobe vdd vss
 
@@ -63,28 +61,31 @@ XIB1 trkbpre trkbmid vdd vss clock_buffer_inv wn=1 wp=2
 XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=1 wp=6
 
 * Strobe delay from the falling clk edge
-* long-channel inverters follow the corner
-* L is 0.35 rather than 0.55 because the drawn wiring adds about 1.5 fF to each node. The chain
-* is sized on the extracted buffer (t_sd 0.89 ns at tt, 1.40 ns at ss_cold), so the schematic
-* alone is faster.
-XSD1 ckb sd1 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
-XSD2 sd1 sd2 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
-XSD3 sd2 sd3 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
-XSD4 sd3 sd4 vdd vss clock_buffer_inv wn=0.42 wp=0.84 l=0.35
-XSD5 sd4 sdb vdd vss clock_buffer_inv
-XSD6 sdb sdd vdd vss clock_buffer_inv
+* The loads on sd1 and sd2 set t_sd and outweigh their drawn wiring, which adds about 8%. Each
+* edge crosses one load through an NMOS and the other through a PMOS, so the strobe keeps its
+* width at every corner. The path starts from clk rather than ckb, which carries the flop's wiring.
+* the short nodes are driven hard, because their wiring delays them in proportion to the drive
+XSD0 clk sdc vdd vss clock_buffer_inv wn=1.26 wp=2.52
+XSD1 sdc sd1 vdd vss clock_buffer_inv wn=2.52 wp=2.52
+XSC1 sd1 vdd vss clock_buffer_load wn=4 wp=4 l=3.5
+* gated here while sd1 is low, so the output stages carry no latch wiring
+XSD2 enlb sd1 sd2 vdd vss clock_buffer_nor wn=2.52 wp=5.04
+* MOS loads lose capacitance at high thresholds, so a share of MIM keeps t_sd following the
+* controller's delay from ss_cold to ff_hot
+XSC2 sd2 vdd vss clock_buffer_load wn=4 wp=4 l=3
+XSM2 sd2 vdd sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XSDO sd2 sdo vdd vss clock_buffer_inv wn=2 wp=4
+* drives one comparator strobe input
+XSTO sdo strobe vdd vss clock_buffer_inv wn=3 wp=6
 
-* Strobe enable latch, transparent while the delayed clock is low
+* Strobe enable latch, transparent while sd2 is low
 * strobe_en moves t_logic after the rising edge, which may fall inside a strobe once t_sd exceeds
 * t_logic, so it reaches the gate only between strobes and never cuts or starts one
+XSDB sd2 sdb vdd vss clock_buffer_inv
+XSDD sdb sdd vdd vss clock_buffer_inv
 XTGE strobe_en enl sdb sdd vdd vss clock_buffer_tg
 XIE1 enl enlb vdd vss clock_buffer_inv
 XIE2 enlb enlq vdd vss clock_buffer_inv
 XTGEF enlq enl sdd sdb vdd vss clock_buffer_tg
-
-* Strobe gate
-XSTN sdd enlq strobeb vdd vss clock_buffer_nand
-* drives one comparator strobe input
-XSTO strobeb strobe vdd vss clock_buffer_inv wn=1 wp=2
 
 .ends clock_buffer
