@@ -45,9 +45,9 @@ set strips [list \
     [list {ck ck} [inv ckb 1 2] $rails [inv clk 1 2] {ckb ckb}] \
     [list $rails [inv clk 1.26 2.52] {sdc sdc}] \
     [list $rails [inv sdc 2.52 2.52] {sd1 sd1}] \
-    [list $rails [capacitor sd1 4 4 3.5] $rails] \
+    [list $rails [capacitor sd1 4 4 3.8] $rails] \
     [list {sd2 sd2} [inv sd1 2.52 5.04] {vss sd2_mid} [inv enlb 2.52 5.04] {sd2 vdd}] \
-    [list $rails [capacitor sd2 4 4 3] $rails] \
+    [list $rails [capacitor sd2 4 4 2.35] $rails] \
     [list $rails [inv sd2 2 4] {sdo sdo}] \
     [list $rails [inv sdo 3 6] {strobe strobe}] \
     [list {sdb sdb} [inv sd2 0.42 0.84] $rails [inv sdb 0.42 0.84] {sdd sdd}] \
@@ -354,12 +354,13 @@ rect nwell [expr {$x_left - 0.5}] $y_well [expr {$x_right + 0.2}] [expr {$y_vdd 
 # to the top plate. The capacitor sits far enough right that the landing pad keeps 1.34 um
 # from its capm, and the bottom plate's strip goes up to the vdd rail.
 set y_mim 4.5
-set mim_size 4.3
+set mim_width 6.6
+set mim_length 4.75
 set xc [dict get $link_of sd2]
-set xm [expr {$xc + $mim_size / 2.0 + 2.4}]
-device cap_mim_m3_1 $xm $y_mim w $mim_size l $mim_size
+set xm [expr {$xc + $mim_width / 2.0 + 2.4}]
+device cap_mim_m3_1 $xm $y_mim w $mim_width l $mim_length
 set x_top [expr {$xm - 0.73}]
-set x_bottom [expr {$xm + $mim_size / 2.0 + 0.67}]
+set x_bottom [expr {$xm + $mim_width / 2.0 + 0.67}]
 vwire metal2 $xc [expr {[yp_at $xc] + 0.16}] $y_mim 0.26
 via2 $xc $y_mim
 via3 $xc $y_mim

@@ -67,13 +67,13 @@ XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=1 wp=6
 * the short nodes are driven hard, because their wiring delays them in proportion to the drive
 XSD0 clk sdc vdd vss clock_buffer_inv wn=1.26 wp=2.52
 XSD1 sdc sd1 vdd vss clock_buffer_inv wn=2.52 wp=2.52
-XSC1 sd1 vdd vss clock_buffer_load wn=4 wp=4 l=3.5
+XSC1 sd1 vdd vss clock_buffer_load wn=4 wp=4 l=3.8
 * gated here while sd1 is low, so the output stages carry no latch wiring
 XSD2 enlb sd1 sd2 vdd vss clock_buffer_nor wn=2.52 wp=5.04
 * MOS loads lose capacitance at high thresholds, so a share of MIM keeps t_sd following the
 * controller's delay from ss_cold to ff_hot
-XSC2 sd2 vdd vss clock_buffer_load wn=4 wp=4 l=3
-XSM2 sd2 vdd sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XSC2 sd2 vdd vss clock_buffer_load wn=4 wp=4 l=2.35
+XSM2 sd2 vdd sky130_fd_pr__cap_mim_m3_1 w=6.6 l=4.75
 XSDO sd2 sdo vdd vss clock_buffer_inv wn=2 wp=4
 * drives one comparator strobe input
 XSTO sdo strobe vdd vss clock_buffer_inv wn=3 wp=6
