@@ -350,9 +350,8 @@ set y_well [expr {[tcl::mathfunc::min {*}[dict values $yp_of]] - 0.45}]
 rect nwell [expr {$x_left - 0.5}] $y_well [expr {$x_right + 0.2}] [expr {$y_vdd + 0.4}]
 
 # MIM load of sd2, above the devices
-# sd2's link column carries its metal2 on up to the plate's height, and metal4 runs from there
-# to the top plate. The capacitor sits far enough right that the landing pad keeps 1.34 um
-# from its capm, and the bottom plate's strip goes up to the vdd rail.
+# The capacitor is long along the row and sits far enough right that its capm keeps 1.34 um
+# from every unrelated metal3: the port pads below, the vdd landing above and sd2's landing pad.
 set y_mim 4.5
 set mim_width 6.6
 set mim_length 4.75
@@ -361,11 +360,15 @@ set xm [expr {$xc + $mim_width / 2.0 + 2.4}]
 device cap_mim_m3_1 $xm $y_mim w $mim_width l $mim_length
 set x_top [expr {$xm - 0.73}]
 set x_bottom [expr {$xm + $mim_width / 2.0 + 0.67}]
+
+# Carry sd2's link up to the top plate
 vwire metal2 $xc [expr {[yp_at $xc] + 0.16}] $y_mim 0.26
 via2 $xc $y_mim
 via3 $xc $y_mim
 pad metal3 $xc $y_mim 0.49 0.49
 hwire metal4 $y_mim $xc $x_top 0.4
+
+# Take the bottom plate's strip up to the vdd rail
 vwire metal4 $x_bottom $y_mim $y_vdd 0.4
 via1 $x_bottom $y_vdd h
 via2 $x_bottom $y_vdd

@@ -28,6 +28,26 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Strobe enable held the strobe delay below the logic delay.** strobe_en changes t_logic after a rising edge. Gated straight into the strobe NAND, it would cut the last strobe of a conversion short and pass a runt strobe ahead of the first whenever t_sd exceeded t_logic, so t_sd had been held to 0.70 ns at ss_cold. That left about 2.0 ns for the DAC and preamplifier, and the converter testbench at ss_cold read 63 for code 66 and 192 for code 189 (1.70 LSB after the fit). Strobe enable now passes through a latch that is transparent only while the delayed clock is low, so it reaches the NAND only between strobes. With four 0.55 um inverters, t_sd is 0.91 ns at tt, 1.36 ns at ss_cold and ss_hot, 0.62 ns at ff_cold and 0.71 ns at ff_hot (comparator testbench, schematic). The settling window at ss_cold is then 2.6 ns, and the decision window is at least 1.66 ns at every corner. The last strobe keeps its full width of 3.15 to 3.18 ns at every corner. With this change alone, the converter testbench at ss_cold read 65 for code 66 and 190 for code 189, and 0.60 LSB after the fit (schematic).
 
+**Strobe delay set by drawn wiring.** The strobe chain had been shortened to L = 0.35 um so that about 1.5 fF of drawn wiring a node gave the delay, which left the schematic buffer at 0.92 ns against 1.40 ns extracted at ss_cold, and wiring has no corner in the sign-off runs. The path is now five stages from clk, with the delay set by two loaded nodes. XSD0 buffers clk, and XSD1 drives sd1, which carries a 4/4 by 3.8 um MOS load. The NOR XSD2 charges sd2 through its two series PMOS into a 4/4 by 2.35 um MOS load and a 6.6 by 4.75 um MIM capacitor. XSDO and XSTO turn the slow edge of sd2 into the strobe. Strobe enable gates XSD2 while sd1 is low, and the latch is clocked from sd2 through XSDB and XSDD, so the output stages carry no latch wiring. The rising strobe crosses sd1 through an NMOS and sd2 through the series PMOS, and the falling strobe the other way round, so the strobe width stays within 3.13 to 3.26 ns at every corner. The comparator testbench gives the figures below (runs cmp_sch_CORNER with --schematic and cmp_ext_CORNER with the extracted buffer). Before the change, the extracted t_sd was 0.894 ns at tt, 1.408 ns at ss_cold and 0.680 ns at ff_hot. The figure at ss_cold was raised by 4.4% on purpose, for the comparator's margin (see below).
+
+| Corner | t_sd, schematic | t_sd, extracted | Schematic short by | Strobe width, extracted | decision_ns, extracted |
+|---|---|---|---|---|---|
+| tt | 0.823 ns | 0.894 ns | 7.9% | 3.22 ns | 0.345 ns |
+| ss_cold | 1.350 ns | 1.470 ns | 8.1% | 3.13 ns | 0.507 ns |
+| ss_hot | 1.199 ns | 1.299 ns | 7.7% | 3.20 ns | 0.515 ns |
+| ff_cold | 0.589 ns | 0.640 ns | 8.0% | 3.24 ns | 0.238 ns |
+| ff_hot | 0.623 ns | 0.674 ns | 7.6% | 3.26 ns | 0.282 ns |
+
+What the schematic still misses is mostly the wiring of the short nodes between the loads (sdc, sdo and the strobe carry 2.1 to 3.4 fF each) and 13 fF on sd2, which also carries the MIM plates and their landing. The strobe's 10 to 90% rise on the extracted buffer is about 70 ps at tt and 85 ps at ss_cold, against 118 and 157 ps before. The buffer grew 7.3 um at its strobe end (to 35.75 um), which moves its strobe pin from x = 25.56 to 29.01 um and strobe_en from 21.28 to 31.09 um. The clock core keeps its outline. XSD0 adds a 1.26/2.52 um gate to the clk pin, and ckb loses the 0.44 um2 gate of the old first stage. The offset testbench draws the comparator's mismatch after the buffer's devices, so its samples changed with the device count. Sigma is now 1.71 mV over 30 samples at tt (run offset_tt, buffer extracted), against 2.46 mV before.
+
+**MOS loads alone drifted from the controller's corners.** With MOS loads only, t_sd at ss_cold came out 1.48 to 1.53 times its tt value on the schematic, against 1.58 for the extracted buffer that the interface budget was built on. A MOS load loses capacitance where the node swings below the threshold, and more of the swing does so at ss_cold. The series PMOS of the NOR now carry the slow edge, and the MIM capacitor on sd2 adds a load that follows the cap corner (about 11% high at ss and low at ff). These were found with a deck of the clock buffer alone strobing one comparator (not kept in the project).
+
+**Short nodes still dominated by wiring.** The first redraw with device loads drove the chain from ckb, kept a NOR with 6 um PMOS as the strobe gate and left the short nodes on small drivers. Extracted, t_sd was 1.005 ns at tt against 0.849 ns on the schematic (15.5%, same deck as above). The slow ckb edge delayed a strongly driven loaded stage by about 30 ps, and sdo and the strobe lost 26 to 31% of their stage delays to 2.2 and 3.3 fF of wiring. The path now starts from clk through its own inverter, the gating moved into the loaded NOR, the output is two plain inverters, and the short nodes are driven by 1.26 to 3 um NMOS. A 3 um MIM capacitor on sd1's bottom plate was also tried and dropped, because the plate added 3.4 fF of wiring to sd1 against 2.1 fF for a top plate.
+
+**Comparator short of margin at ss_cold.** With t_sd at 1.422 ns at ss_cold, a copy of the buffer with its loads cut to give 1.210 ns (15% less, extracted) failed the comparator testbench: after the 64 LSB move the output never flipped (run margin_comparator_ss_cold). The converter testbench on the same copy still met its rows, with 2 LSB raw and 0.70 LSB after the fit (margin_converter_ss_cold). On the schematic buffer, the decision after the move took 0.704 ns at a t_sd of 1.210 ns, 0.587 ns at 1.248 ns and 0.554 ns at 1.279 ns (runs th0_cmp, th1_cmp and th2_cmp at ss_cold), so below about 1.21 ns at ss_cold the preamplifier has not recovered from the move at the strobe. The MIM share on sd2 was raised so that t_sd at ss_cold is 1.470 ns, 4.4% above the old figure, with tt and ff_hot where they were.
+
+**Margin with t_sd cut by 15%.** A patched copy of the buffer under build/h/margin2 (schematic and layout alike) shortens the MOS loads to 2.9 and 1.78 um and the MIM capacitor to 5.82 by 4.18 um. Its configuration (build/h/margin2/invar_twin_margin.toml) is signoff/invar_twin.toml with the copy's schematic folder and layout for the buffer, and nothing in the project was switched. At ss_cold the copy gives t_sd = 1.242 ns, 15.5% below the buffer's 1.470 ns, and decides 1 mV after the 64 LSB move in 0.632 ns with whole 3.10 ns strobes (comparator testbench, run margin2_comparator_ss_cold, buffer extracted). The converter testbench on the same copy (margin2_converter_ss_cold, delay line, switch and buffer extracted) makes 8 strobes a conversion on both channels and reads a largest raw code error of 2 LSB and 0.70 LSB after the fit, against the 4 LSB and 1.25 LSB rows.
+
 **LSB too large at sf_cold.** The unit capacitor (0.42 by 0.3 um) was sized at the locked corners, where the extracted line's largest step was 4.159 ps at ss_cold. At the crossed corner sf_cold the largest step was 5.01 ps against the 5 ps limit, with a range of 583.9 ps (crossed-dl2, extracted). A unit adds more delay there, with slow NMOS and fast PMOS at 1.62 V and -40 C, than at any locked corner. The capacitor is now drawn at minimum length (0.42 by 0.15 um), in the end dummies as well. A 0.25 um length was tried first and was not enough, because the switch's own channel and junctions carry most of the LSB at sf_cold. It cut the range there to 562.7 ps, but the largest step came out at 5.10 ps (delay_line testbench at sf_cold, extracted). A short sweep of codes 0, 1 and 127 on the extracted line at sf_cold gave a mean step of 4.60 ps with the 0.3 um capacitor, 4.00 ps at 0.15 um and 3.07 ps with no capacitor at all. With the 0.15 um capacitor the extracted line gives the figures below (delay_line testbench, one run a corner named dlsb_CORNER). The RC corners give exactly the figures of ss_cold and ff_cold, because the extracted line contains no resistor or capacitor device of the kit. The clock-skew mismatch run at tt gives 31.8 ps at three sigma of 10 samples (dlsb_skew, delay line and switch extracted).
 
 | Corner | min_step_ps | max_step_ps | range_ps |
