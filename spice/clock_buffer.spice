@@ -71,7 +71,8 @@ XSC1 sd1 vdd vss clock_buffer_load wn=4 wp=4 l=3.8
 * gated here while sd1 is low, so the output stages carry no latch wiring
 XSD2 enlb sd1 sd2 vdd vss clock_buffer_nor wn=2.52 wp=5.04
 * MOS loads lose capacitance at high thresholds, so a share of MIM keeps t_sd following the
-* controller's delay from ss_cold to ff_hot
+* controller's delay from ss_cold to ff_hot. At ss_cold t_sd is 1.47 ns, so that 15% less still
+* stays above the 1.21 ns at which the comparator misses a 1 mV decision after a 64 LSB move.
 XSC2 sd2 vdd vss clock_buffer_load wn=4 wp=4 l=2.35
 XSM2 sd2 vdd sky130_fd_pr__cap_mim_m3_1 w=6.6 l=4.75
 XSDO sd2 sdo vdd vss clock_buffer_inv wn=2 wp=4
