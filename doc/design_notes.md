@@ -38,7 +38,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 | ff_cold | 0.589 ns | 0.640 ns | 8.0% | 3.24 ns | 0.238 ns |
 | ff_hot | 0.623 ns | 0.674 ns | 7.6% | 3.26 ns | 0.282 ns |
 
-What the schematic still misses is mostly the wiring of the short nodes between the loads (sdc, sdo and the strobe carry 2.1 to 3.4 fF each) and 13 fF on sd2, which also carries the MIM plates and their landing. The strobe's 10 to 90% rise on the extracted buffer is about 70 ps at tt and 85 ps at ss_cold, against 118 and 157 ps before. The buffer grew 7.3 um at its strobe end (to 35.75 um), which moves its strobe pin from x = 25.56 to 29.01 um and strobe_en from 21.28 to 31.09 um. The clock core keeps its outline. XSD0 adds a 1.26/2.52 um gate to the clk pin, and ckb loses the 0.44 um2 gate of the old first stage. The offset testbench draws the comparator's mismatch after the buffer's devices, so its samples changed with the device count. Sigma is now 1.71 mV over 30 samples at tt (run offset_tt, buffer extracted), against 2.46 mV before.
+What the schematic still misses is mostly the wiring of the short nodes between the loads (sdc, sdo and the strobe carry 2.1 to 3.4 fF each) and 13 fF on sd2, which also carries the MIM plates and their landing. The strobe's 10 to 90% rise on the extracted buffer is about 70 ps at tt and 85 ps at ss_cold, against 118 and 157 ps before. The buffer grew 7.3 um at its strobe end (to 35.75 um), which moves its strobe pin from x = 25.56 to 29.01 um and strobe_en from 21.28 to 31.09 um. The clock core keeps its outline. XSD0 adds a 1.26/2.52 um gate to the clk pin, and ckb loses the 0.44 um2 gate of the old first stage. With the buffer, delay line and switch extracted, the converter testbench reads 3 LSB raw and 0.43 LSB after the fit at tt and 2 LSB and 0.70 LSB at ss_cold, with 8 strobes a conversion and the sampling edge 1.18 and 1.85 ns after clk (runs conv_tt and conv_ss_cold). The offset testbench draws the comparator's mismatch after the buffer's devices, so its samples changed with the device count. Sigma is now 1.71 mV over 30 samples at tt (run offset_tt, buffer extracted), against 2.46 mV before.
 
 **MOS loads alone drifted from the controller's corners.** With MOS loads only, t_sd at ss_cold came out 1.48 to 1.53 times its tt value on the schematic, against 1.58 for the extracted buffer that the interface budget was built on. A MOS load loses capacitance where the node swings below the threshold, and more of the swing does so at ss_cold. The series PMOS of the NOR now carry the slow edge, and the MIM capacitor on sd2 adds a load that follows the cap corner (about 11% high at ss and low at ff). These were found with a deck of the clock buffer alone strobing one comparator (not kept in the project).
 
