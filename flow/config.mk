@@ -28,10 +28,10 @@ export ABC_CLOCK_PERIOD_IN_PS = 1500
 
 # Cells left out
 # ABC maps with the typical Liberty, where wide ORs and majority gates look cheap, but at the
-# slow corner an or4_4 took 1.6 ns and a maj3_1 about 0.9 ns on the estimator's paths.
+# slow corner an or4_4 took 1.6 ns and each maj3 about 0.8 ns of a subtractor's ripple chain.
 export DONT_USE_CELLS += sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
                          sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__nor4b_* sky130_fd_sc_hd__nor4bb_* \
-                         sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__maj3_1
+                         sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__maj3_*
 
 # Both timing corners
 export CORNERS = slow fast

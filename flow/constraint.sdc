@@ -5,7 +5,7 @@
 # the cold and hot corner.
 set period 6.25
 array set logic_delay {slow 1.5 fast 0.5}
-array set strobe_delay {slow 1.405 fast 0.674}
+array set strobe_delay {slow 1.470 fast 0.674}
 
 if {![info exists ::env(FLOW_CORNER)] || ![info exists logic_delay($::env(FLOW_CORNER))]} {
     error "constraint.sdc: set FLOW_CORNER to slow or fast"
