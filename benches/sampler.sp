@@ -55,8 +55,8 @@ CLN cmpn 0 12f
 
 .options klu
 .save v(topp) v(topn) v(inp) v(inn) v(inp_src) v(inn_src) v(trk) v(trkb) v(vdd)
-.save v(xdut.xp.g) v(xdut.xp.cbp) v(xdut.xp.cbn) v(xdut.xp.pg) v(xdut.xp.mida) v(xdut.xp.midb)
-.save v(xdut.xn.g) v(xdut.xn.cbp) v(xdut.xn.cbn) v(xdut.xn.pg) v(xdut.xn.mida) v(xdut.xn.midb)
+.save v(xdut.xp.g) v(xdut.xp.cbp) v(xdut.xp.cbn) v(xdut.xp.pg) v(xdut.xp.mida) v(xdut.xp.midb) v(xdut.xp.rel)
+.save v(xdut.xn.g) v(xdut.xn.cbp) v(xdut.xn.cbn) v(xdut.xn.pg) v(xdut.xn.mida) v(xdut.xn.midb) v(xdut.xn.rel)
 .tran 5p 153n
 
 .control
@@ -67,23 +67,29 @@ set wr_singlescale
 set wr_vecnames
 wrdata sampler.dat v(topp) v(topn) v(inp_src) v(inn_src) v(trk)
 
-* Collect every device's terminal voltages, both halves, over the whole run
-* the capacitors' plate voltages are counted with the drain-to-source list
-* the inner nets are named in full, so that they keep their names in an extracted switch
+* Terminal voltages of every MOS of the switch and its bootstrap, both halves, over the whole run
+* Each device's gate-to-source, gate-to-drain and drain-to-source voltage is held against vdd.
+* The inner nets are named in full, so that they keep their names in an extracted switch.
 let g_p = v(xdut.xp.g)
 let cbp_p = v(xdut.xp.cbp)
 let cbn_p = v(xdut.xp.cbn)
 let pg_p = v(xdut.xp.pg)
 let mida_p = v(xdut.xp.mida)
 let midb_p = v(xdut.xp.midb)
+let rel_p = v(xdut.xp.rel)
 let g_n = v(xdut.xn.g)
 let cbp_n = v(xdut.xn.cbp)
 let cbn_n = v(xdut.xn.cbn)
 let pg_n = v(xdut.xn.pg)
 let mida_n = v(xdut.xn.mida)
 let midb_n = v(xdut.xn.midb)
-let gate_stress_max_v = 0
-let drain_stress_max_v = 0
+let rel_n = v(xdut.xn.rel)
+let supply = v(vdd)
+let on = v(trk)
+let off = v(trkb)
+let mos_stress_max_v = 0
+let cap_voltage_max_v = 0
+let junction_voltage_max_v = 0
 foreach side p n
   let vin = v(in{$side})
   let vout = v(top{$side})
@@ -93,20 +99,46 @@ foreach side p n
   let pg = pg_{$side}
   let mida = mida_{$side}
   let midb = midb_{$side}
-  let supply = v(vdd)
-  let on = v(trk)
-  let off = v(trkb)
-  compose gate_list values vecmax(abs(g-vin)) vecmax(abs(g-vout)) vecmax(abs(off-cbn)) vecmax(abs(off)) vecmax(abs(g-supply)) vecmax(abs(g-cbp)) vecmax(abs(pg-cbp)) vecmax(abs(pg-g)) vecmax(abs(g-cbn)) vecmax(abs(on-cbn)) vecmax(abs(on-pg)) vecmax(abs(on-supply)) vecmax(abs(cbp-mida)) vecmax(abs(supply-mida)) vecmax(abs(supply-midb)) vecmax(abs(off-midb))
-  compose drain_list values vecmax(abs(vout-vin)) vecmax(abs(cbn)) vecmax(abs(cbp-supply)) vecmax(abs(g-cbp)) vecmax(abs(vin-cbn)) vecmax(abs(pg-cbn)) vecmax(abs(pg-supply)) vecmax(abs(g-mida)) vecmax(abs(mida-midb)) vecmax(abs(midb)) vecmax(abs(cbp-cbn)) vecmax(abs(pg))
-  let gate_side = vecmax(gate_list)
-  let drain_side = vecmax(drain_list)
-  let gate_stress_max_v = gate_stress_max_v*(gate_stress_max_v ge gate_side) + gate_side*(gate_stress_max_v lt gate_side)
-  let drain_stress_max_v = drain_stress_max_v*(drain_stress_max_v ge drain_side) + drain_side*(drain_stress_max_v lt drain_side)
+  let rel = rel_{$side}
+
+  * Gate-to-source, gate-to-drain and drain-to-source of each MOS
+  compose ms values vecmax(abs(g-vin)) vecmax(abs(g-vout)) vecmax(abs(vout-vin))
+  compose mn1 values vecmax(abs(rel)) vecmax(abs(rel-cbn)) vecmax(abs(cbn))
+  compose mnr values vecmax(abs(midb)) vecmax(abs(midb-rel)) vecmax(abs(rel))
+  compose mpr values vecmax(abs(midb-supply)) vecmax(abs(midb-rel)) vecmax(abs(rel-supply))
+  * MND's gate and drain are both trkb
+  compose mnd values vecmax(abs(off-rel))
+  compose mp1 values vecmax(abs(g-supply)) vecmax(abs(g-cbp)) vecmax(abs(cbp-supply))
+  compose mpt values vecmax(abs(pg-cbp)) vecmax(abs(pg-g)) vecmax(abs(g-cbp))
+  compose mn3 values vecmax(abs(g-cbn)) vecmax(abs(g-vin)) vecmax(abs(vin-cbn))
+  compose mn4 values vecmax(abs(g-cbn)) vecmax(abs(g-pg)) vecmax(abs(pg-cbn))
+  compose mn5 values vecmax(abs(on-cbn)) vecmax(abs(on-pg)) vecmax(abs(pg-cbn))
+  compose mp2 values vecmax(abs(on-supply)) vecmax(abs(on-pg)) vecmax(abs(pg-supply))
+  compose mnpa values vecmax(abs(cbp-mida)) vecmax(abs(cbp-g)) vecmax(abs(g-mida))
+  compose mnpb values vecmax(abs(supply-midb)) vecmax(abs(supply-mida)) vecmax(abs(mida-midb))
+  compose mnoff values vecmax(abs(off)) vecmax(abs(off-midb)) vecmax(abs(midb))
+  foreach device ms mn1 mnr mpr mnd mp1 mpt mn3 mn4 mn5 mp2 mnpa mnpb mnoff
+    let largest = vecmax({$device})
+    echo "sampler: side $side, $device, largest terminal voltage $&largest V"
+    compose mos_list values mos_stress_max_v largest
+    let mos_stress_max_v = vecmax(mos_list)
+  end
+
+  * Bootstrap and pg capacitors, plate to plate
+  * cap_mim_m3_1 is rated 0 to 5.0 V between its plates (SkyWater PDK documentation, MiM capacitor).
+  compose cap_list values cap_voltage_max_v vecmax(abs(cbp-cbn)) vecmax(abs(pg))
+  let cap_voltage_max_v = vecmax(cap_list)
+
+  * Diffusions to their bulk or well, and the wells to the substrate
+  * Held against the 5.0 V of the diffusion junctions (SkyWater PDK documentation, Diodes,
+  * diode_pw2nd_05v5 and diode_pd2nw_05v5). The boosted gate's diffusion on MNPA and the
+  * top plate's well reach vin + vdd above the substrate.
+  compose junction_list values junction_voltage_max_v vecmax(abs(vin)) vecmax(abs(vout)) vecmax(abs(cbn)) vecmax(abs(pg)) vecmax(abs(g)) vecmax(abs(mida)) vecmax(abs(midb)) vecmax(abs(rel)) vecmax(abs(off)) vecmax(abs(cbp-g)) vecmax(abs(cbp-supply)) vecmax(abs(supply-pg)) vecmax(abs(supply-rel)) vecmax(abs(cbp)) vecmax(abs(supply))
+  let junction_voltage_max_v = vecmax(junction_list)
 end
 
 * Print the worst excess over vdd
-let worst = gate_stress_max_v*(gate_stress_max_v ge drain_stress_max_v) + drain_stress_max_v*(gate_stress_max_v lt drain_stress_max_v)
-let stress_excess_mv = (worst - mean(v(vdd)))*1000
-print gate_stress_max_v drain_stress_max_v stress_excess_mv
+let stress_excess_mv = (mos_stress_max_v - mean(v(vdd)))*1000
+print mos_stress_max_v stress_excess_mv cap_voltage_max_v junction_voltage_max_v
 .endc
 .end

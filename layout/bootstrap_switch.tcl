@@ -10,20 +10,24 @@ set side_devices {
     {type nfet w 4 l 0.15 nf 2 sd {vin cbn vin} gate g body vss}
     {type nfet w 1 l 0.15 nf 1 sd {pg cbn} gate g body vss}
     {type nfet w 0.42 l 0.15 nf 1 sd {pg cbn} gate trk body vss}
-    {type nfet w 6 l 0.15 nf 1 sd {cbn vss} gate trkb body vss}
+    {type nfet w 6 l 0.15 nf 2 sd {vss cbn vss} gate rel body vss}
+    {type nfet w 4 l 0.15 nf 1 sd {rel vss} gate midb body vss}
+    {type nfet w 1 l 0.15 nf 1 sd {trkb rel} gate trkb body vss}
     {type nfet w 4 l 0.15 nf 1 sd {midb vss} gate trkb body vss}
     {type nfet w 4 l 0.15 nf 1 sd {mida midb} gate vdd body vss}
     {type nfet w 4 l 0.15 nf 1 sd {g mida} gate cbp body vss}
     {type pfet w 1.5 l 0.15 nf 1 sd {g cbp} gate pg body cbp}
     {type pfet w 4 l 0.15 nf 4 sd {cbp vdd cbp vdd cbp} gate g body cbp}
     {type pfet w 0.42 l 0.15 nf 1 sd {pg vdd} gate trk body vdd}
+    {type pfet w 0.42 l 0.15 nf 1 sd {rel vdd} gate midb body vdd}
 }
 set cap_size 13
 set pg_cap_size 2
 set shared {vdd vss trk trkb}
 set ports {vin vout trk trkb vdd vss}
-# trk and trkb a column apart, to keep the coupling between them small
-set edge {vin vout trk - trkb vdd vss}
+# trkb in the outermost column, so that its track lies next to the row with vss and vdd
+# between it and the switch gate and trk
+set edge {vin vout trk - vdd vss trkb}
 
 # One side
 set ::top bootstrap_side

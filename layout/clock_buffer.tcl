@@ -26,12 +26,12 @@ set rails {vss vdd}
 set strips [list \
     [list $rails [inv dl_out 1 2] {dlb dlb}] \
     [list $rails [inv dlb 0.42 0.84] {dlt dlt}] \
-    [list {trkbpre vdd} [inv dlt 0.42 1.68] {vss trkb_mid} [inv trk 0.42 1.68] {trkbpre trkbpre}] \
-    [list $rails [inv trkbpre 1 2] {trkbmid trkbmid}] \
-    [list $rails [inv trkbmid 1 6] {trkb trkb}] \
-    [list 0.8 {trk trk} [inv trkmid 6 6] $rails] \
-    [list {trkmid trkmid} [inv trkpre 1 2] $rails] \
-    [list {trkpre trkpre} [inv trkb 0.84 3] {vss trk_mid} [inv dlb 0.84 3] {trkpre vdd}] \
+    [list {trkbpre vdd} [inv trk 0.42 1.68] {vss trkb_mid} [inv dlt 0.42 1.68] {trkbpre trkbpre}] \
+    [list $rails [inv trkbpre 1 0.42] {trkbmid trkbmid}] \
+    [list $rails [inv trkbmid 0.7 2] {trkb trkb}] \
+    [list 0.8 {trk trk} [inv trkmid 6 2] $rails] \
+    [list {trkmid trkmid} [inv trkpre 0.42 1] $rails] \
+    [list {trkpre trkpre} [inv trkb 0.84 1] {vss trk_mid} [inv dlb 0.84 1] {trkpre vdd}] \
     [list {trk_req trk_req} [tg ckb ck] {master master} [tg ck ckb] {masterfb masterfb} \
         [inv masterb 0.42 0.84] $rails [inv master 0.42 0.84] {masterb masterb} \
         [tg ck ckb] {slave slave} [tg ckb ck] {slavefb slavefb} \

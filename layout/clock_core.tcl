@@ -6,15 +6,20 @@ set ::outdir $outdir
 addpath $outdir
 
 # Label centre of a drawn cell, in its own um, read from its .mag file
-# findlabel needs a window, which batch Magic does not have.
+# findlabel needs a window, which batch Magic does not have. Magic writes a cell in 10 nm
+# units unless it has a magscale line, which a cell on the coarse grid lacks.
 proc label_at {cell name} {
     set file [open $::outdir/$cell.mag]
     set text [read $file]
     close $file
+    set unit 0.01
     foreach line [split $text \n] {
+        if {[lindex $line 0] eq "magscale"} {
+            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
+        }
         if {[lindex $line 0] eq "rlabel" && [lindex $line end] eq $name} {
             lassign [lrange $line 2 5] x1 y1 x2 y2
-            return [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+            return [list [expr {($x1 + $x2) * $unit / 2.0}] [expr {($y1 + $y2) * $unit / 2.0}]]
         }
     }
     error "no label $name in $cell"

@@ -8,10 +8,20 @@
 XMS vout g vin vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * bootstrap capacitor, 10x the switch gate load
 XCB cbp cbn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-* discharge bottom plate in hold
-XMN1 cbn trkb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* discharge bottom plate in hold, and hold it at the start of track until MN3 conducts
+* 12 um, so that its gate steadies rel against the inverter's own edges
+XMN1 cbn rel vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* release the bottom plate once g has risen
+* midb follows g up to a threshold below vdd, so MN1 holds cbn until MN3 conducts and it never floats
+* MNR is wide because midb rises only to about 0.85 V at ss_cold, against MPR's pull
+XMNR rel midb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPR rel midb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* diode from trkb, which raises rel as soon as the sample is taken
+* The bottom plate falls with the top plate once MN3 turns off, and if rel were still low its fall
+* would kick rel below ground through MN1.
+XMND trkb trkb rel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * recharge top plate in hold, off once g rises above vdd
-* wide, so it holds the top plate at vdd while g takes its first charge and the bottom plate floats
+* wide, so it holds the top plate at vdd while g takes its first charge
 XMP1 cbp g vdd cbp sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * top plate onto the switch gate in track
 * narrow, so g charges slowly enough for MP1 and MN3 to hold both plates

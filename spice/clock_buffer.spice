@@ -52,15 +52,18 @@ XIQ slave dl_in vdd vss clock_buffer_inv wn=1.5 wp=1.5
 * trk falls straight from dl_out, and trkb rises only once trk has fallen (and back again)
 XIA dl_out dlb vdd vss clock_buffer_inv wn=1 wp=2
 XIB dlb dlt vdd vss clock_buffer_inv wn=0.42 wp=0.84
-XNT dlb trkb trkpre vdd vss clock_buffer_nor wn=0.84 wp=3
-XNB dlt trk trkbpre vdd vss clock_buffer_nor
-XIT1 trkpre trkmid vdd vss clock_buffer_inv wn=1 wp=2
-* final stages drive the bootstrap pair's trk and trkb gates
-* trkb falls slowly and trk is held low by a wide NMOS meanwhile, because the fall kicks trk
-* below ground through the switch's gates and straps. trkb's rise times the sample and stays fast.
-XIT2 trkmid trk vdd vss clock_buffer_inv wn=6 wp=6
-XIB1 trkbpre trkbmid vdd vss clock_buffer_inv wn=1 wp=2
-XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=1 wp=6
+* weak pull-up, so trkmid falls slowly at the start of track
+XNT dlb trkb trkpre vdd vss clock_buffer_nor wn=0.84 wp=1
+* trk on the rail-side PMOS, so the fall of trkbpre does not couple back into trk
+XNB trk dlt trkbpre vdd vss clock_buffer_nor
+XIT1 trkpre trkmid vdd vss clock_buffer_inv wn=0.42 wp=1
+* Final stages, sized for the switch pair's gates and the 30 fF of trk and 18 fF of trkb wiring
+* in the drawn switch. trkb's strap couples 8.7 fF into trk, so trk is held low by a 6 um NMOS
+* while trkb falls, and trkb falls through a narrow NMOS. Both edges that start track are slow
+* and only trkb's rise, which takes the sample, is fast.
+XIT2 trkmid trk vdd vss clock_buffer_inv wn=6 wp=2
+XIB1 trkbpre trkbmid vdd vss clock_buffer_inv wn=1 wp=0.42
+XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=0.7 wp=2
 
 * Strobe delay from the falling clk edge
 * long-channel inverters follow the corner
