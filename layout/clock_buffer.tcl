@@ -28,7 +28,7 @@ set strips [list \
     [list $rails [inv dlb 0.42 0.84] {dlt dlt}] \
     [list {trkbpre vdd} [inv trk 0.42 1.68] {vss trkb_mid} [inv dlt 0.42 1.68] {trkbpre trkbpre}] \
     [list $rails [inv trkbpre 1 0.42] {trkbmid trkbmid}] \
-    [list $rails [inv trkbmid 0.7 2] {trkb trkb}] \
+    [list $rails [inv trkbmid 0.7 6] {trkb trkb}] \
     [list 0.8 {trk trk} [inv trkmid 6 2] $rails] \
     [list {trkmid trkmid} [inv trkpre 0.42 1] $rails] \
     [list {trkpre trkpre} [inv trkb 0.84 1] {vss trk_mid} [inv dlb 0.84 1] {trkpre vdd}] \

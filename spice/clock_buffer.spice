@@ -57,13 +57,13 @@ XNT dlb trkb trkpre vdd vss clock_buffer_nor wn=0.84 wp=1
 * trk on the rail-side PMOS, so the fall of trkbpre does not couple back into trk
 XNB trk dlt trkbpre vdd vss clock_buffer_nor
 XIT1 trkpre trkmid vdd vss clock_buffer_inv wn=0.42 wp=1
-* Final stages, sized for the switch pair's gates and the 30 fF of trk and 18 fF of trkb wiring
-* in the drawn switch. trkb's strap couples 8.7 fF into trk, so trk is held low by a 6 um NMOS
-* while trkb falls, and trkb falls through a narrow NMOS. Both edges that start track are slow
-* and only trkb's rise, which takes the sample, is fast.
+* Final stages, sized for the switch pair's gates and about 26 fF of trk and of trkb wiring
+* in the drawn switch. trk is held low by a 6 um NMOS while trkb falls, and trkb falls through a
+* narrow NMOS. Both edges that start track are slow, and only trkb's rise, which takes the sample,
+* is fast.
 XIT2 trkmid trk vdd vss clock_buffer_inv wn=6 wp=2
 XIB1 trkbpre trkbmid vdd vss clock_buffer_inv wn=1 wp=0.42
-XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=0.7 wp=2
+XIB2 trkbmid trkb vdd vss clock_buffer_inv wn=0.7 wp=6
 
 * Strobe delay from the falling clk edge
 * long-channel inverters follow the corner

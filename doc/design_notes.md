@@ -18,13 +18,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Stress probes lost in the extracted switch.** The sampler testbench built the inner net names of each side in a loop at run time (`v(xdut.x{$side}.g)`), which the sign-off cannot map to the extracted switch's net names, so the run stopped with an ngspice error. The testbench now names every inner net in full once and loops over copies.
 
-**Stress row counted a capacitor and a junction.** The sampler testbench held cbp - cbn and pg against vdd along with the MOS terminal voltages, although the first is across a MIM capacitor and the second is a junction, and it listed pairs of nets rather than devices. It now takes, for every MOS of both halves of the switch and its bootstrap, the largest gate-to-source, gate-to-drain and drain-to-source voltage over the run, and stress_excess_mv is the largest of these less vdd. It logs each device's largest voltage, so the worst device can be read from the run log. The capacitors' plate voltages are printed as cap_voltage_max_v and the junctions (every diffusion to its bulk or well, and both wells to the substrate) as junction_voltage_max_v. Both are held against the 5.0 V that the SkyWater PDK documentation gives for cap_mim_m3_1 and for the diffusion diodes (diode_pw2nd_05v5, diode_pd2nw_05v5). In the final drawing they reach 1.82 V and 2.67 V at tt (a6_tt, extracted).
+**Stress row counted a capacitor and a junction.** The sampler testbench held cbp - cbn and pg against vdd along with the MOS terminal voltages, although the first is across a MIM capacitor and the second is a junction, and it listed pairs of nets rather than devices. It now takes, for every MOS of both halves of the switch and its bootstrap, the largest gate-to-source, gate-to-drain and drain-to-source voltage over the run, and stress_excess_mv is the largest of these less vdd. It logs each device's largest voltage, so the worst device can be read from the run log. The capacitors' plate voltages are printed as cap_voltage_max_v and the junctions (every diffusion to its bulk or well, and both wells to the substrate) as junction_voltage_max_v. Both are held against the 5.0 V that the SkyWater PDK documentation gives for cap_mim_m3_1 and for the diffusion diodes (diode_pw2nd_05v5, diode_pd2nw_05v5). In the final drawing they reach 1.82 V and 2.67 V at tt (a7_tt, extracted).
 
 **Bottom plate floating at the start of track.** MN1 took its gate from trkb, so it let go of the bottom plate about 150 ps before trk rose and well before g passed MN3's threshold, and the bottom plate dipped about 90 mV below ground at ss_cold while the gate took its first charge (design review F4, schematic). MN1's gate is now rel, the output of a small inverter (MNR, MPR) on midb. midb follows g up through the discharge stack to a threshold below vdd, so rel falls only once g has risen and MN3 conducts, and the bottom plate is never left floating. midb reaches only about 0.85 V at ss_cold, so MNR must beat MPR by a wide margin. With MNR at 2 um the release came 1.5 to 2 ns into track at ss_hot, and the bottom plate's late charge, drawn from the input through MN3, pulled channel 1's negative input 15 mV low just before the core testbench's step, so the sampler script could not time it (a4_core_ss_hot, extracted). MNR is now 4 um. MN1 is 12 um, so that its gate steadies rel.
 
 **rel kicked below ground at the end of track.** MPT cannot turn off at the end of track while the top plate sits more than a PMOS threshold above vdd, so the discharge stack empties the top plate along with g, and the bottom plate follows it down by up to 0.9 V once MN3 turns off. With rel still low, that fall pulled rel 108 mV below ground through MN1's gate-drain capacitance, against MPR's source on vdd (a3_ss_cold, extracted). A diode-connected NMOS (MND) from trkb now raises rel as soon as trkb rises, so MN1 holds the bottom plate from the moment the sample is taken.
 
-**Track drivers sized for the buffer's own wiring.** The final track drivers (XIT2 at 6/6 um and XIB2 at 1/6 um) were sized for the 5 fF of trk wiring inside the clock buffer. In the drawn switch trk carries about 30 fF more and trkb 18 fF, and trkb's track ran beside trk and g: 8.7 fF from trkb to trk and 2.9 fF from trkb to each switch gate. With XIT2 at 1/1 um and XIB2 at 1.5/2 um and the inputs of both slowed, the fall of trkb coupled trk 96 mV below ground at tt (fin_tt, extracted). The sizes are now as below. trk is held low by a 6 um NMOS while trkb falls. Both edges that start track are slow, and trkb's rise, which takes the sample, stays fast. The NOR that makes trkbpre takes trk on its rail-side PMOS, so the fall of trkbpre no longer couples back into trk. In the switch, trkb's column is now the outermost one, so its track lies next to the device row with the vss and vdd tracks between it and trk and g. That cut trkb to trk from 8.7 to 0.55 fF and trkb to g from 2.9 to 0.33 fF (build/layout/bootstrap_switch.pex.spice).
+**Track drivers sized for the buffer's own wiring.** The final track drivers (XIT2 at 6/6 um and XIB2 at 1/6 um) were sized for the 5 fF of trk wiring inside the clock buffer. In the drawn switch trk carries about 30 fF more and trkb 18 fF, and trkb's track ran beside trk and g: 8.7 fF from trkb to trk and 2.9 fF from trkb to each switch gate. With XIT2 at 1/1 um and XIB2 at 1.5/2 um and the inputs of both slowed, the fall of trkb coupled trk 96 mV below ground at tt (fin_tt, extracted). The sizes are now as below. trk is held low by a 6 um NMOS while trkb falls. Both edges that start track are slow, and trkb's rise, which takes the sample, stays fast. The NOR that makes trkbpre takes trk on its rail-side PMOS, so the fall of trkbpre no longer couples back into trk. With XIB2's PMOS at 2 um, trkb's rise, which takes the sample, took 645 ps from 10 to 90% at ss_cold against 167 ps before (a6_ss_cold and base_ss_cold, extracted), so that PMOS is back at 6 um (216 ps in a7_ss_cold). In the switch, trkb's column is now the outermost one, so its track lies next to the device row with the vss and vdd tracks between it and trk and g. That cut trkb to trk from 8.7 to 0.55 fF and trkb to g from 2.9 to 0.33 fF (build/layout/bootstrap_switch.pex.spice).
 
 | Stage | Input | NMOS | PMOS | Reason |
 |---|---|---|---|---|
@@ -32,18 +32,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 | XIT1 | trkpre | 0.42 um | 1 um | slow fall of trkmid, fast rise |
 | XIT2 | trkmid | 6 um | 2 um | holds trk low while trkb falls, slow rise of trk |
 | XIB1 | trkbpre | 1 um | 0.42 um | slow rise of trkbmid, fast fall |
-| XIB2 | trkbmid | 0.7 um | 2 um | slow fall of trkb, fast rise for the sample |
+| XIB2 | trkbmid | 0.7 um | 6 um | slow fall of trkb, fast rise for the sample |
 
-**bootstrap_stress attempts after the review.** The three attempts below were each run with the sampler testbench at all five corners, with the switch and the clock buffer extracted. Attempt 1 released the bottom plate from g through the inverter on midb (MNR 2 um, MN1 6 um) and sized the track drivers at XIT2 1/1 um and XIB2 1.5/2 um, with slow inputs to both. The fall of trkb then coupled trk below ground through the straps, and the excess rose. Attempt 2 held trk with a 6 um NMOS, let trkb fall through a 0.7 um NMOS, widened MN1 to 12 um and added MND. trkb's pin then moved onto the switch's lower track, next to the switch gates' track, and the gate dipped about 55 mV below ground at tt while the top plate sat at vdd. Attempt 3 moved trkb to the outermost column and widened MNR to 4 um, and it is the drawn design. What remains is trk passing the rails by 31 to 37 mV, below ground as it starts to rise and above vdd while g takes its first charge with the bottom plate still held at ground (MP2 and MN5), and midb and g dipping about 30 mV below ground as trkb falls (MPR, MNPB and MP1). Each is a node held at a rail through a finite on-resistance while an edge couples into it, so the row stays open.
+**bootstrap_stress attempts after the review.** The three attempts below were each run with the sampler testbench at all five corners, with the switch and the clock buffer extracted. Attempt 1 released the bottom plate from g through the inverter on midb (MNR 2 um, MN1 6 um) and sized the track drivers at XIT2 1/1 um and XIB2 1.5/2 um, with slow inputs to both. The fall of trkb then coupled trk below ground through the straps, and the excess rose. Attempt 2 held trk with a 6 um NMOS, let trkb fall through a 0.7 um NMOS, widened MN1 to 12 um and added MND. trkb's pin then moved onto the switch's lower track, next to the switch gates' track, and the gate dipped about 55 mV below ground at tt while the top plate sat at vdd. Attempt 3 moved trkb to the outermost column, widened MNR to 4 um and kept XIB2's PMOS at 6 um for the sampling edge, and it is the drawn design. With that PMOS at 2 um the figures were the same within 0.1 mV (a6_CORNER). What remains is trk passing the rails by 31 to 37 mV, below ground as it starts to rise and above vdd while g takes its first charge with the bottom plate still held at ground (MP2 and MN5), and midb and g dipping about 30 mV below ground as trkb falls (MPR, MNPB and MP1). Each is a node held at a rail through a finite on-resistance while an edge couples into it, so the row stays open.
 
 | Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot | Runs |
 |---|---|---|---|---|---|---|
 | before the review, old testbench | 44.0 | 60.7 | 42.2 | 43.0 | 38.3 | signoff/pending, 2026-12-20 |
 | 1 | 95.9 | 78.2 | 91.9 | 95.1 | 114.9 | fin_CORNER |
 | 2 | 55.3 | 53.5 | 51.3 | 57.7 | 57.3 | a4_CORNER |
-| 3 | 35.4 | 33.2 | 31.4 | 37.2 | 37.1 | a6_CORNER |
+| 3 | 35.4 | 33.2 | 31.4 | 37.2 | 37.1 | a7_CORNER |
 
-The figures are stress_excess_mv in mV over vdd. In attempt 3 the tracking bandwidth is 179.6 MHz at ss_hot in the sampler testbench and 178.3 MHz in the core testbench (a6_core_ss_hot, clock core extracted, and 185.2 MHz at ss_cold in a6_core_ss_cold), and the top plate's wiring is 7.29 fF against 6.98 fF before, with the switch's drain junction unchanged.
+The figures are stress_excess_mv in mV over vdd. In attempt 3 the tracking bandwidth is 179.6 MHz at ss_hot in the sampler testbench and 178.4 MHz in the core testbench (a7_core_ss_hot, clock core extracted), 184.9 MHz at ss_cold (a7_core_ss_cold). The top plate's wiring is 7.29 fF against 6.98 fF before, with the switch's drain junction unchanged.
 
 ## Delay line and clock buffer
 
