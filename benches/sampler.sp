@@ -57,7 +57,9 @@ CLN cmpn 0 12f
 .save v(topp) v(topn) v(inp) v(inn) v(inp_src) v(inn_src) v(trk) v(trkb) v(vdd)
 .save v(xdut.xp.g) v(xdut.xp.cbp) v(xdut.xp.cbn) v(xdut.xp.pg) v(xdut.xp.mida) v(xdut.xp.midb) v(xdut.xp.rel)
 .save v(xdut.xn.g) v(xdut.xn.cbp) v(xdut.xn.cbn) v(xdut.xn.pg) v(xdut.xn.mida) v(xdut.xn.midb) v(xdut.xn.rel)
-.tran 5p 153n
+* Keep a 20 ps largest step
+* A 5 ps step cost 3.3 times the CPU time for 0.1 mV of stress and 0.1 MHz of bandwidth at tt.
+.tran 20p 153n
 
 .control
 run

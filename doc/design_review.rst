@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numeric models of the estimator. A second reading of the plan and the specification added cases S1 to S4, and a reading of the first whole converter added L1 to L7. The table keeps each finding, its severity, the fix, and the testbench or run that covers it. "Waits" means the part that covers it is not built yet and the case stands in the open-items list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numeric models of the estimator. A second reading of the plan and the specification added cases S1 to S4, a reading of the first whole converter added L1 to L7, and a reading of the whole build added F1 to F8. The table keeps each finding, its severity, the fix, and the testbench or run that covers it. "Waits" means the part that covers it is not built yet and the case stands in the open-items list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S3
      - serious
      - The routed controller is never held to the interface delays that the converter relies on, so positive slack can hide a shrunk settling window.
-     - Comparator inputs constrained to arrive at T/2 + t_sd + 1.5 ns, and clock-to-output delay held between t_sd and t_logic at each corner, in the slack rows.
-     - Flow testbench (flow_setup_slow, flow_setup_fast). The lower bound on the outputs is the clock edge, not t_sd: since the strobe enable latch (L2) t_sd exceeds t_logic at tt and at the fast corners, so no delay would lie between them, and an early change can no longer cut a strobe short. The 60 registers that drive outputs get an early clock beside the clk pin, because no balanced tree of the kit's buffers over 160 sinks meets t_logic. The fast corner meets every row. flow_setup_slow is open, shown out of reach after seven attempts at -0.511 ns at best, because the comparator decisions arrive 6.03 ns after the edge and still pass a gate before their registers (flow testbench, 2026-12-20).
+     - Comparator inputs constrained to arrive at T/2 + t_sd + 1.0 ns, the decision budget of F1, and clock-to-output delay held within t_logic at each corner, in the slack rows.
+     - Flow testbench (flow_setup_slow, flow_setup_fast). The lower bound on the outputs is the clock edge, not t_sd: since the strobe enable latch (L2) t_sd exceeds t_logic at tt and at the fast corners, so no delay would lie between them, and an early change can no longer cut a strobe short. The 60 registers that drive outputs get an early clock beside the clk pin, because no balanced tree of the kit's buffers over 160 sinks meets t_logic. The figures of the last run are in the README.
    * - S4
      - serious
      - The clock paths have no mismatch run, so a 40 ps sigma between the channels' instants would pass every row.
@@ -96,11 +96,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - The bootstrap stress was taken with trk and trkb switching together and without the stack's top device, and a printed figure with no row let a regression pass.
      - The sampler testbench drives the switch from the clock buffer and measures every device of both sides. The real non-overlap dragged the bottom plate 0.4 V below ground, which a resized bootstrap mends. The project row bootstrap_stress holds the largest excess over vdd to 0 mV.
-     - bootstrap_stress at every corner. After three attempts it is open at 38 to 61 mV, worst at ss_cold (sampler testbench, switch and clock buffer extracted, 2026-12-20), and shown out of reach in the open items: each edge couples into nodes held only through finite on-resistance, so sizing trades one excursion for another.
+     - bootstrap_stress at every corner, with cbp - mida counted as MNPA's gate-to-source voltage. The later mechanisms are under F4.
    * - L4
      - moderate
      - The comparator's input capacitance against the array's share of the 2.5% top-plate budget gave a gain error of 3.1% at ff_cold, and 3.6% once the input pair was lengthened for offset, with the raw code error at the 4 LSB limit.
-     - The DAC unit grew from 2 to 2.3 um square, about 3.1 pF a side, with drivers 1.3 times wider. With the extracted switch the gain error is 3.3 to 3.6% at the ff corners, still over the 2.5% budget, and the raw code error is exactly the 4 LSB that function_corners allows, so no margin remains.
+     - The DAC unit grew from 2 to 2.3 um square, about 3.1 pF a side, with drivers 1.3 times wider. With the extracted switch the gain error was still 3.3 to 3.6% at the ff corners, and F8 brought the top plate within its budget.
      - Converter testbench's printed gain error at ff_cold, and function_corners.
    * - L5
      - serious
@@ -117,3 +117,44 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The delay line was shown monotonic on nominal devices only.
      - The configuration benches/corners.toml adds the delay rows over ten fixed-seed mismatch samples at tt, run by `make corners`.
      - The delay rows over ten mismatch samples at tt, outside CI, on the extracted line: smallest step 0.694 ps, largest 3.899 ps with the 0.15 um unit capacitor (run l7-2 of benches/corners.toml, 2026-12-20), against 0.34 and 4.94 ps with the earlier 0.3 um capacitor (`make corners`).
+   * - F1
+     - serious
+     - The controller's constraints gave the comparator the whole 1.5 ns of the specification's decision row, so a decision was due 6.03 ns after the edge at the slow corner and flow_setup_slow failed by construction. The eighth decision also passed a gate into the dout register in the cycle it arrived.
+     - One interface budget a corner. The project row comparator_decision_budget holds the decision at comp to 1.0 ns at every corner, and the flow, the model and the converter testbench take that number from the row. The eighth decision is staged in an internal register and reaches dout a cycle later, the skew loop reads the stage, and lms_code has a port register of its own. The estimator's sums and its code step were split so that no path depends on a long carry.
+     - Flow testbench (flow_setup_slow and the other flow rows) and comparator_decision_budget at every corner. The attempts on the new budget are in the design notes.
+   * - F2
+     - moderate
+     - The comparator's decision was timed on outn for the negative input and into 12 fF, while the controller reads only outp (comp) with about 16 gate inputs on it, and the constraints drove comp from a buf_4.
+     - An output inverter a side (3 um pfet, 1.5 um nfet) drives the controller's pin. The comparator and decision testbenches time both edges at outp into 50 fF. The constraints drive comp from an inv_2, and take the input delay at its input, because the budget already holds the comparator's own inverter.
+     - Comparator testbench (comparator_decision, comparator_decision_budget) at every corner, and the calibration testbench's decision deck: 0.720 ns at ss_cold and 0.729 ns at ss_hot (runs cmp_ssc and cmp_ssh, 2026-12-21).
+   * - F3
+     - moderate
+     - About 0.49 ns of the strobe delay at ss_cold came from drawn wiring, which has no corner in the sign-off runs.
+     - The strobe delay is set by MOS and MIM loads on two nodes of a shorter chain from clk, and the buffer was redrawn. The schematic buffer is now 7.6 to 8.1% faster than the extracted one at every corner, and t_sd is 0.894 ns at tt and 1.470 ns at ss_cold.
+     - Comparator testbench on the schematic and the extracted buffer at every corner. With t_sd cut by 15% (1.242 ns) in a patched copy, the comparator decided in 0.632 ns and the converter at ss_cold gave a raw code error of 2 LSB and 0.70 LSB after the fit (runs margin2_comparator_ss_cold and margin2_converter_ss_cold, design notes).
+   * - F4
+     - moderate
+     - bootstrap_stress read 60.7 mV at ss_cold, from the bottom plate floating between MN1 and MN3 and from the final track inverter kicking trk below ground, and the row also counted capacitor and junction voltages.
+     - The bottom plate is released from the switch gate through an inverter on the discharge stack, so it never floats. The track drivers are sized for their loads, and trkb runs on the switch's outer column. The row holds each MOS's gate-to-source, gate-to-drain and drain-to-source voltage, and capacitor and junction voltages are printed apart against their 5.0 V ratings.
+     - Sampler testbench at every corner: 31.3 to 37.4 mV over vdd (run samp_all, switch and clock buffer extracted), open after three further attempts in signoff/pending.
+   * - F5
+     - minor
+     - The model accepted a decision up to T/2 - t_sd - 0.1 ns after the strobe, and the converter testbench's bridge sampled comp with no setup, while the routed controller catches less.
+     - The model's decision window is the 1.0 ns budget. The converter testbench captures each decision exactly 1.0 ns after its strobe, so a later decision leaves the previous one in its place.
+     - Calibration testbench (decision_window_ns = 1) and converter testbench at every corner.
+   * - F6
+     - serious
+     - The clean-clone CI run took 235 CPU-minutes, too much for a 2-core machine.
+     - The clock-skew testbench samples each channel in a short frame of its own (12.6 against 17.9 CPU-minutes for ten samples, each sample within 0.19 ps), and the sampler testbench takes a 20 ps largest step (0.87 against 2.7 CPU-minutes a corner, 0.1 mV and 0.1 MHz apart at tt). Looser tolerances in the calibration sweep moved its delays by up to 1.6 ps and were left out.
+     - The README's run section.
+   * - F7
+     - minor
+     - The datasheet copied the sign-off status, which reads "on the schematic" for the model's rows, and the README and the open items disagreed on an attempt count.
+     - The datasheet's results table has a source column taken from the testbench of each row, and `make datasheet` on a fresh clone names the command that makes the run it needs.
+     - pytest of the datasheet script; `make datasheet` on the CI run.
+   * - F8
+     - moderate
+     - function_corners was met with no margin (4 LSB at ff_cold) from a gain error of up to 3.4% against the 2.5% top-plate budget.
+     - The comparator's input pair has half its area (offset sigma 2.68 mV against the 3 mV row) with smaller neutralising devices, so the top-plate share is 2.11 to 2.46% over the corners. The sampler's bandwidth at ss_hot is 179.6 MHz.
+     - Comparator testbench (top_share_rising_pct and top_share_falling_pct) and converter testbench at every corner (function_corners, gain error printed a channel).
+
