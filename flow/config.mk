@@ -20,18 +20,24 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # Full-adder cells made the skew estimator's accumulators a ripple chain of 11 ns at the slow
 # corner, so the kit's adder map is left out and Yosys maps adders to Kogge-Stone carry trees.
 # Operators kept for OpenROAD to swap went through abc_new, which built the estimator's adders
-# and subtractors as ripple chains of maj3 cells (about 1 ns each at the slow corner). ABC
-# times with the typical Liberty, which is about 2.5 times faster than the slow corner, so it
-# gets a shorter period.
+# and subtractors as ripple chains of maj3 cells (about 1 ns each at the slow corner).
+# Synthesis maps with the slow Liberty, where the setup paths are tightest, so ABC sees their
+# real delays. The platform sets the typical Liberty, so the setting overrides it. ABC's period
+# leaves room for the clock tree's latency and the registers' setup.
 export ADDER_MAP_FILE =
-export ABC_CLOCK_PERIOD_IN_PS = 1500
+export ABC_CLOCK_PERIOD_IN_PS = 4500
+override export LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 
 # Cells left out
-# ABC maps with the typical Liberty, where wide ORs and majority gates look cheap, but at the
-# slow corner an or4_4 took 1.6 ns and each maj3 about 0.8 ns of a subtractor's ripple chain.
+# Wide ORs, majority gates and the cells of strength 0 are slow at the slow corner, where an
+# or4_4 took 1.6 ns, each maj3 about 0.8 ns of a subtractor's ripple chain and an o21ai_0
+# 0.8 ns into two registers.
 export DONT_USE_CELLS += sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
                          sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__nor4b_* sky130_fd_sc_hd__nor4bb_* \
-                         sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__maj3_*
+                         sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__maj3_* \
+                         sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__a21boi_0 sky130_fd_sc_hd__and2_0 \
+                         sky130_fd_sc_hd__einvn_0 sky130_fd_sc_hd__o21ai_0 sky130_fd_sc_hd__o311ai_0 \
+                         sky130_fd_sc_hd__or2_0
 
 # Both timing corners
 export CORNERS = slow fast

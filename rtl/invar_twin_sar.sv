@@ -23,8 +23,6 @@ module invar_twin_sar (
   logic [6:0] decided_bit;
   logic [6:0] up_next;
   logic [6:0] dn_next;
-  logic [6:0] up_state;
-  logic [6:0] dn_state;
 
   // Look one cycle ahead
   // Outputs are decoded from the cycle that starts at the next edge, so they come straight from flops.
@@ -41,8 +39,8 @@ module invar_twin_sar (
   // The decision arrives late in the cycle, so it only passes the last gate before each
   // register. The gate is a module that synthesis keeps whole (keep_hierarchy).
   assign clearing    = !rst_n || upcoming == 4'd0;
-  assign up_held_n   = clearing ? 7'h7f : ~up_state;
-  assign dn_held     = clearing ? 7'd0 : dn_state;
+  assign up_held_n   = clearing ? 7'h7f : ~up;
+  assign dn_held     = clearing ? 7'd0 : dn;
   assign decided_bit = (clearing || !armed) ? 7'd0 : bit_select;
 
   invar_twin_decision_gate decision_gate (
@@ -56,7 +54,7 @@ module invar_twin_sar (
   );
 
   // Close the word with the eighth decision
-  assign word      = {dn_state, comp};
+  assign word      = {dn, comp};
   assign word_done = armed && upcoming == 4'd0;
 
   always_ff @(posedge clk) begin
@@ -72,21 +70,10 @@ module invar_twin_sar (
   end
 
   // Apply the decision
-  // The DAC selects leave from port registers that drive their pins alone, and the logic reads
-  // its own copy. The port registers are a module that synthesis keeps whole, so that the two
-  // are not merged.
   always_ff @(posedge clk) begin
-    up_state <= up_next;
-    dn_state <= dn_next;
+    up <= up_next;
+    dn <= dn_next;
   end
-
-  invar_twin_select_port select_port (
-      .clk    (clk),
-      .up_next(up_next),
-      .dn_next(dn_next),
-      .up     (up),
-      .dn     (dn)
-  );
 
 `ifndef SYNTHESIS
   // Check the DAC selects
@@ -117,23 +104,5 @@ module invar_twin_decision_gate (
   // Set the decided bit on up for a low decision, on dn for a high one
   assign up_next = ~(up_held_n & (decided_bit_n | {7{comp}}));
   assign dn_next = dn_held | (decided_bit & {7{comp}});
-
-endmodule
-
-// Port registers of the DAC selects
-
-(* keep_hierarchy *)
-module invar_twin_select_port (
-    input  logic       clk,
-    input  logic [6:0] up_next,
-    input  logic [6:0] dn_next,
-    output logic [6:0] up,
-    output logic [6:0] dn
-);
-
-  always_ff @(posedge clk) begin
-    up <= up_next;
-    dn <= dn_next;
-  end
 
 endmodule

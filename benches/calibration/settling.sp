@@ -74,9 +74,11 @@ XMOVE clk strobe_en_src idle_src select_src topp topn strobe vrefp vrefn vdd set
 XREF clk strobe_en_src idle_src select_ref_src topp_ref topn_ref strobe_ref vrefp vrefn vdd settling_case
 
 * Start as after a conversion
-* the retiming flop's slave latch has two operating points, so it is set to track off, and
-* the sampler's floating top plates start 20 mV outside the input levels
-.ic v(xclks.slaveb)=0 v(topp_s)={vcm-0.02} v(topn_s)={vcm+0.02}
+* the retiming flop's latches have two operating points each, so both are set to track off. clk
+* starts high here, which makes the slave latch transparent to the master, and the slave alone
+* did not hold once the track buffer was resized. The sampler's floating top plates start 20 mV
+* outside the input levels.
+.ic v(xclks.slaveb)=0 v(xclks.master)=0 v(topp_s)={vcm-0.02} v(topn_s)={vcm+0.02}
 
 .csparam period = {period}
 .csparam t_start = {t_start}

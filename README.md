@@ -95,7 +95,7 @@ The clock core holds both channels' delay lines, clock buffers and bootstrapped 
 
 ## Model
 
-The model is the controller's own RTL with two real-number channels, built by Verilator. Each channel samples the tone at its computed instant, which is the rising edge that starts cycle 2 plus the delay of its decoded code lines less the delay of code 64, and for channel 1 the skew under test. The sampler tracks as a first-order network over the 12.5 ns window, so the held value carries what is left of the previous sample. Each DAC move settles with settle_tau_s for settle_window_s before the next strobe, and the comparator adds its offset and Gaussian noise and decides in comparator_decision_s + comparator_tau_s ln(1 mV / |v|). A decision later than decision_window_s is not ready at the capturing edge, and the controller then reads the comparator's previous decision, which its SR stage still holds. kT/C noise is added to every sample. The noise follows `+seed`.
+The model is the controller's own RTL with two real-number channels, built by Verilator. Each channel samples the tone at its computed instant, which is the rising edge that starts cycle 2 plus the delay of its decoded code lines less the delay of code 64, and for channel 1 the skew under test. The sampler tracks as a first-order network over the 12.5 ns window, so the held value carries what is left of the previous sample. Each DAC move settles with settle_tau_s for settle_window_s before the next strobe, and the comparator adds its offset and Gaussian noise and decides in comparator_decision_s + comparator_tau_s ln(1 mV / |v|). A decision later than decision_window_s (the 1.0 ns decision budget) is not taken, and the controller then reads the comparator's previous decision, which its SR stage still holds. kT/C noise is added to every sample. The noise follows `+seed`.
 
 The parameter file holds one `name = value` a line in SI units, with every name of the calibration interface. The model stops with an error on a missing, unknown, repeated or unparsable name. tests/cases/model_params_tt.txt holds rough tt figures for tests.
 
@@ -137,9 +137,9 @@ A tone locked at exactly 15.1 MHz gives each channel only 160 phases. `make cal 
 
 ## Controller flow
 
-flow/run.sh takes the controller (rtl/ without the d_cosim wrapper) through OpenROAD-flow-scripts on sky130_fd_sc_hd and times the routed design with OpenSTA at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5% derate. flow/constraint.sdc holds the interface that the converter relies on. Comparator decisions arrive T/2 + t_sd + 1.5 ns after the rising clock edge, and every output must reach its port within t_logic of the edge at the clk port (1.5 ns slow, 0.5 ns fast). The lower bound on the outputs is the clock edge itself, because strobe enable passes a latch that is transparent only between strobes, and t_sd exceeds t_logic at tt and at the fast corners.
+flow/run.sh takes the controller (rtl/ without the d_cosim wrapper) through OpenROAD-flow-scripts on sky130_fd_sc_hd and times the routed design with OpenSTA at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5% derate. flow/constraint.sdc holds the interface that the converter relies on. Comparator decisions arrive T/2 + t_sd + 1.0 ns after the rising clock edge, with the 1.0 ns read from the comparator_decision_budget row and t_sd the comparator testbench's strobe delay on the extracted clock buffer (1.470 ns slow, 0.674 ns fast). comp is driven by an inv_2, like the comparator's own output inverter, and the input delay is taken at that cell's input because the budget already holds the inverter's delay into 50 fF. Every output must reach its port within t_logic of the edge at the clk port (1.5 ns slow, 0.5 ns fast). The lower bound on the outputs is the clock edge itself, because strobe enable passes a latch that is transparent only between strobes, and t_sd exceeds t_logic at tt and at the fast corners.
 
-A balanced clock tree over the controller's 160 registers takes 0.9 to 1.0 ns at the slow corner, which alone leaves no room in t_logic, so the 60 registers that drive outputs sit beside their pins on four clock buffers fed straight from clk (flow/pre_cts.tcl and flow/post_cts.tcl). Each comparator decision passes one gate before its register, and the skew estimator adds one operand a cycle. The routed controller has no route or antenna violation and meets hold at both corners and setup at the fast corner. Setup at the slow corner misses by 0.58 ns on the comparator decisions, which arrive 6.03 ns after the edge, and stands in signoff/pending with its attempts.
+A balanced clock tree over the controller's registers takes 0.9 to 1.0 ns at the slow corner, which alone leaves no room in t_logic, so the 60 registers that drive outputs sit beside their pins on four clock buffers fed straight from clk, at twice the kit's smallest drive (flow/pre_cts.tcl and flow/post_cts.tcl). Synthesis maps with the slow Liberty and leaves out the kit's wide ORs, majority gates and cells of strength 0, which are slow there. Each comparator decision passes one gate before its register, and the eighth goes to an internal register before dout. The skew estimator registers both differences of each word, adds one operand a cycle into sums split at the step's width, and decides its code step a cycle before the code and the delay lines load it. The attempts that led here, and the slack of each, are in the design notes.
 
 ## Layout of the repository
 
@@ -168,10 +168,12 @@ A balanced clock tree over the controller's 160 registers takes 0.9 to 1.0 ns at
 | strobe_en_ch1, strobe_en_ch2 | out | 1 each | enables the strobes of cycles 2 to 9 |
 | up_chN, dn_chN | out | 7 each | positive-array DAC moves; the negative array takes them swapped |
 | therm_chN, bin_chN | out | 7, 4 | delay codes; channel 2 is held at 64 |
-| dout, dout_ch, dout_valid | out | 8, 1, 1 | output word in offset binary, its channel (0 for channel 1), and a one-cycle valid |
-| lms_code | out | 7 | channel 1's delay code |
+| dout, dout_ch, dout_valid | out | 8, 1, 1 | output word in offset binary, its channel (0 for channel 1), and a one-cycle valid in the channel's cycle 1 |
+| lms_code | out | 7 | channel 1's delay code, as loaded into the delay lines |
 
-The skew estimator sums |e1| - |e2| over 4096 complete pairs an iteration in a 21-bit signed register, and steps channel 1's code down when the sum is positive and up when it is negative. It also sums |e1| + |e2| and holds the code when that sum is below 65536 (a mean distance of 8 LSB), so that the code does not wander while no signal is present.
+The eighth decision is registered at the start of the channel's cycle 0 and the word is presented on dout in cycle 1, so no decision reaches a port register in the cycle in which it arrives. The skew estimator reads the registered word, sums |e1| - |e2| over 4096 complete pairs an iteration in a 21-bit signed register, and steps channel 1's code down when the sum is positive and up when it is negative. It also sums |e1| + |e2| and holds the code when that sum is below 65536 (a mean distance of 8 LSB), so that the code does not wander while no signal is present. The step is decided in channel 1's cycle 8, and the code, the delay lines and lms_code all change at the start of cycle 9.
+
+Every comparator decision must reach comp within 1.0 ns of its strobe, the decision budget held by the project row comparator_decision_budget. flow/run.sh reads it from signoff/invar_twin.toml for the constraints, the calibration testbench for the model's decision window, and a pytest test checks that the converter testbench captures each decision at the same time.
 
 ## Run times
 

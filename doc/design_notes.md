@@ -234,12 +234,30 @@ Each attempt of the flow testbench (flow/run.sh, routed, OpenSTA at one corner a
 | 5 | sign of the difference in place of the comparators | 0 | -0.554 | 0.210 | 0.039 | 0.060 | 1.173 to 1.489 | 0.384 to 0.461 | -0.554 | -0.548 |
 | 6 | steps without reset | 0 | -0.511 | 0.117 | 0.026 | 0.048 | 1.171 to 1.529 | 0.387 to 0.474 | -0.511 | -0.423 |
 | 7 | steps loaded every cycle, without enable | 0 | -0.583 | 0.252 | 0.029 | 0.102 | 1.130 to 1.516 | 0.376 to 0.471 | -0.583 | -0.186 |
+| 8 | decision budget 1.0 ns from its row, eighth decision staged before dout, lms_code on its own register, comp driven by an inv_2 | 0 | -0.128 | 0.040 | 0.035 | 0.041 | 1.141 to 1.504 | 0.379 to 0.465 | -0.051 | -0.128 |
+| 9 | code steps chosen from registered neighbours, repair aimed 0.1 ns past zero | 0 | -0.992 | -0.005 | 0.049 | 0.037 | 1.142 to 1.455 | 0.373 to 0.451 | not read | -0.992 |
+| 10 | sums split at their step's width | 0 | -0.079 | -0.604 | 0.047 | -0.190 | 1.135 to 1.460 | 0.372 to 0.453 | not read | -0.079 |
+| 11 | no repair margin, or4, nor4, or3_1 and maj3_1 left out | 0 | -0.034 | 0.070 | 0.025 | 0.064 | 1.116 to 1.534 | 0.372 to 0.475 | 0.018 | above -0.034 |
+| 12 | port registers at twice the drive | 0 | 0.047 | 0.073 | 0.049 | 0.032 | 1.133 to 1.453 | 0.371 to 0.451 | 0.052 | above 0.047 |
+| 13 | lms_code's register kept whole (60 port registers again) | 0 | -0.035 | -0.013 | 0.039 | 0.035 | 1.162 to 1.492 | 0.379 to 0.461 | -0.035 | above -0.035 |
+| 14 | comp's input delay taken at the driving cell's input, hold repair 0.1 ns past zero | 0 | -0.040 | 0.187 | 0.042 | 0.087 | 1.158 to 1.482 | 0.377 to 0.458 | 0.307 | -0.040 |
+| 15 | step decided a cycle before the code and the lines load it | 0 | -0.327 | 0.264 | 0.023 | 0.097 | 1.156 to 1.533 | 0.378 to 0.477 | not read | -0.327 |
+| 16 | both differences registered, decoder kept whole, t_sd 1.470 ns at the slow corner, port registers at four times the drive | 0 | -0.881 | 0.221 | 0.014 | 0.100 | 1.268 to 1.569 | 0.404 to 0.486 | not read | -0.881 |
+| 17 | every maj3 left out, port registers at twice the drive | 0 | -0.069 | 0.077 | 0.023 | 0.085 | 1.190 to 1.536 | 0.388 to 0.477 | above -0.069 | -0.069 |
+| 18 | DAC selects on port registers of their own, the logic on a copy | 0 | -0.003 | 0.113 | 0.043 | 0.091 | 1.203 to 1.480 | 0.392 to 0.457 | -0.003 | above -0.003 |
+| 19 | synthesis mapped with the slow Liberty, ABC at 4.5 ns | 0 | 0.015 | 0.001 | 0.041 | 0.065 | 1.205 to 1.485 | 0.393 to 0.459 | above 0.015 | above 0.015 |
+| 20 | the kit's cells of strength 0 left out, port clock buffers clkbuf_16 | 0 | -0.063 | 0.217 | 0.038 | 0.033 | 1.196 to 1.485 | 0.393 to 0.462 | -0.063 | -0.019 |
+| 21 | port clock buffers clkbuf_8 again | 0 | -0.051 | 0.255 | 0.033 | 0.106 | 1.207 to 1.512 | 0.393 to 0.467 | -0.051 | above -0.051 |
+| 22 | DAC selects back on one register each | 0 | -0.014 | 0.145 | 0.030 | 0.077 | 1.177 to 1.514 | 0.385 to 0.470 | above -0.014 | above -0.014 |
+| 23 | as 22, mapped with the typical Liberty, ABC at 1.5 ns | 0 | -0.011 | 0.191 | 0.031 | 0.092 | 1.182 to 1.511 | 0.386 to 0.469 | above -0.011 | above -0.011 |
 
 In attempt 4 the worst path came from rst_n. Its hold delay at the slow corner (1.69 ns in one dlygate4sd3_1, against about 1.0 ns of clock latency at the other registers) ran into the reset logic of the estimator's steps, which is why the steps lost their reset.
 
 The last attempt is the flow as committed. Its port registers see 0.529 to 0.550 ns of clock latency at the slow corner and 0.184 to 0.193 ns at the fast corner, and the other registers up to 0.980 and 0.347 ns. Attempts 5 to 7 changed nothing at the port registers, and their port paths still moved by a few tens of picoseconds with the placement. lms_code, whose register also drives the delay decoder and the code's own update, read between -0.029 and 0.014 ns of slack at the slow corner, and -0.016 ns in attempt 7.
 
-**Comparator decisions still late at the slow corner.** After the attempts above, the paths from comp_ch1 and comp_ch2 still miss at the slow corner, so flow_setup_slow is out of reach with its best figure of -0.511 ns (attempt 6). The fast corner meets every row. The worst path is dout[0]. A falling decision reaches the pin at 6.16 ns, the a221o_1 that takes it into dout[0] needs 0.81 ns and the register's setup 0.35 ns, while the capturing edge reaches the register 0.48 ns after the clock (with the early derate), so the register would have to be clocked 0.58 ns later. Its clock-to-output would then miss instead, because dout[0] leaves only 0.085 ns. The up and dn registers miss by up to 0.28 ns. A rising decision takes 0.30 ns at the pin with its 16 loads, the o21ai 0.30 ns and the register's setup 0.37 ns. What is left to try is a last gate of two levels for dout[0] (nand2 into nand3, about 0.4 ns), which ABC maps to an a221o unless each level is a kept module of its own, and fewer loads on each comp pin.
+Attempts 8 to 17 are on the new interface budget. In attempt 8 the comparator paths were 0.05 ns short and the rest of the misses lay in the estimator, which each later attempt moved to another of its paths: the code step (8), the 21-bit balance adder mapped as maj3 ripple chains (9), the distance's subtractors and wide ORs of up to 1.6 ns (10, 15, 16) and the clock-to-output of port registers that also fed the logic (11, 13, 17). Attempt 9's repair margin also left hold unrepaired on rst_n in attempt 10. From attempt 14 the constraints take comp's input delay at the driving cell's input, because the comparator testbench times the decision at comp into 50 fF, which already holds the comparator's own output inverter, and OpenSTA adds the driving cell's delay again. The inv_2's delay into 50 fF (0.352 ns rising and 0.121 ns falling at the slow corner, 0.124 and 0.057 ns at the fast corner, OpenSTA on the kit's Liberty with nothing but the cell) is taken off. In attempts 18 to 21 the decision gate drove both the DAC select's port register and the logic's copy, and the weakest o21ai took up to 0.86 ns into the two, so the copies were dropped again. Six port clock groups in place of four left global routing congested. From attempt 22 the only misses are the clock-to-output of the dn registers, which drive their pin, the next decision's gate and the word, by at most 0.014 ns.
+
+**Comparator decisions still late at the slow corner.** After the attempts above, the paths from comp_ch1 and comp_ch2 still miss at the slow corner, so flow_setup_slow is out of reach with its best figure of -0.511 ns (attempt 6). The fast corner meets every row. The worst path is dout[0]. A falling decision reaches the pin at 6.16 ns, the a221o_1 that takes it into dout[0] needs 0.81 ns and the register's setup 0.35 ns, while the capturing edge reaches the register 0.48 ns after the clock (with the early derate), so the register would have to be clocked 0.58 ns later. Its clock-to-output would then miss instead, because dout[0] leaves only 0.085 ns. The up and dn registers miss by up to 0.28 ns. A rising decision takes 0.30 ns at the pin with its 16 loads, the o21ai 0.30 ns and the register's setup 0.37 ns. What is left to try is a last gate of two levels for dout[0] (nand2 into nand3, about 0.4 ns), which ABC maps to an a221o unless each level is a kept module of its own, and fewer loads on each comp pin. These attempts held the comparator to the specification's 1.5 ns. The cause was in the project's own budget, and attempts 8 onwards replace this conclusion.
 
 ## Measurement scripts
 
