@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The controller's constraints gave the comparator the whole 1.5 ns of the specification's decision row, so a decision was due 6.03 ns after the edge at the slow corner and flow_setup_slow failed by construction. The eighth decision also passed a gate into the dout register in the cycle it arrived.
      - One interface budget a corner. The project row comparator_decision_budget holds the decision at comp to 1.0 ns at every corner, and the flow, the model and the converter testbench take that number from the row. The eighth decision is staged in an internal register and reaches dout a cycle later, the skew loop reads the stage, and lms_code has a port register of its own. The estimator's sums and its code step were split so that no path depends on a long carry.
-     - Flow testbench (flow_setup_slow and the other flow rows) and comparator_decision_budget at every corner. The attempts on the new budget are in the design notes.
+     - Flow testbench (flow_setup_slow and the other flow rows) and comparator_decision_budget at every corner. In the clean-clone CI run of 1d5f3ce the comparator paths keep about 0.2 ns at the slow corner and flow_setup_slow misses by 0.014 ns on the clock-to-output of the dn registers, open after twenty attempts on the new budget (design notes). Every other flow row is met.
    * - F2
      - moderate
      - The comparator's decision was timed on outn for the negative input and into 12 fF, while the controller reads only outp (comp) with about 16 gate inputs on it, and the constraints drove comp from a buf_4.
@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The clean-clone CI run took 235 CPU-minutes, too much for a 2-core machine.
      - The clock-skew testbench samples each channel in a short frame of its own (12.6 against 17.9 CPU-minutes for ten samples, each sample within 0.19 ps), and the sampler testbench takes a 20 ps largest step (0.87 against 2.7 CPU-minutes a corner, 0.1 mV and 0.1 MHz apart at tt). Looser tolerances in the calibration sweep moved its delays by up to 1.6 ps and were left out.
-     - The README's run section.
+     - The README's run section. The clean-clone CI run of 1d5f3ce took 245 CPU-minutes and 2,529 s, so the budget is still open.
    * - F7
      - minor
      - The datasheet copied the sign-off status, which reads "on the schematic" for the model's rows, and the README and the open items disagreed on an attempt count.
@@ -156,5 +156,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - moderate
      - function_corners was met with no margin (4 LSB at ff_cold) from a gain error of up to 3.4% against the 2.5% top-plate budget.
      - The comparator's input pair has half its area (offset sigma 2.68 mV against the 3 mV row) with smaller neutralising devices, so the top-plate share is 2.11 to 2.46% over the corners. The sampler's bandwidth at ss_hot is 179.6 MHz.
-     - Comparator testbench (top_share_rising_pct and top_share_falling_pct) and converter testbench at every corner (function_corners, gain error printed a channel).
+     - Comparator testbench (top_share_rising_pct and top_share_falling_pct) and converter testbench at every corner (function_corners, gain error printed a channel). In the clean-clone CI run of 1d5f3ce the gain error is 1.2 to 1.8% a channel and the raw code error 2 LSB at every corner.
 

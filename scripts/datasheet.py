@@ -100,7 +100,10 @@ def worst(values, row, highest=True):
 
 
 def row_sources(configs):
-    """{row: source} for every [[spec]] row of the configurations and the files they include."""
+    """{row: source} for every [[spec]] row of the configurations and the files they include.
+
+    A run's table names a row by its about text where it has one, so both keys are given.
+    """
     sources = {}
     for path in configs:
         pending = [path]
@@ -119,6 +122,8 @@ def row_sources(configs):
                     raise DatasheetError(f"{name}: row {row.get('name')} comes from testbench {bench!r}, "
                                          "which has no source")
                 sources[row["name"]] = SOURCES[bench]
+                if "about" in row:
+                    sources[row["about"]] = SOURCES[bench]
     return sources
 
 

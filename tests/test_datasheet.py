@@ -124,6 +124,15 @@ def test_every_row_of_the_project_has_a_source():
     assert sources["core_sampler_bandwidth"] == "extracted clock core"
 
 
+def test_row_named_by_its_about_text(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[[spec]]\nname = "offset_row"\nfigure = "offset.offset_mv"\nmax = 3\nabout = "offset sigma"\n'
+                    '[[spec]]\nname = "flow_row"\nfigure = "flow.setup_slack_slow_ns"\nmin = 0\n')
+    sources = datasheet.row_sources([str(path)])
+    assert sources["offset sigma"] == sources["offset_row"] == datasheet.SOURCES["offset"]
+    assert sources["flow_row"] == datasheet.SOURCES["flow"]
+
+
 def test_row_of_an_unknown_testbench_fails(tmp_path):
     path = tmp_path / "config.toml"
     path.write_text('[[spec]]\nname = "mystery"\nfigure = "nobench.figure"\nmax = 1\n')

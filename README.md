@@ -16,44 +16,45 @@ The converter calibrates its own timing skew in the background with no reference
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (signoff 1.6c, commit 9187531, 2026-12-21). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, the DAC and the comparator from their schematics, and the calibration rows come from the real-number model with the controller's RTL, built from block runs at the same corner. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons. doc/datasheet.md gives the same run's figures at each corner, with its curves.
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (signoff 1.6c, commit 1d5f3ce, 2026-12-21). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, the DAC and the comparator from their schematics, and the calibration rows come from the real-number model with the controller's RTL, built from block runs at the same corner. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons. doc/datasheet.md gives the same run's figures at each corner, with its curves and the source of each row.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| comparator_decision | at most 1.5 ns | 0.537 ns | ss_hot | met |
-| comparator_offset_sigma | at most 3 mV | 1.99 mV | tt, sigma of 30 samples | met |
+| comparator_decision | at most 1.5 ns | 0.729 ns | ss_hot | met |
+| comparator_decision_budget (project row) | at most 1.0 ns | 0.729 ns | ss_hot | met |
+| comparator_offset_sigma | at most 3 mV | 2.27 mV | tt, sigma of 30 samples | met |
 | delay_monotonic | at least 0 ps | 1.869 ps | ff_cold | met |
 | delay_max_step | at most 5 ps | 3.947 ps | ss_cold | met |
 | delay_range | at least 200 ps | 275.2 ps | ff_cold | met |
-| sampler_bandwidth | at least 160 MHz | 177.6 MHz | ss_hot | met |
-| residual_skew_late | at most 8 ps | 1.88 ps | ss_hot | met (model) |
-| residual_skew_early | at most 8 ps | 1.98 ps | ss_cold | met (model) |
-| sndr | at least 43 dB | 45.01 dB | ff_hot | met (model) |
+| sampler_bandwidth | at least 160 MHz | 179.6 MHz | ss_hot | met |
+| residual_skew_late | at most 8 ps | 2.08 ps | ss_hot | met (model) |
+| residual_skew_early | at most 8 ps | 1.87 ps | ss_cold | met (model) |
+| sndr | at least 43 dB | 45.00 dB | ff_hot | met (model) |
 | model_delay_agreement | at most 3 ps | 0.88 ps | ss_hot | met |
-| power | at most 1.5 mW | 0.541 mW | tt | met |
-| function_typical | at most 1.25 LSB | 0.426 LSB | tt | met |
-| function_corners | at most 4 LSB | 4 LSB | ff_cold | met, no margin |
-| logic_bench, logic_bench_checks | 0 failures, at least 1000 checks | 0 failures of 108,837,352 checks | once | met |
+| power | at most 1.5 mW | 0.888 mW | tt | met |
+| function_typical | at most 1.25 LSB | 0.283 LSB | tt | met |
+| function_corners | at most 4 LSB | 2 LSB | every corner | met |
+| logic_bench, logic_bench_checks | 0 failures, at least 1000 checks | 0 failures of 108,837,397 checks | once | met |
 | logic_reset | 0 | 0 | once, Icarus | met |
 | flow_route | 0 | 0 | once | met |
-| flow_setup_slow | at least 0 ns | -0.583 ns | ss_n40C_1v60 | missed, open, out of reach after seven attempts |
-| flow_hold_slow | at least 0 ns | 0.252 ns | ss_n40C_1v60 | met |
-| flow_setup_fast | at least 0 ns | 0.029 ns | ff_n40C_1v95 | met |
-| flow_hold_fast | at least 0 ns | 0.102 ns | ff_n40C_1v95 | met |
-| sndr_stretch | at least 46 dB | 45.01 dB | ff_hot | missed (stretch, gates nothing) |
-| residual_skew_late_stretch, residual_skew_early_stretch | at most 4 ps | 1.88 and 1.98 ps | ss_hot, ss_cold | met (stretch) |
-| function_linearity_corners | at most 1.25 LSB | 0.702 LSB | ss_cold | met |
-| clock_skew_mismatch | at most 80 ps | 31.6 ps | tt, 3 sigma of 10 samples | met |
-| bootstrap_stress | at most 0 mV | 60.7 mV | ss_cold | missed, open, out of reach after three attempts |
-| core_sampler_bandwidth (clock core) | at least 160 MHz | 176.1 MHz | ss_hot, whole core extracted | met |
+| flow_setup_slow | at least 0 ns | -0.014 ns | ss_n40C_1v60 | missed, open |
+| flow_hold_slow | at least 0 ns | 0.145 ns | ss_n40C_1v60 | met |
+| flow_setup_fast | at least 0 ns | 0.030 ns | ff_n40C_1v95 | met |
+| flow_hold_fast | at least 0 ns | 0.077 ns | ff_n40C_1v95 | met |
+| sndr_stretch | at least 46 dB | 45.00 dB | ff_hot | missed (stretch, gates nothing) |
+| residual_skew_late_stretch, residual_skew_early_stretch | at most 4 ps | 2.08 and 1.87 ps | ss_hot, ss_cold | met (stretch) |
+| function_linearity_corners | at most 1.25 LSB | 0.438 LSB | ss_cold | met |
+| clock_skew_mismatch | at most 80 ps | 24.7 ps | tt, 3 sigma of 10 samples | met |
+| bootstrap_stress | at most 0 mV | 37.4 mV | ff_cold | missed, open |
+| core_sampler_bandwidth (clock core) | at least 160 MHz | 178.8 MHz | ss_hot, whole core extracted | met |
 
-The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF OPEN, with every failing row in signoff/pending. Its four planted faults were each caught: the bootstrap capacitor drawn short (sampler_bandwidth), the MSB drivers left at the unit size (sndr, through the model), the latch tail drawn ten times long (comparator_decision) and dout_valid left out of reset (logic_reset).
+The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF OPEN, with its two failing rows in signoff/pending.
 
-The converter gives 8 strobes a conversion on both channels at every corner. Its sampling edge comes 0.88 ns (ff_cold) to 1.85 ns (ss_cold) after clk at code 64 on the extracted delay line and clock buffer. The gain error is 2.0% to 3.4% a channel, largest at the ff corners, where the top-plate parasitic is largest against the cap-low array, and that gain is what brings the raw code error to 4 LSB at the ends of the staircase. The fitted error is 0.43 to 0.70 LSB at every corner, including the levels decided right after the 64 LSB step. The filtered references move by at most 19 mV (vrefp) and 59 mV (vrefn) over the run.
+The converter gives 8 strobes a conversion on both channels at every corner. The gain error is 1.2% to 1.8% a channel, within the 2.5% top-plate budget, and the raw code error is 2 LSB at every corner. The comparator's top-plate share is 2.1% to 2.5% of the array (comparator testbench). The filtered references move by at most 19 mV (vrefp) and 59 mV (vrefn) over the run. The strobe delay's device loads raised the power from 0.54 to 0.89 mW at tt (design notes).
 
-The bootstrap_stress row asks that no device of the switch see more than vdd across its gate or channel at any instant. It reads 38 to 61 mV over vdd, as transients of tens of picoseconds, and three attempts are recorded against it in signoff/pending and the design notes. flow_setup_slow misses on the comparator decisions, which the interface brings 6.03 ns after the clock edge at the slow corner (Controller flow, below).
+bootstrap_stress holds each MOS's gate-to-source, gate-to-drain and drain-to-source voltage of the switch and its bootstrap to vdd. It reads 31 to 37 mV over vdd, as transients of tens of picoseconds where an edge couples into a node held through finite on-resistance, and three further attempts are recorded against it in signoff/pending and the design notes. flow_setup_slow misses by 0.014 ns on the clock-to-output of the dn registers at the slow corner (Controller flow, below).
 
-`make corners` was run once in a working tree, not a fresh clone, on 2026-12-20, before the clock buffer was extracted and the delay line's unit capacitor was shortened. It gave that day's CI figures at every corner. Over ten fixed-seed mismatch samples at tt, the delay sweep on the present extracted line (`signoff sim benches/corners.toml delay_line --corner tt`, run l7-2, 2026-12-20) gives a smallest step of 0.694 ps and a largest of 3.899 ps. The crossed corners are in doc/crossed_corners.md.
+`make corners` was run once in a working tree, not a fresh clone, on 2026-12-20, before the clock buffer was extracted and the delay line's unit capacitor was shortened, and has not been run since. Over ten fixed-seed mismatch samples at tt, the delay sweep on the present extracted line (`signoff sim benches/corners.toml delay_line --corner tt`, run l7-2, 2026-12-20) gives a smallest step of 0.694 ps and a largest of 3.899 ps. The crossed corners are in doc/crossed_corners.md.
 
 ## Sign-off
 
@@ -89,7 +90,7 @@ vrefp (1.3 V) and vrefn (0.5 V) must each come in on a pad from an off-chip sour
 
 ## Drawn clock core
 
-The clock core holds both channels' delay lines, clock buffers and bootstrapped switches, mirrored about the axis between the channels, with the clock entering on the axis. Each leaf is its own Magic cell drawn by a Tcl script in layout/ from the PDK's device generators. The delay line's 128 unit loads lie in four rows of 32 in one orientation, with a dummy unit at each row end, and each bootstrap capacitor sits beside its switch. The clock buffer is one row of shared-diffusion strips, 28.5 um by 15.8 um, with its nets on metal1 tracks between the nfets and the pfets.
+The clock core holds both channels' delay lines, clock buffers and bootstrapped switches, mirrored about the axis between the channels, with the clock entering on the axis. Each leaf is its own Magic cell drawn by a Tcl script in layout/ from the PDK's device generators. The delay line's 128 unit loads lie in four rows of 32 in one orientation, with a dummy unit at each row end, and each bootstrap capacitor sits beside its switch. The clock buffer is one row of shared-diffusion strips, 35.75 um by 15.8 um, with its nets on metal1 tracks between the nfets and the pfets, and the MIM load of its strobe delay above the devices.
 
 ![Drawn clock core](doc/clock_core.png)
 
@@ -124,16 +125,17 @@ The calibration testbench (scripts/calibration.py, with the delay-line testbench
 |---|---|---|---|---|
 | segment delays | 128-code sweep of the extracted delay line, least-squares fit | 40.2 to 42.0 ps | 52.5 to 53.9 ps | 34.3 to 36.0 ps |
 | bit delays (1, 2, 4, 8 units) | the same fit | 2.52, 5.08, 10.15, 20.75 ps | 3.31, 6.66, 13.23, 27.06 ps | 2.13, 4.39, 8.74, 17.78 ps |
-| sampler bandwidth | extracted switch and clock buffer tracking into the DAC, one 20 mV step | 310.6 MHz | 209.0 MHz | 381.5 MHz |
-| settle_tau_s | DAC and preamplifier after a 64 LSB move, driven at t_logic and t_edge | 0.470 ns | 0.483 ns | 0.440 ns |
-| t_sd, settle and decision windows | strobe delay of the extracted clock buffer | 0.894, 3.069, 2.131 ns | 1.408, 2.833, 1.617 ns | 0.680, 3.105, 2.345 ns |
-| decision time at 1 mV, regeneration tau | comparator decisions at 1 mV and 10 uV | 0.352 ns, 22.5 ps | 0.476 ns, 116.2 ps | 0.295 ns, 11.8 ps |
-| comparator noise | .noise of the preamplifier over its gain, an estimate that leaves out the latch | 0.221 mV | 0.180 mV | 0.263 mV |
-| kT/C noise | array capacitance from an AC run and the corner's temperature | 0.051 mV | 0.041 mV | 0.062 mV |
+| sampler bandwidth | extracted switch and clock buffer tracking into the DAC, one 20 mV step | 315.4 MHz | 213.2 MHz | 388.9 MHz |
+| settle_tau_s | DAC and preamplifier after a 64 LSB move, driven at t_logic and t_edge | 0.464 ns | 0.495 ns | 0.431 ns |
+| t_sd and settling window | strobe delay of the extracted clock buffer | 0.892, 3.067 ns | 1.469, 2.894 ns | 0.673, 3.098 ns |
+| decision window | the comparator_decision_budget row | 1.0 ns | 1.0 ns | 1.0 ns |
+| decision time at 1 mV, regeneration tau | comparator decisions at comp into 50 fF at 1 mV and 10 uV, worse edge | 0.495 ns, 22.4 ps | 0.684 ns, 127.1 ps | 0.409 ns, 11.7 ps |
+| comparator noise | .noise of the preamplifier over its gain, an estimate that leaves out the latch | 0.308 mV | 0.250 mV | 0.365 mV |
+| kT/C noise | array capacitance from an AC run and the corner's temperature | 0.052 mV | 0.042 mV | 0.062 mV |
 
-These figures come from `signoff sim signoff/invar_twin.toml calibration` at each corner on 2026-12-20 (delay line, switch and clock buffer extracted, DAC and comparator schematic). The model's delay curve agrees with the transistors' within 0.58 to 0.88 ps at every corner, and the residual skew is 1.0 to 1.9 ps from either sign with an SNDR of 45.0 to 45.1 dB (model).
+The segment and bit delays come from `signoff sim signoff/invar_twin.toml calibration` at each corner on 2026-12-20, and the delay line has not changed since. The other figures come from the calibration testbench of the clean-clone CI run of 1d5f3ce (delay line, switch and clock buffer extracted, DAC and comparator schematic). In that run the model's delay curve agrees with the transistors' within 0.58 to 0.88 ps at every corner, and the residual skew is 1.2 to 2.1 ps from either sign with an SNDR of 45.0 to 45.1 dB (model).
 
-A tone locked at exactly 15.1 MHz gives each channel only 160 phases. `make cal F=15.1e6 PHASES=16` runs it from +80 ps over 16 start phases within one 2.25 degree step on the tt parameters, and gave residuals of 5.9 to 19.6 ps (worst at 0.5625 degrees) and an SNDR of 44.8 to 45.4 dB (model, 2026-12-20). The same sweep on the coherent bin gave at most 1.33 ps. The locked tone is shown, not held to a row.
+A tone locked at exactly 15.1 MHz gives each channel only 160 phases. `make cal F=15.1e6 PHASES=16` runs it from +80 ps over 16 start phases within one 2.25 degree step on the tt parameters, and gave a worst residual of 22.2 ps with an SNDR of at least 44.81 dB on the parameters of the clean-clone CI run of 1d5f3ce (model, `make datasheet`, 2026-12-21), and 5.9 to 19.6 ps on the parameters of 2026-12-20. The same sweep on the coherent bin gave at most 1.33 ps. The locked tone is shown, not held to a row.
 
 ## Controller flow
 
@@ -177,19 +179,19 @@ Every comparator decision must reach comp within 1.0 ns of its strobe, the decis
 
 ## Run times
 
-Each testbench was timed on 2026-12-20 as one `signoff sim` a testbench, one ngspice run a core, with the delay line, the switch and the clock buffer extracted. Other runs shared the 8-core machine, so the times are CPU times and may read high by a few tens of percent.
+Each testbench was timed on 2026-12-21 as one `signoff sim` a testbench at tt, with the delay line, the switch and the clock buffer extracted, while other runs kept six to nine of the machine's 8 cores busy. The times are CPU times of the whole command, and they read higher than on an idle machine (the delay sweep took 4.7 CPU-minutes idle on 2026-12-20 and 7.2 here).
 
-| Testbench | CPU time at tt | Note |
-|---|---|---|
-| comparator | 1.6 min | mean of tt and ss_hot; two trim runs and the decision run, each with the real DAC |
-| offset | 7.8 min | 30 fixed-seed samples, about 16 s a sample |
-| sampler | 2.7 min | measured at ss_cold, ss_hot and ff_hot |
-| clock_skew | 19.1 min | 10 fixed-seed samples, about 1.9 min a sample |
-| delay_line | 4.7 min | all 128 codes, reltol 1e-4, 1 ns largest step |
-| converter | 10.7 min | both channels and the controller over 460 ns, six samples a channel |
-| core_sampler (clock core) | 3.9 min | both channels through the whole extracted core |
-| calibration | 5.2 min | block runs at the corner (delay sweep 3.4 min) and two model runs of 4 to 5 s |
-| logic | 0.5 min | logic testbench (about 25 s of it the Verilator build) and the reset test, once |
-| flow | 11.8 min, 7.5 min of wall time | the controller's OpenROAD flow and its timing at two corners, once |
+| Testbench | CPU time at tt | Run | Note |
+|---|---|---|---|
+| comparator | 2.0 min | t_comparator | two trim runs and the decision run, each with the real DAC and switch |
+| offset | 9.6 min | off_m | 30 fixed-seed samples, three at a time |
+| sampler | 0.8 min | t_sampler | 20 ps largest step |
+| clock_skew | 12.6 min | skew_new2 | 10 fixed-seed samples, each channel sampling in its own short frame |
+| delay_line | 7.2 min | t_dl | all 128 codes, reltol 1e-4, 1 ns largest step |
+| converter | 13.5 min | t_conv | both channels and the controller over 460 ns, six samples a channel |
+| core_sampler (clock core) | 4.1 min | t_core | both channels through the whole extracted core |
+| calibration | 7.6 min | t_cal2 | block runs at the corner and two model runs |
+| logic | 0.5 min | | logic testbench and the reset test, once |
+| flow | 13.9 min, 10.2 min of wall time | attempt 22 | the controller's OpenROAD flow and its timing at two corners, once |
 
-The whole CI run on a clean clone of 9187531 (build, `make layout`, tests, and `signoff run` on both configurations side by side at all five corners, with the planted faults) took 2,339 s of wall time on 8 cores and 235 CPU-minutes in all, measured with `time` around `.ci/run` with an empty HOME on 2026-12-21. Of those, about 12 CPU-minutes are the controller's flow and about 4 the builds and tests, so the simulations took about 219 CPU-minutes, against 200, and the run took 39 minutes against the 30 aimed at. The two runs before the calibration, logic and flow testbenches took 170 and 193 CPU-minutes and 1,755 and 1,987 s (commits e0f23be and 88ecb33). The calibration testbench and its planted fault add about 50 CPU-minutes over the ten corner runs. The design notes give the figures before and after each change that brought the earlier run within its budget.
+The whole CI run on a clean clone of 1d5f3ce (build, `make layout`, tests, and `signoff run` on both configurations side by side at all five corners, with the planted faults) took 2,529 s of wall time on 8 cores and 245 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run` with an empty HOME on 2026-12-21. About 14 CPU-minutes are the controller's flow and about 5 the builds and tests, so the simulations took about 226 CPU-minutes, against 200, and the run took 42 minutes against the 30 aimed at. The converter configuration spent 1,591 s on its specification rows and 779 s on its planted faults. The budget is open in signoff/pending. On a 2-core machine this run would take about two hours, which is CI's whole limit. The run before this one took 235 CPU-minutes and 2,339 s (commit 9187531), and the design notes give the figures before and after each change made to cut it.

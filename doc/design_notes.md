@@ -92,6 +92,8 @@ What the schematic still misses is mostly the wiring of the short nodes between 
 
 The largest step at every corner is one where b3 turns on, and at sf_cold those steps average 0.37 ps above the mean step, while the steps where a segment turns on are the smallest. The capacitor cannot shrink further, so more margin at sf_cold would have to come from that mismatch between the b3 units and the segments.
 
+**Strobe delay loads raised the power.** With the strobe delay set by device loads, the converter testbench at tt reads 0.888 mW against 0.541 mW before (run t_conv, 2026-12-21, leaves extracted). The loads on sd1 and sd2 come to about 310 fF a buffer by hand (30.4 um2 of MOS gate on sd1, 18.8 um2 and a 31 um2 MIM on sd2, the MOS gates counted at about 60% of their oxide capacitance over the swing). They charge once a clock cycle, which is about 0.16 mW a buffer at 1.8 V and 160 MHz, so about 0.32 mW of the 0.35 mW rise. The power row (1.5 mW) still holds. A smaller share of MOS load and more MIM, or a longer chain of small long-channel stages, would save most of it, and was not tried.
+
 ## Comparator
 
 **Decisions of the wrong sign.** The first-stage tail of the double-tail latch (4/0.15) emptied both integration nodes before the inverted strobe had enabled the second stage, so coupling from those nodes, not the input, decided. A weaker and longer first-stage tail (1/0.5) and a wider strobe-inverter NMOS fixed it.
@@ -250,12 +252,16 @@ Each attempt of the flow testbench (flow/run.sh, routed, OpenSTA at one corner a
 | 21 | port clock buffers clkbuf_8 again | 0 | -0.051 | 0.255 | 0.033 | 0.106 | 1.207 to 1.512 | 0.393 to 0.467 | -0.051 | above -0.051 |
 | 22 | DAC selects back on one register each | 0 | -0.014 | 0.145 | 0.030 | 0.077 | 1.177 to 1.514 | 0.385 to 0.470 | above -0.014 | above -0.014 |
 | 23 | as 22, mapped with the typical Liberty, ABC at 1.5 ns | 0 | -0.011 | 0.191 | 0.031 | 0.092 | 1.182 to 1.511 | 0.386 to 0.469 | above -0.011 | above -0.011 |
+| 24 | as 22, repair aimed 0.05 ns past zero | 0 | -0.102 | 0.227 | 0.027 | 0.098 | 1.182 to 1.522 | 0.386 to 0.473 | -0.102 | -0.002 |
+| 25 | as 23, repair aimed 0.05 ns past zero | 0 | -0.027 | 0.204 | 0.030 | 0.100 | 1.187 to 1.516 | 0.387 to 0.470 | not read | not read |
+| 26 | as 22, port clock buffers clkbuf_16 | 0 | -0.050 | 0.205 | 0.015 | 0.095 | 1.202 to 1.550 | 0.395 to 0.485 | above -0.029 | above -0.029 |
+| 27 | as 23, port clock buffers clkbuf_16 | 0 | -0.019 | 0.242 | 0.025 | 0.099 | 1.192 to 1.518 | 0.392 to 0.475 | not read | not read |
 
 In attempt 4 the worst path came from rst_n. Its hold delay at the slow corner (1.69 ns in one dlygate4sd3_1, against about 1.0 ns of clock latency at the other registers) ran into the reset logic of the estimator's steps, which is why the steps lost their reset.
 
 The last attempt is the flow as committed. Its port registers see 0.529 to 0.550 ns of clock latency at the slow corner and 0.184 to 0.193 ns at the fast corner, and the other registers up to 0.980 and 0.347 ns. Attempts 5 to 7 changed nothing at the port registers, and their port paths still moved by a few tens of picoseconds with the placement. lms_code, whose register also drives the delay decoder and the code's own update, read between -0.029 and 0.014 ns of slack at the slow corner, and -0.016 ns in attempt 7.
 
-Attempts 8 to 17 are on the new interface budget. In attempt 8 the comparator paths were 0.05 ns short and the rest of the misses lay in the estimator, which each later attempt moved to another of its paths: the code step (8), the 21-bit balance adder mapped as maj3 ripple chains (9), the distance's subtractors and wide ORs of up to 1.6 ns (10, 15, 16) and the clock-to-output of port registers that also fed the logic (11, 13, 17). Attempt 9's repair margin also left hold unrepaired on rst_n in attempt 10. From attempt 14 the constraints take comp's input delay at the driving cell's input, because the comparator testbench times the decision at comp into 50 fF, which already holds the comparator's own output inverter, and OpenSTA adds the driving cell's delay again. The inv_2's delay into 50 fF (0.352 ns rising and 0.121 ns falling at the slow corner, 0.124 and 0.057 ns at the fast corner, OpenSTA on the kit's Liberty with nothing but the cell) is taken off. In attempts 18 to 21 the decision gate drove both the DAC select's port register and the logic's copy, and the weakest o21ai took up to 0.86 ns into the two, so the copies were dropped again. Six port clock groups in place of four left global routing congested. From attempt 22 the only misses are the clock-to-output of the dn registers, which drive their pin, the next decision's gate and the word, by at most 0.014 ns.
+Attempts 8 to 17 are on the new interface budget. In attempt 8 the comparator paths were 0.05 ns short and the rest of the misses lay in the estimator, which each later attempt moved to another of its paths: the code step (8), the 21-bit balance adder mapped as maj3 ripple chains (9), the distance's subtractors and wide ORs of up to 1.6 ns (10, 15, 16) and the clock-to-output of port registers that also fed the logic (11, 13, 17). Attempt 9's repair margin also left hold unrepaired on rst_n in attempt 10. From attempt 14 the constraints take comp's input delay at the driving cell's input, because the comparator testbench times the decision at comp into 50 fF, which already holds the comparator's own output inverter, and OpenSTA adds the driving cell's delay again. The inv_2's delay into 50 fF (0.352 ns rising and 0.121 ns falling at the slow corner, 0.124 and 0.057 ns at the fast corner, OpenSTA on the kit's Liberty with nothing but the cell) is taken off. In attempts 18 to 21 the decision gate drove both the DAC select's port register and the logic's copy, and the weakest o21ai took up to 0.86 ns into the two, so the copies were dropped again. Six port clock groups in place of four left global routing congested. From attempt 22 the misses are the clock-to-output of the dn registers, which drive their pin, the next decision's gate and the word, by 0.011 to 0.029 ns, and neither a repair margin nor stronger port clock buffers (attempts 24 to 27) brought them within t_logic. The committed flow is attempt 22.
 
 **Comparator decisions still late at the slow corner.** After the attempts above, the paths from comp_ch1 and comp_ch2 still miss at the slow corner, so flow_setup_slow is out of reach with its best figure of -0.511 ns (attempt 6). The fast corner meets every row. The worst path is dout[0]. A falling decision reaches the pin at 6.16 ns, the a221o_1 that takes it into dout[0] needs 0.81 ns and the register's setup 0.35 ns, while the capturing edge reaches the register 0.48 ns after the clock (with the early derate), so the register would have to be clocked 0.58 ns later. Its clock-to-output would then miss instead, because dout[0] leaves only 0.085 ns. The up and dn registers miss by up to 0.28 ns. A rising decision takes 0.30 ns at the pin with its 16 loads, the o21ai 0.30 ns and the register's setup 0.37 ns. What is left to try is a last gate of two levels for dout[0] (nand2 into nand3, about 0.4 ns), which ABC maps to an a221o unless each level is a kept module of its own, and fewer loads on each comp pin. These attempts held the comparator to the specification's 1.5 ns. The cause was in the project's own budget, and attempts 8 onwards replace this conclusion.
 
