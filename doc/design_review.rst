@@ -145,7 +145,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F6
      - serious
      - The clean-clone CI run took 235 CPU-minutes, too much for a 2-core machine.
-     - The clock-skew testbench samples each channel in a short frame of its own (12.6 against 17.9 CPU-minutes for ten samples, each sample within 0.19 ps), and the sampler testbench takes a 20 ps largest step (0.87 against 2.7 CPU-minutes a corner, 0.1 mV and 0.1 MHz apart at tt). Looser tolerances in the calibration sweep moved its delays by up to 1.6 ps and were left out.
+     - The clock-skew testbench samples each channel in a short frame of its own (12.6 against 17.9 CPU-minutes for ten samples, each sample within 0.19 ps, runs skew_new2 and skew_old), and the sampler testbench takes a 20 ps largest step (0.87 against 2.7 CPU-minutes a corner, runs samp_all and samp_tt5, and 0.1 mV and 0.1 MHz apart at tt against a 5 ps step). Looser tolerances in the calibration sweep moved its delays by up to 1.6 ps and were left out.
      - The README's run section. The clean-clone CI run of 1d5f3ce took 245 CPU-minutes and 2,529 s, so the budget is still open.
    * - F7
      - minor

@@ -277,11 +277,15 @@ Attempts 8 to 17 are on the new interface budget. In attempt 8 the comparator pa
 
 **Retiming flop started in track.** The slave latch of the clock buffer's retiming flop has two operating points. With no initial condition the operating point had track high at tt, and a node set on the flop's output did not hold at ff_cold, so the switch tracked from time zero. The sampler testbench sets the latch's slaveb node to ground as an initial condition.
 
+**Datasheet rows keyed by the wrong name.** The datasheet's source column first looked each row up by its name, but a run's table names a row by its about text where it has one, so every such row would have stopped `make datasheet`. The lookup now takes both, with a test of a row named by its about text.
+
 ## Calibration testbench
 
 **Settling read against the next strobe.** The first settling deck compared the preamplifier output at the first strobe after the MSB move with its value at the next strobe. The decision at the first strobe kicks about 0.45 mV (differential) back onto the floating top plates, so the top plates read 0.80 mV apart at the two strobes at tt, while the move itself had left 0.35 mV. A second copy whose MSB moved at 0.5 ns, strobed by its own clock buffer, now gives the reference at the same strobe. Both copies decide the same way at every strobe, and their top plates agree within 0.2 uV by the end of the run (calibration testbench at tt, schematic DAC and comparator, extracted clock buffer).
 
 **Calibration testbench over its CPU aim.** With a 10 ps largest step, the decision and settling decks took 19.4 and 56.8 CPU seconds at tt, and the block runs 4.8 CPU minutes in all, against an aim of 4.5 for the whole testbench. At 20 ps they take 13.5 and 31.5 s. t_sd moved by 5 ps, the decision times by at most 2.5 ps, the preamplifier's settling error by 0.5% and the tracking bandwidth by 0.1 MHz. An earlier decision deck also decided -1 mV and 0.1 mV, but the schematic comparator gives -1 mV exactly the time of +1 mV, and two inputs fix the regeneration time constant, so those copies were dropped.
+
+**Track started high in the settling deck.** Once the track buffer was resized, the calibration testbench stopped at tt with "track does not rise from low during the run" (run t_cal, 2026-12-21). The settling deck starts with clk high, which makes the retiming flop's slave latch transparent to its master, so the initial condition on the slave alone did not hold and trk began at 1.8 V. The deck now also sets the master off at the operating point, and the testbench passed at tt and ss_cold (runs t_cal2 and cal_ssc) and at every corner in CI.
 
 ## Layout
 
@@ -332,6 +336,8 @@ The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one 
 **Noise-alone case that could not fail.** The logic testbench first held the code through noise alone with the comparator offsets of the calibration runs (+2.12 and -2.12 mV) against 0.5 mV of noise. Every word of a quiet input was then 128 on channel 1 and 127 on channel 2, the estimator's balance was exactly zero, and a controller with the activity floor removed still passed. The quiet iterations now run with no offset, so that noise alone flips the words on the mid-scale threshold. The testbench counts the quiet iterations whose balance is not zero and fails when fewer than half are, and the controller without its floor then fails 93 checks.
 
 **Whole CI run over its budget with the calibration testbench.** With the calibration, logic and flow testbenches in place, one `.ci/run` on a clean clone of 9187531 took 2,339 s on 8 cores and 235 CPU-minutes (`time` around `.ci/run`, 2026-12-21), against 30 minutes and 200 CPU-minutes. The specification rows took 1,564 s and the planted faults 650 s of it. The calibration testbench costs about 5 CPU-minutes a corner, 3.4 of them its 128-code sweep, and the planted fault msb_driver_unit_size reruns it at all five corners, so together they add about 50 CPU-minutes, and the flow about 12. The budget is open in signoff/pending. The sweep could share the delay-line testbench's run only if benches shared results, which signoff does not allow, so what is left to cut lies in the sweeps' tolerances, the clock-skew testbench (19 CPU-minutes) and the choice of the benches that the faults rerun.
+
+**Comparator testbench's trim at sf_cold.** At the crossed corner sf_cold the two trimming runs left -1.50 mV where +1 mV was meant, so the testbench stopped on its own check and gave no decision time. A third pass from the slope of the first two still missed (run cross_sf), and it was not committed. The likely cause and the case are given with the crossed-corner results, and the open items list it.
 
 **Clock-skew testbench over its share of the run.** The mismatch run of both clock paths simulated 13 cycles a sample, because each channel sampled in its own first frame, five cycles apart as in the converter. It took 19.1 CPU-minutes for ten samples at tt. Both channels sampling at the same edge took 6.8 CPU-minutes (run skew_new), but every sample's skew came out 3 to 7% larger than before and the three-sigma figure 33.2 ps against 31.6 ps, because both switches then kick the shared input at once. Channel 1 now tracks from the second edge and samples at the fourth, and channel 2 tracks from the fifth and samples at the seventh, so neither clock path switches while the other samples. The run is 6.5 cycles long and took 12.6 CPU-minutes for ten samples at tt on a loaded machine, where the old testbench took 17.9 (runs skew_new2 and skew_old, side by side, delay line, switch and clock buffer extracted). Each sample moved by at most 0.19 ps, and the three-sigma figure went from 31.56 to 31.59 ps.
 
