@@ -2,12 +2,15 @@ Delay line code sweep
 
 * Bench timing
 * One code a clock cycle. The line's input rises at the start of each cycle and the code for
-* that cycle arrives 0.35 cycle later, once the loaded taps are low. The input then falls at
-* mid-cycle, the sampling edge's polarity, and its delay to the output is that code's.
+* that cycle arrives with it, so that the rise and the code's step share one stretch of short
+* time steps. The input then falls at mid-cycle, the sampling edge's polarity, half a cycle
+* after the code, and its delay to the output is that code's.
 .param tper = 6.25n
 .param tstart = 2n
 .param rdrv = 300
-.param tcode = {tstart + 0.35*tper}
+.param tcode = {tstart}
+.csparam tper = {tper}
+.csparam tstart = {tstart}
 
 * Supply
 Vsup vdd 0 {vdd}
@@ -64,10 +67,8 @@ XIC dlb dlc vdd 0 bench_inv wn=0.84 wp=3
 save dl_in dl_out vdd
 run
 
-* Reference level and cycle timing
+* Reference level
 let half = v(vdd)[0] / 2
-let tper = 6.25e-9
-let tstart = 2e-9
 
 * Falling-edge delay of every code
 echo "* code delay_ns" > delays.dat

@@ -49,7 +49,7 @@ DECKS = {
     "noise": ("Comparator noise of the calibration testbench", ["preamp_gain", "top_cap_f"]),
     "settling": ("Sampler and DAC settling of the calibration testbench",
                  ["t_sd_s", "move_s", "strobe_s", "top_before_v", "top_moved_v", "top_reference_v",
-                  "pre_moved_v", "pre_reference_v"]),
+                  "pre_moved_v", "pre_reference_v", "settle_error_mv"]),
 }
 
 # ngspice reports these and still exits 0
@@ -201,13 +201,15 @@ def ktc_noise(capacitance_f, temperature_c):
     return math.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) / capacitance_f)
 
 
-def settling_figures(figures, gain, t_logic):
-    """Input-referred error at the strobe after the MSB move, the settling window and tau."""
+def settling_figures(figures, t_logic):
+    """Input-referred error at the strobe after the MSB move, the settling window and tau.
+
+    The settling deck refers the error to the input itself, through the reference copy's ratio of
+    preamplifier output to top plates at that strobe; the settling testbench's row reads the same.
+    """
     if figures["t_sd_s"] <= 0 or figures["strobe_s"] <= 0:
         raise CalibrationError("the strobe measure of the settling run failed")
-    if gain <= 1:
-        raise CalibrationError(f"preamplifier gain {gain:.3g}")
-    error = abs(figures["pre_moved_v"] - figures["pre_reference_v"]) / gain
+    error = figures["settle_error_mv"] * 1e-3
     window = PERIOD_S / 2 + figures["t_sd_s"] - t_logic - DRIVER_S
     if window <= 0:
         raise CalibrationError(f"settling window {window:.3g} s")
@@ -308,12 +310,10 @@ def main():
             write_deck(folder, name, setting["SIGNOFF_HEADER"], setting["SIGNOFF_NETLIST"])
         say(f"decks written in {folder} for {corner}")
 
-        # Delay sweep beside the short decks, two runs at a time
-        sweep = start_deck(folder, "delay_sweep")
+        # One run at a time, since signoff gives the testbench one core
         results = {}
-        for name in ("decision", "noise", "settling"):
+        for name in DECKS:
             results[name], cpu[name] = finish_deck(folder, name, start_deck(folder, name))
-        results["delay_sweep"], cpu["delay_sweep"] = finish_deck(folder, "delay_sweep", sweep)
 
         # Delay line fit
         try:
@@ -327,9 +327,11 @@ def main():
         # Block figures
         decision, regeneration = decision_figures(results["decision"])
         gain = results["noise"]["preamp_gain"]
+        if gain <= 1:
+            raise CalibrationError(f"preamplifier gain {gain:.3g}")
         top_cap = results["noise"]["top_cap_f"]
         output_noise = integrated_noise(*read_noise_spectrum(Path(folder) / "noise.dat"))
-        error, settle_window, settle_tau = settling_figures(results["settling"], gain, setting["SIGNOFF_T_LOGIC"])
+        error, settle_window, settle_tau = settling_figures(results["settling"], setting["SIGNOFF_T_LOGIC"])
         t_sd = results["settling"]["t_sd_s"]
         try:
             decision_window = decision_budget.decision_budget_ns() * 1e-9

@@ -36,6 +36,7 @@ SOURCES = {
     "sampler": f"{EXTRACTED_CORE.replace('delay line, ', '')}, schematic DAC and comparator",
     "clock_skew": f"{EXTRACTED_CORE} with mismatch",
     "converter": f"transistors: {EXTRACTED_CORE}, schematic DAC and comparator",
+    "settling": f"schematic DAC and comparator, {EXTRACTED_CORE.replace('delay line, ', '')}",
     "calibration": f"model with the controller RTL, on block runs of the {EXTRACTED_CORE} and the schematic DAC and comparator",
     "core_sampler": "extracted clock core",
     "logic": "controller RTL in the model (Verilator) and in Icarus",

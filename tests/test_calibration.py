@@ -93,24 +93,23 @@ def test_noise_spectrum_refuses_short_band_or_garbled(tmp_path):
 
 # DAC settling
 def test_settling_known():
-    print("4 mV at the preamplifier after a gain of 10, t_sd 0.9 ns, t_logic 0.75 ns")
-    figures = {"t_sd_s": 0.9e-9, "strobe_s": 17.5e-9, "pre_moved_v": -0.070, "pre_reference_v": -0.066}
-    error, window, tau = calibration.settling_figures(figures, 10.0, 0.75e-9)
+    print("0.4 mV input-referred, t_sd 0.9 ns, t_logic 0.75 ns")
+    figures = {"t_sd_s": 0.9e-9, "strobe_s": 17.5e-9, "settle_error_mv": 0.4}
+    error, window, tau = calibration.settling_figures(figures, 0.75e-9)
     assert error == pytest.approx(0.4e-3, rel=1e-9)
     assert window == pytest.approx(3.075e-9, rel=1e-9)
     assert tau == pytest.approx(3.075e-9 / math.log(1000), rel=1e-9)
 
 
-def test_settling_refuses_failed_strobe_or_no_gain():
-    figures = {"t_sd_s": -1, "strobe_s": 17.5e-9, "pre_moved_v": -0.070, "pre_reference_v": -0.066}
+def test_settling_refuses_failed_strobe_or_error():
+    figures = {"t_sd_s": -1, "strobe_s": 17.5e-9, "settle_error_mv": 0.4}
     with pytest.raises(CalibrationError):
-        calibration.settling_figures(figures, 10.0, 0.75e-9)
+        calibration.settling_figures(figures, 0.75e-9)
     figures["t_sd_s"] = 0.9e-9
-    with pytest.raises(CalibrationError):
-        calibration.settling_figures(figures, 0.5, 0.75e-9)
-    figures["pre_moved_v"] = figures["pre_reference_v"]
-    with pytest.raises(CalibrationError):
-        calibration.settling_figures(figures, 10.0, 0.75e-9)
+    for bad in (-1, 0, 400):
+        figures["settle_error_mv"] = bad
+        with pytest.raises(CalibrationError):
+            calibration.settling_figures(figures, 0.75e-9)
 
 
 # Model trajectory

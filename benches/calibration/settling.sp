@@ -119,6 +119,16 @@ meas tran top_reference find top_ref at=$&strobe_at
 meas tran pre_moved find pre at=$&strobe_at
 meas tran pre_reference find pre_ref at=$&strobe_at
 
+* Settling error referred to the input
+* The moving copy's preamplifier output less the reference copy's, over the reference copy's own
+* ratio of preamplifier output to top plates at that strobe. A ratio below 1 means the reference
+* copy did not hold its level, and the error then reads -1, which no row passes.
+let gain_at_strobe = pre_reference / top_reference
+let settle_error_mv = -1
+if gain_at_strobe > 1
+  let settle_error_mv = abs(pre_moved - pre_reference) / gain_at_strobe * 1000
+end
+
 let move_at = from_move + t_logic
 echo "t_sd_s = $&t_sd"
 echo "move_s = $&move_at"
@@ -128,6 +138,7 @@ echo "top_moved_v = $&top_moved"
 echo "top_reference_v = $&top_reference"
 echo "pre_moved_v = $&pre_moved"
 echo "pre_reference_v = $&pre_reference"
+echo "settle_error_mv = $&settle_error_mv"
 .endc
 
 .end
