@@ -16,21 +16,21 @@ The converter calibrates its own timing skew in the background with no reference
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (signoff 1.6c, commit 1d5f3ce, 2026-12-21). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, the DAC and the comparator from their schematics, and the calibration rows come from the real-number model with the controller's RTL, built from block runs at the same corner. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons. doc/datasheet.md gives the same run's figures at each corner, with its curves and the source of each row.
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (signoff 1.6c, commit 5c08102, 2026-12-21). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, the DAC and the comparator from their schematics, and the calibration rows come from the real-number model with the controller's RTL, built from block runs at the same corner. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons. doc/datasheet.md gives the same run's figures at each corner, with its curves and the source of each row.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | comparator_decision | at most 1.5 ns | 0.729 ns | ss_hot | met |
 | comparator_decision_budget (project row) | at most 1.0 ns | 0.729 ns | ss_hot | met |
 | comparator_offset_sigma | at most 3 mV | 2.27 mV | tt, sigma of 30 samples | met |
-| delay_monotonic | at least 0 ps | 1.869 ps | ff_cold | met |
-| delay_max_step | at most 5 ps | 3.947 ps | ss_cold | met |
+| delay_monotonic | at least 0 ps | 1.864 ps | ff_cold | met |
+| delay_max_step | at most 5 ps | 3.840 ps | ss_cold | met |
 | delay_range | at least 200 ps | 275.2 ps | ff_cold | met |
 | sampler_bandwidth | at least 160 MHz | 179.6 MHz | ss_hot | met |
-| residual_skew_late | at most 8 ps | 2.08 ps | ss_hot | met (model) |
-| residual_skew_early | at most 8 ps | 1.87 ps | ss_cold | met (model) |
+| residual_skew_late | at most 8 ps | 1.85 ps | ss_hot | met (model) |
+| residual_skew_early | at most 8 ps | 1.99 ps | ss_cold | met (model) |
 | sndr | at least 43 dB | 45.00 dB | ff_hot | met (model) |
-| model_delay_agreement | at most 3 ps | 0.88 ps | ss_hot | met |
+| model_delay_agreement | at most 3 ps | 1.13 ps | ss_hot | met |
 | power | at most 1.5 mW | 0.888 mW | tt | met |
 | function_typical | at most 1.25 LSB | 0.283 LSB | tt | met |
 | function_corners | at most 4 LSB | 2 LSB | every corner | met |
@@ -42,7 +42,8 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 | flow_setup_fast | at least 0 ns | 0.030 ns | ff_n40C_1v95 | met |
 | flow_hold_fast | at least 0 ns | 0.077 ns | ff_n40C_1v95 | met |
 | sndr_stretch | at least 46 dB | 45.00 dB | ff_hot | missed (stretch, gates nothing) |
-| residual_skew_late_stretch, residual_skew_early_stretch | at most 4 ps | 2.08 and 1.87 ps | ss_hot, ss_cold | met (stretch) |
+| residual_skew_late_stretch, residual_skew_early_stretch | at most 4 ps | 1.85 and 1.99 ps | ss_hot, ss_cold | met (stretch) |
+| dac_settling (project row) | at most 1.5 mV | 1.34 mV | ss_hot | met |
 | function_linearity_corners | at most 1.25 LSB | 0.438 LSB | ss_cold | met |
 | clock_skew_mismatch | at most 80 ps | 24.7 ps | tt, 3 sigma of 10 samples | met |
 | bootstrap_stress | at most 0 mV | 37.4 mV | ff_cold | missed, open |
@@ -50,7 +51,7 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 
 The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF OPEN, with its two failing rows in signoff/pending.
 
-The converter gives 8 strobes a conversion on both channels at every corner. The gain error is 1.2% to 1.8% a channel, within the 2.5% top-plate budget, and the raw code error is 2 LSB at every corner. The comparator's top-plate share is 2.1% to 2.5% of the array (comparator testbench). The filtered references move by at most 19 mV (vrefp) and 59 mV (vrefn) over the run. The strobe delay's device loads raised the power from 0.54 to 0.89 mW at tt (design notes).
+The converter gives 8 strobes a conversion on both channels at every corner. After a 64 LSB move the DAC and preamplifier come within 0.22 to 1.34 mV of their final level, referred to the input, by the next strobe, against the plan's 1.5 mV (dac_settling, settling testbench). The gain error is 1.2% to 1.8% a channel, within the 2.5% top-plate budget, and the raw code error is 2 LSB at every corner. The comparator's top-plate share is 2.1% to 2.5% of the array (comparator testbench). The filtered references move by at most 19 mV (vrefp) and 59 mV (vrefn) over the run. The strobe delay's device loads raised the power from 0.54 to 0.89 mW at tt (design notes).
 
 bootstrap_stress holds each MOS's gate-to-source, gate-to-drain and drain-to-source voltage of the switch and its bootstrap to vdd. It reads 31 to 37 mV over vdd, as transients of tens of picoseconds where an edge couples into a node held through finite on-resistance, and three further attempts are recorded against it in signoff/pending and the design notes. flow_setup_slow misses by 0.014 ns on the clock-to-output of the dn registers at the slow corner (Controller flow, below).
 
@@ -82,7 +83,7 @@ You need ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Icaru
 | `make reset-test` | Runs the controller's reset test in Icarus and prints the outputs still unknown after reset |
 | `sh scripts/logic.sh` | Builds and runs the logic testbench of the controller and the reset test, and prints `failures`, `checks` and `reset_unknown_outputs` |
 
-CI runs `.ci/run`, which checks for the tools, builds with `make all`, runs `make test`, then runs `signoff run` whole on signoff/invar_twin.toml and signoff/clock_core.toml, and prints signoff/pending.
+CI runs `.ci/run`, which checks for the tools, builds with `make all`, runs `make test`, then runs `signoff run` whole on signoff/invar_twin.toml and signoff/clock_core.toml (the clock core's on one core beside the converter's), and prints signoff/pending.
 
 ## References
 
@@ -123,17 +124,17 @@ The calibration testbench (scripts/calibration.py, with the delay-line testbench
 
 | Parameter | Taken from | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| segment delays | 128-code sweep of the extracted delay line, least-squares fit | 40.2 to 42.0 ps | 52.5 to 53.9 ps | 34.3 to 36.0 ps |
-| bit delays (1, 2, 4, 8 units) | the same fit | 2.52, 5.08, 10.15, 20.75 ps | 3.31, 6.66, 13.23, 27.06 ps | 2.13, 4.39, 8.74, 17.78 ps |
+| segment delays | 128-code sweep of the extracted delay line, least-squares fit | 40.2 to 41.9 ps | 52.4 to 53.9 ps | 34.3 to 36.0 ps |
+| bit delays (1, 2, 4, 8 units) | the same fit | 2.49, 5.09, 10.15, 20.71 ps | 3.31, 6.69, 13.33, 27.04 ps | 2.16, 4.36, 8.72, 17.78 ps |
 | sampler bandwidth | extracted switch and clock buffer tracking into the DAC, one 20 mV step | 315.4 MHz | 213.2 MHz | 388.9 MHz |
-| settle_tau_s | DAC and preamplifier after a 64 LSB move, driven at t_logic and t_edge | 0.464 ns | 0.495 ns | 0.431 ns |
+| settle_tau_s | DAC and preamplifier after a 64 LSB move, driven at t_logic and t_edge, from the settling deck's input-referred error (the dac_settling row's figure) | 0.464 ns | 0.498 ns | 0.430 ns |
 | t_sd and settling window | strobe delay of the extracted clock buffer | 0.892, 3.067 ns | 1.469, 2.894 ns | 0.673, 3.098 ns |
 | decision window | the comparator_decision_budget row | 1.0 ns | 1.0 ns | 1.0 ns |
 | decision time at 1 mV, regeneration tau | comparator decisions at comp into 50 fF at 1 mV and 10 uV, worse edge | 0.495 ns, 22.4 ps | 0.684 ns, 127.1 ps | 0.409 ns, 11.7 ps |
 | comparator noise | .noise of the preamplifier over its gain, an estimate that leaves out the latch | 0.308 mV | 0.250 mV | 0.365 mV |
 | kT/C noise | array capacitance from an AC run and the corner's temperature | 0.052 mV | 0.042 mV | 0.062 mV |
 
-The segment and bit delays come from `signoff sim signoff/invar_twin.toml calibration` at each corner on 2026-12-20, and the delay line has not changed since. The other figures come from the calibration testbench of the clean-clone CI run of 1d5f3ce (delay line, switch and clock buffer extracted, DAC and comparator schematic). In that run the model's delay curve agrees with the transistors' within 0.58 to 0.88 ps at every corner, and the residual skew is 1.2 to 2.1 ps from either sign with an SNDR of 45.0 to 45.1 dB (model).
+The figures come from the calibration testbench of the clean-clone CI run of 5c08102 (delay line, switch and clock buffer extracted, DAC and comparator schematic), which runs its decks one after another. In that run the model's delay curve agrees with the transistors' within 0.56 to 1.13 ps at every corner, and the residual skew is 1.0 to 2.0 ps from either sign with an SNDR of 45.0 to 45.1 dB (model).
 
 A tone locked at exactly 15.1 MHz gives each channel only 160 phases. `make cal F=15.1e6 PHASES=16` runs it from +80 ps over 16 start phases within one 2.25 degree step on the tt parameters, and gave a worst residual of 22.2 ps with an SNDR of at least 44.81 dB on the parameters of the clean-clone CI run of 1d5f3ce (model, `make datasheet`, 2026-12-21), and 5.9 to 19.6 ps on the parameters of 2026-12-20. The same sweep on the coherent bin gave at most 1.33 ps. The locked tone is shown, not held to a row.
 
@@ -179,19 +180,22 @@ Every comparator decision must reach comp within 1.0 ns of its strobe, the decis
 
 ## Run times
 
-Each testbench was timed on 2026-12-21 as one `signoff sim` a testbench at tt, with the delay line, the switch and the clock buffer extracted, while other runs kept six to nine of the machine's 8 cores busy. The times are CPU times of the whole command, and they read higher than on an idle machine (the delay sweep took 4.7 CPU-minutes idle on 2026-12-20 and 7.2 here).
+The table gives the CPU time of each testbench at tt within the clean-clone CI run of 5c08102 (2026-12-21), where eight or nine runs shared the machine's 8 cores. Each ngspice run's CPU time was read from /proc every 2 s during that run, so a figure may be up to 2 s short a run. The logic and flow testbenches run no ngspice. The logic testbench took 25 s of wall time in that run, on one core. The flow took 593 s of wall time there on its two cores, and its CPU time comes from attempt 22 of the controller flow (design notes), the same flow timed on its own.
 
-| Testbench | CPU time at tt | Run | Note |
+| Testbench | CPU time at tt | At every corner | Note |
 |---|---|---|---|
-| comparator | 2.0 min | t_comparator | two trim runs and the decision run, each with the real DAC and switch |
-| offset | 9.6 min | off_m | 30 fixed-seed samples, three at a time |
-| sampler | 0.8 min | t_sampler | 20 ps largest step |
-| clock_skew | 12.6 min | skew_new2 | 10 fixed-seed samples, each channel sampling in its own short frame |
-| delay_line | 7.2 min | t_dl | all 128 codes, reltol 1e-4, 1 ns largest step |
-| converter | 13.5 min | t_conv | both channels and the controller over 460 ns, six samples a channel |
-| core_sampler (clock core) | 4.1 min | t_core | both channels through the whole extracted core |
-| calibration | 7.6 min | t_cal2 | block runs at the corner and two model runs |
-| logic | 0.5 min | | logic testbench and the reset test, once |
-| flow | 13.9 min, 10.2 min of wall time | attempt 22 | the controller's OpenROAD flow and its timing at two corners, once |
+| comparator | 1.7 min | 8.4 min | two trim runs and the decision run, each with the real DAC and switch |
+| offset | 7.2 min | tt only | 30 fixed-seed samples |
+| sampler | 0.6 min | 2.8 min | 20 ps largest step |
+| delay_line | 4.4 min | 21.9 min | all 128 codes, reltol 1e-4, 1 ns largest step |
+| settling | 0.6 min | 2.7 min | the calibration testbench's settling deck |
+| calibration | 4.7 min | 23.4 min | sweep, decision, noise and settling decks one after another; its two model runs (about 7 s at tt, run cal_tt) are not in the figure |
+| converter | 10.3 min | 50.3 min | both channels and the controller over 460 ns, six samples a channel |
+| clock_skew | 9.9 min | tt only | 10 fixed-seed samples, each channel sampling in its own short frame |
+| core_sampler (clock core) | 3.5 min | 16.7 min | both channels through the whole extracted core |
+| logic | under 0.5 min | once | logic testbench and the reset test |
+| flow | 13.9 min, 10.2 min of wall time (attempt 22) | once | the controller's OpenROAD flow and its timing at two corners |
 
-The whole CI run on a clean clone of 1d5f3ce (build, `make layout`, tests, and `signoff run` on both configurations side by side at all five corners, with the planted faults) took 2,529 s of wall time on 8 cores and 245 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run` with an empty HOME on 2026-12-21. About 14 CPU-minutes are the controller's flow and about 5 the builds and tests, so the simulations took about 226 CPU-minutes, against 200, and the run took 42 minutes against the 30 aimed at. The converter configuration spent 1,591 s on its specification rows and 779 s on its planted faults. The budget is open in signoff/pending. On a 2-core machine this run would take about two hours, which is CI's whole limit. The run before this one took 235 CPU-minutes and 2,339 s (commit 9187531), and the design notes give the figures before and after each change made to cut it.
+The planted faults rerun their rows at every corner: long_latch_tail the comparator testbench (6.9 min), small_bootstrap_cap the sampler testbench (2.1 min), msb_driver_unit_size the settling testbench (2.6 min), dout_valid_out_of_reset the logic testbench, and the clock core's fault its LVS.
+
+The whole CI run on a clean clone of 5c08102 (build, `make layout`, tests, and `signoff run` on both configurations at all five corners, with the planted faults) took 1,654 s of wall time on 8 cores and 173.5 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run` with an empty HOME on 2026-12-21. The ngspice runs took 155.0 of those CPU-minutes, the flow about 14 and the builds and tests about 3. The converter configuration spent 1,282 s on its specification rows and 250 s on its planted faults, while the clock core's configuration ran on one core beside it. On a machine with fewer than four cores `.ci/run` runs the two configurations one after the other; by its CPU time alone the run would take about an hour and a half on 2 cores, which was not run. The run before this one took 245 CPU-minutes and 2,529 s (commit 1d5f3ce), and the design notes give what changed between them.

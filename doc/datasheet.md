@@ -1,6 +1,6 @@
 # invar-twin datasheet
 
-This file is written by `make datasheet` (scripts/datasheet.py) from the clean-clone CI run of commit 1d5f3ce (2026-12-21). Do not edit it by hand.
+This file is written by `make datasheet` (scripts/datasheet.py) from the clean-clone CI run of commit 5c08102 (2026-12-21). Do not edit it by hand.
 
 invar-twin is a two-channel time-interleaved 8-bit SAR ADC on SKY130 that converts at 32 MS/s from 1.8 V. Each channel samples with a bootstrapped switch, converts in ten cycles of a 160 MHz clock with a split-capacitor DAC and a preamplified double-tail comparator, and takes its sampling clock through a 7-bit delay line. A background loop compares each channel 1 sample with its channel 2 neighbours and moves channel 1's delay code by sign-LMS until the two channels sample at equal spacing. No reference channel or test signal is needed.
 
@@ -15,8 +15,8 @@ A tone locked exactly at 15.1 MHz repeats every 320 samples, so each channel see
 | Supply | 1.8 V | 1.62 to 1.98 V, -40 to 85 C | |
 | Power | 0.888 mW | tt, analog blocks, clock paths and references | transistors, converter testbench |
 | SNDR after calibration | 45.00 dB | worst corner (ff_hot), 15.1055 MHz at -1 dBFS | model with the controller RTL, calibration testbench |
-| Residual skew from +80 ps | 2.08 ps | worst corner (ss_hot), mean over iterations 85 to 100 | model with the controller RTL |
-| Residual skew from -80 ps | 1.87 ps | worst corner (ss_cold) | model with the controller RTL |
+| Residual skew from +80 ps | 1.85 ps | worst corner (ss_hot), mean over iterations 85 to 100 | model with the controller RTL |
+| Residual skew from -80 ps | 1.99 ps | worst corner (ss_cold) | model with the controller RTL |
 | Residual skew, tone locked at 15.1 MHz | 22.2 ps | worst of 16 start phases within one 2.25 degree step, from +80 ps, tt (SNDR at least 44.81 dB) | model with the controller RTL, `make cal F=15.1e6 PHASES=16` on the tt parameters of the run |
 | Walden figure of merit | 190.9 fJ a conversion step | P / (2^ENOB fs), worst-corner SNDR, tt power | model SNDR, transistor power |
 
@@ -28,14 +28,14 @@ Every row of the specification and of the project's own rows, worst over the cor
 |---|---|---|---|---|---|---|
 | decision time for a 1 mV input, either sign, from the strobe edge (schematic) | at most 1.5 | 0.72921 | ns | ss_hot | schematic comparator and DAC, extracted bootstrapped switch and clock buffer | met on the schematic |
 | input-referred offset, standard deviation over fixed-seed mismatch samples (schematic) | at most 3 | 2.2725 | mV | tt, sigma of 30 samples | schematic comparator with mismatch, extracted clock buffer | met on the schematic |
-| smallest delay step over codes 0 to 127 (extracted) | at least 0 | 1.869 | ps | ff_cold | extracted delay line | met |
-| largest delay step over codes 0 to 127 (extracted) | at most 5 | 3.947 | ps | ss_cold | extracted delay line | met |
-| delay at code 127 less delay at code 0 (extracted) | at least 200 | 275.23 | ps | ff_cold | extracted delay line | met |
+| smallest delay step over codes 0 to 127 (extracted) | at least 0 | 1.864 | ps | ff_cold | extracted delay line | met |
+| largest delay step over codes 0 to 127 (extracted) | at most 5 | 3.84 | ps | ss_cold | extracted delay line | met |
+| delay at code 127 less delay at code 0 (extracted) | at least 200 | 275.21 | ps | ff_cold | extracted delay line | met |
 | tracking bandwidth into the DAC, worst over input level (extracted) | at least 160 | 179.63 | MHz | ss_hot | extracted bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
-| mean residual skew over iterations 85 to 100, from +80 ps (model with RTL) | at most 8 | 2.0786 | ps | ss_hot | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic |
-| mean residual skew over iterations 85 to 100, from -80 ps (model with RTL) | at most 8 | 1.8742 | ps | ss_cold | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic |
+| mean residual skew over iterations 85 to 100, from +80 ps (model with RTL) | at most 8 | 1.8528 | ps | ss_hot | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic |
+| mean residual skew over iterations 85 to 100, from -80 ps (model with RTL) | at most 8 | 1.9911 | ps | ss_cold | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic |
 | SNDR at -1 dBFS on the coherent bin nearest 15.1 MHz (15.1055 MHz) after calibration, channel offset difference 1.41 times 3 mV (model) | at least 43 | 45.003 | dB | ff_hot | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic |
-| largest difference between the model's delay curve and the transistors' over all 128 codes | at most 3 | 0.8801 | ps | ss_hot | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic |
+| largest difference between the model's delay curve and the transistors' over all 128 codes | at most 3 | 1.1349 | ps | ss_hot | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic |
 | analog blocks, clock paths and references, averaged over whole conversions (transistors) | at most 1.5 | 0.88771 | mW | tt | transistors: extracted delay line, bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
 | largest code error over the DC staircase after a least-squares gain and offset fit per channel (transistors) | at most 1.25 | 0.2834 | LSB | tt | transistors: extracted delay line, bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
 | largest code error against the ideal code over the DC staircase, both channels, at every corner (transistors) | at most 4 | 2 | LSB | tt | transistors: extracted delay line, bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
@@ -48,9 +48,10 @@ Every row of the specification and of the project's own rows, worst over the cor
 | worst setup slack at the fast corner with a 5% derate | at least 0 | 0.03 | ns | tt | routed controller, OpenSTA on the kit's Liberty | met |
 | worst hold slack at the fast corner with a 5% derate | at least 0 | 0.077 | ns | tt | routed controller, OpenSTA on the kit's Liberty | met |
 | sndr_stretch | at least 46 | 45.003 | dB | ff_hot | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | missed on the schematic (stretch) |
-| residual_skew_late_stretch | at most 4 | 2.0786 | ps | ss_hot | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic (stretch) |
-| residual_skew_early_stretch | at most 4 | 1.8742 | ps | ss_cold | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic (stretch) |
+| residual_skew_late_stretch | at most 4 | 1.8528 | ps | ss_hot | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic (stretch) |
+| residual_skew_early_stretch | at most 4 | 1.9911 | ps | ss_cold | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic (stretch) |
 | decision time for a 1 mV input of either sign after a 64 LSB move, from the strobe to comp (outp) into the controller's 50 fF pin load, worse of the rising and falling edge, at every corner (schematic comparator, extracted clock buffer and switch) | at most 1 | 0.72921 | ns | ss_hot | schematic comparator and DAC, extracted bootstrapped switch and clock buffer | met on the schematic |
+| input-referred error of the DAC and preamplifier at the first strobe after a 64 LSB (0.4 V) move, against a copy that moved long before, at every corner (schematic DAC and comparator, extracted switch and clock buffer) | at most 1.5 | 1.3373 | mV | ss_hot | schematic DAC and comparator, extracted bootstrapped switch and clock buffer | met on the schematic |
 | largest code error over the DC staircase after a gain and offset fit per channel, at every corner (transistors) | at most 1.25 | 0.4381 | LSB | ss_cold | transistors: extracted delay line, bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
 | three sigma of channel 1's sampling instant less channel 2's over mismatch samples (schematic) | at most 80 | 24.678 | ps | tt, 3sigma of 10 samples | extracted delay line, bootstrapped switch and clock buffer with mismatch | met |
 | largest gate-to-source, gate-to-drain or drain-to-source voltage of any MOS of the switch and its bootstrap above vdd, over the run (extracted switch and clock buffer) | at most 0 | 37.428 | mV | ff_cold | extracted bootstrapped switch and clock buffer, schematic DAC and comparator | missed on the schematic |
@@ -62,9 +63,10 @@ Every row of the specification and of the project's own rows, worst over the cor
 | bootstrap_stress | 35.46 | 31.28 | 31.38 | 37.43 | 37.33 |
 | comparator_decision | 0.4972 | 0.718 | 0.7292 | 0.3533 | 0.4064 |
 | comparator_decision_budget | 0.4972 | 0.718 | 0.7292 | 0.3533 | 0.4064 |
-| delay_max_step | 2.866 | 3.947 | 3.51 | 2.335 | 2.402 |
-| delay_monotonic | 2.271 | 2.781 | 2.53 | 1.869 | 1.98 |
-| delay_range | 327.8 | 425 | 383.4 | 275.2 | 281.8 |
+| dac_settling | 0.5356 | 1.202 | 1.337 | 0.2192 | 0.297 |
+| delay_max_step | 2.917 | 3.84 | 3.67 | 2.386 | 2.453 |
+| delay_monotonic | 2.248 | 2.815 | 2.545 | 1.864 | 2.025 |
+| delay_range | 327.8 | 424.8 | 383.2 | 275.2 | 281.8 |
 | flow_hold_fast | 0.077 |  |  |  |  |
 | flow_hold_slow | 0.145 |  |  |  |  |
 | flow_route | 0 |  |  |  |  |
@@ -76,33 +78,33 @@ Every row of the specification and of the project's own rows, worst over the cor
 | logic_bench | 0 |  |  |  |  |
 | logic_bench_checks | 1.088e+08 |  |  |  |  |
 | logic_reset | 0 |  |  |  |  |
-| model_delay_agreement | 0.7363 | 0.6651 | 0.8801 | 0.5751 | 0.7473 |
+| model_delay_agreement | 0.9036 | 0.7421 | 1.135 | 0.5573 | 0.7149 |
 | power | 0.8877 |  |  |  |  |
-| residual_skew_early | 1.317 | 1.874 | 1.848 | 1.391 | 1.44 |
-| residual_skew_early_stretch | 1.317 | 1.874 | 1.848 | 1.391 | 1.44 |
-| residual_skew_late | 1.283 | 1.604 | 2.079 | 1.173 | 1.458 |
-| residual_skew_late_stretch | 1.283 | 1.604 | 2.079 | 1.173 | 1.458 |
+| residual_skew_early | 1.001 | 1.991 | 1.846 | 1.111 | 1.409 |
+| residual_skew_early_stretch | 1.001 | 1.991 | 1.846 | 1.111 | 1.409 |
+| residual_skew_late | 1.268 | 1.564 | 1.853 | 1.158 | 1.453 |
+| residual_skew_late_stretch | 1.268 | 1.564 | 1.853 | 1.158 | 1.453 |
 | sampler_bandwidth | 295.8 | 193.3 | 179.6 | 460.5 | 366.1 |
-| sndr | 45.05 | 45.1 | 45.08 | 45.07 | 45 |
-| sndr_stretch | 45.05 | 45.1 | 45.08 | 45.07 | 45 |
+| sndr | 45.04 | 45.09 | 45.07 | 45.07 | 45 |
+| sndr_stretch | 45.04 | 45.09 | 45.07 | 45.07 | 45 |
 
 ## Curves
 
 ![Delay against code](delay_curves.png)
 
-Delay of the extracted delay line against its code at every corner, relative to code 0 (delay_line testbench, the clean-clone CI run of commit 1d5f3ce (2026-12-21)).
+Delay of the extracted delay line against its code at every corner, relative to code 0 (delay_line testbench, the clean-clone CI run of commit 5c08102 (2026-12-21)).
 
 ![Skew trajectory](calibration_trajectory.png)
 
-Channel 1's skew against iteration from +80 ps and -80 ps at tt (model with the controller RTL and the tt block parameters, calibration testbench, the clean-clone CI run of commit 1d5f3ce (2026-12-21)).
+Channel 1's skew against iteration from +80 ps and -80 ps at tt (model with the controller RTL and the tt block parameters, calibration testbench, the clean-clone CI run of commit 5c08102 (2026-12-21)).
 
 ![Output spectrum](spectrum.png)
 
-Spectrum of 8192 output samples after iteration 100 from +80 ps at tt (model, calibration testbench, the clean-clone CI run of commit 1d5f3ce (2026-12-21)).
+Spectrum of 8192 output samples after iteration 100 from +80 ps at tt (model, calibration testbench, the clean-clone CI run of commit 5c08102 (2026-12-21)).
 
 ![Staircase](staircase.png)
 
-Code error of both channels over the DC staircase at tt (transistors with the extracted clock core leaves, converter testbench, the clean-clone CI run of commit 1d5f3ce (2026-12-21)).
+Code error of both channels over the DC staircase at tt (transistors with the extracted clock core leaves, converter testbench, the clean-clone CI run of commit 5c08102 (2026-12-21)).
 
 ![Drawn clock core](clock_core.png)
 

@@ -193,6 +193,15 @@ The 127 steps of the two sweeps differ by 0.10 ps rms and at most 0.26 ps, which
 
 **Clock-skew testbench.** The mismatch run of both clock paths measured channel 1 in its second frame. It now takes each channel's first frame, which ends the run at 13 cycles instead of 19, with KLU. Over three fixed-seed samples at tt the skews moved from 2.50, 1.13 and 7.75 ps to 3.14, 1.60 and 8.11 ps, and the CPU time from 75 to 50 s a sample.
 
+**Whole CI run over its budget from more runs than cores.** The clean-clone CI run of 1d5f3ce took 245 CPU-minutes, while the same testbenches timed one corner at a time, with six to eight runs going on the machine, add up to about 175 (runs prof_*, t1_comp and t1_samp, 2026-12-21). Three causes, each mended:
+- CI started both configurations with every core each, so 13 ngspice runs shared 8 cores while the clock core's runs lasted, and the calibration testbench ran its sweep beside its short decks on the one core that signoff gives it. Twelve copies of the delay sweep at once on 8 cores took 251 CPU-seconds each on average, and eight copies 198 s (run inf, 2026-12-21). The clock core's configuration now runs with `-j 1` beside the converter's, and the calibration testbench runs its decks one after another (3.4 CPU-minutes and 203 s of wall time at tt, run cal_tt).
+- The planted fault msb_driver_unit_size reran the calibration testbench at all five corners on the two cores that its quarter of the faults' share gives it: about 26 CPU-minutes, and 13 of the run's 42 minutes. The plan's conversion timing holds the DAC and preamplifier to 1.5 mV (0.25 LSB) after a 0.4 V move within the settling window, and that budget had no row; the calibration testbench only turned it into the model's time constant. The project row dac_settling now holds it at every corner through the calibration testbench's own settling deck, run as a testbench of its own (35 CPU-seconds at tt, run st_tt), and the fault is aimed at it. With the fault planted the error reads 85.1 mV at tt and 59.3 mV at ss_hot (run st_msb), against 0.54 and 1.34 mV without.
+- In the delay sweep each cycle's code now arrives with the input's rise instead of 0.35 cycle later, so that one stretch of short time steps serves both. The measured fall comes half a cycle after the code, 3.1 ns, while the slowest code's edge takes 1.26 ns to cross the line (ss_cold), so the code never changes under the measured edge as it did in the sweep that timed the wrong edge (above). The CI run's tt deck, run alone, took 48,879 time points in place of 54,824 and 189 against 198 CPU-seconds (`rusage all`, runs vC and dl1). The delay-line testbench at tt (run vc_dl) took 180 CPU-seconds. Against the CI run of 1d5f3ce at tt its 127 steps differ by 0.098 ps rms and at most 0.35 ps, the scatter of two sweeps; the smallest step reads 2.248 against 2.271 ps, the largest 2.917 against 2.866 ps and the range 327.80 against 327.77 ps. The calibration testbench at tt (run cal_tt) gives a delay agreement of 0.904 against 0.736 ps, residuals of 1.27 and 1.00 against 1.28 and 1.32 ps, and 45.04 against 45.05 dB.
+
+The clean-clone CI run of 5c08102 then took 173.5 CPU-minutes and 1,654 s on 8 cores (`/usr/bin/time` around `.ci/run` with an empty HOME), of which its ngspice runs took 155.0 CPU-minutes (read from /proc every 2 s) and the planted faults 250 s of wall time, against 245 CPU-minutes, 2,529 s and 779 s for 1d5f3ce.
+
+The settling deck now refers its error to the input itself, through the reference copy's ratio of preamplifier output to top plates at the same strobe, and the calibration testbench reads that figure instead of dividing by the noise run's small-signal gain, so that the row and the model hold one number. The ratio lies within 8% of that gain at every corner (6.02 against 6.54 at ss_hot), and the error reads 0.5356 against 0.5362 mV at tt and 1.337 against 1.230 mV at ss_hot (runs st_tt and st_all against the CI run of 1d5f3ce). The model's settle_tau_s at tt moved from 0.4637 to 0.4636 ns.
+
 ## Controller and co-simulation
 
 **Output vector too wide for the shim.** The d_cosim shim of vlnggen handles no port wider than 32 bits, so a 71-bit output vector failed to compile. The wrapper now has three output ports, declared in the order in which Verilator lists them, so the SPICE bracket still reads as one vector from bit 70 down to bit 0.
