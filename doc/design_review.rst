@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The controller's constraints gave the comparator the whole 1.5 ns of the specification's decision row, so a decision was due 6.03 ns after the edge at the slow corner and flow_setup_slow failed by construction. The eighth decision also passed a gate into the dout register in the cycle it arrived.
      - One interface budget a corner. The project row comparator_decision_budget holds the decision at comp to 1.0 ns at every corner, and the flow, the model and the converter testbench take that number from the row. The eighth decision is staged in an internal register and reaches dout a cycle later, the skew loop reads the stage, and lms_code has a port register of its own. The estimator's sums and its code step were split so that no path depends on a long carry.
-     - Flow testbench (flow_setup_slow and the other flow rows) and comparator_decision_budget at every corner. In the clean-clone CI run of 1d5f3ce the comparator paths keep about 0.2 ns at the slow corner and flow_setup_slow misses by 0.014 ns on the clock-to-output of the dn registers, open after twenty attempts on the new budget (design notes). Every other flow row is met.
+     - Flow testbench (flow_setup_slow and the other flow rows) and comparator_decision_budget at every corner. In the clean-clone CI run of 5c08102 the comparator paths keep about 0.2 ns at the slow corner and flow_setup_slow misses by 0.014 ns on the clock-to-output of the dn registers, open after twenty-four attempts on the new budget (design notes). Every other flow row is met.
    * - F2
      - moderate
      - The comparator's decision was timed on outn for the negative input and into 12 fF, while the controller reads only outp (comp) with about 16 gate inputs on it, and the constraints drove comp from a buf_4.

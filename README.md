@@ -142,7 +142,7 @@ A tone locked at exactly 15.1 MHz gives each channel only 160 phases. `make cal 
 
 flow/run.sh takes the controller (rtl/ without the d_cosim wrapper) through OpenROAD-flow-scripts on sky130_fd_sc_hd and times the routed design with OpenSTA at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5% derate. flow/constraint.sdc holds the interface that the converter relies on. Comparator decisions arrive T/2 + t_sd + 1.0 ns after the rising clock edge, with the 1.0 ns read from the comparator_decision_budget row and t_sd the comparator testbench's strobe delay on the extracted clock buffer (1.470 ns slow, 0.674 ns fast). comp is driven by an inv_2, like the comparator's own output inverter, and the input delay is taken at that cell's input because the budget already holds the inverter's delay into 50 fF. Every output must reach its port within t_logic of the edge at the clk port (1.5 ns slow, 0.5 ns fast). The lower bound on the outputs is the clock edge itself, because strobe enable passes a latch that is transparent only between strobes, and t_sd exceeds t_logic at tt and at the fast corners.
 
-A balanced clock tree over the controller's registers takes 0.9 to 1.0 ns at the slow corner, which alone leaves no room in t_logic, so the 60 registers that drive outputs sit beside their pins on four clock buffers fed straight from clk, at twice the kit's smallest drive (flow/pre_cts.tcl and flow/post_cts.tcl). Synthesis maps with the slow Liberty and leaves out the kit's wide ORs, majority gates and cells of strength 0, which are slow there. Each comparator decision passes one gate before its register, and the eighth goes to an internal register before dout. The skew estimator registers both differences of each word, adds one operand a cycle into sums split at the step's width, and decides its code step a cycle before the code and the delay lines load it. The attempts that led here, and the slack of each, are in the design notes.
+A balanced clock tree over the controller's registers takes 0.9 to 1.0 ns at the slow corner, which alone leaves no room in t_logic, so the 71 registers that drive outputs sit beside their pins on four clock buffers fed straight from clk, at twice the kit's smallest drive or more (the flow's timing repair takes some to four times) (flow/pre_cts.tcl and flow/post_cts.tcl). Synthesis maps with the slow Liberty and leaves out the kit's wide ORs, majority gates and cells of strength 0, which are slow there. Each comparator decision passes one gate before its register, and the eighth goes to an internal register before dout. The skew estimator registers both differences of each word, adds one operand a cycle into sums split at the step's width, and decides its code step a cycle before the code and the delay lines load it. The attempts that led here, and the slack of each, are in the design notes.
 
 ## Layout of the repository
 

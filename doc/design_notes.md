@@ -195,7 +195,7 @@ The 127 steps of the two sweeps differ by 0.10 ps rms and at most 0.26 ps, which
 
 **Whole CI run over its budget from more runs than cores.** The clean-clone CI run of 1d5f3ce took 245 CPU-minutes, while the same testbenches timed one corner at a time, with six to eight runs going on the machine, add up to about 175 (runs prof_*, t1_comp and t1_samp, 2026-12-21). Three causes, each mended:
 - CI started both configurations with every core each, so 13 ngspice runs shared 8 cores while the clock core's runs lasted, and the calibration testbench ran its sweep beside its short decks on the one core that signoff gives it. Twelve copies of the delay sweep at once on 8 cores took 251 CPU-seconds each on average, and eight copies 198 s (run inf, 2026-12-21). The clock core's configuration now runs with `-j 1` beside the converter's, and the calibration testbench runs its decks one after another (3.4 CPU-minutes and 203 s of wall time at tt, run cal_tt).
-- The planted fault msb_driver_unit_size reran the calibration testbench at all five corners on the two cores that its quarter of the faults' share gives it: about 26 CPU-minutes, and 13 of the run's 42 minutes. The plan's conversion timing holds the DAC and preamplifier to 1.5 mV (0.25 LSB) after a 0.4 V move within the settling window, and that budget had no row; the calibration testbench only turned it into the model's time constant. The project row dac_settling now holds it at every corner through the calibration testbench's own settling deck, run as a testbench of its own (35 CPU-seconds at tt, run st_tt), and the fault is aimed at it. With the fault planted the error reads 85.1 mV at tt and 59.3 mV at ss_hot (run st_msb), against 0.54 and 1.34 mV without.
+- The planted fault msb_driver_unit_size reran the calibration testbench at all five corners on the two cores that its quarter of the faults' share gives it: about 26 CPU-minutes, and 13 of the run's 42 minutes. The plan's conversion timing holds the DAC and preamplifier to 1.5 mV (0.25 LSB) after a 0.4 V move within the settling window, and that budget had no row; the calibration testbench only turned it into the model's time constant. The project row dac_settling now holds it at every corner through the calibration testbench's own settling deck, run as a testbench of its own (35 CPU-seconds at tt, run st_tt), and the fault is aimed at it. With the fault planted the error reads 85.1 mV at tt and 59.3 mV at ss_hot (run st_msb), against 0.54 and 1.34 mV without. The fault still lowers the model's SNDR, to 31.0 dB at tt in the CI run of 1d5f3ce, where it was aimed at sndr, but CI no longer reruns the calibration testbench with it planted: by the CPU times of the CI run of 5c08102, that rerun would bring the run to about 195 CPU-minutes, and its five corners on the fault's two cores to about 38 minutes of wall time.
 - In the delay sweep each cycle's code now arrives with the input's rise instead of 0.35 cycle later, so that one stretch of short time steps serves both. The measured fall comes half a cycle after the code, 3.1 ns, while the slowest code's edge takes 1.26 ns to cross the line (ss_cold), so the code never changes under the measured edge as it did in the sweep that timed the wrong edge (above). The CI run's tt deck, run alone, took 48,879 time points in place of 54,824 and 189 against 198 CPU-seconds (`rusage all`, runs vC and dl1). The delay-line testbench at tt (run vc_dl) took 180 CPU-seconds. Against the CI run of 1d5f3ce at tt its 127 steps differ by 0.098 ps rms and at most 0.35 ps, the scatter of two sweeps; the smallest step reads 2.248 against 2.271 ps, the largest 2.917 against 2.866 ps and the range 327.80 against 327.77 ps. The calibration testbench at tt (run cal_tt) gives a delay agreement of 0.904 against 0.736 ps, residuals of 1.27 and 1.00 against 1.28 and 1.32 ps, and 45.04 against 45.05 dB.
 
 The clean-clone CI run of 5c08102 then took 173.5 CPU-minutes and 1,654 s on 8 cores (`/usr/bin/time` around `.ci/run` with an empty HOME), of which its ngspice runs took 155.0 CPU-minutes (read from /proc every 2 s) and the planted faults 250 s of wall time, against 245 CPU-minutes, 2,529 s and 779 s for 1d5f3ce.
@@ -265,10 +265,16 @@ Each attempt of the flow testbench (flow/run.sh, routed, OpenSTA at one corner a
 | 25 | as 23, repair aimed 0.05 ns past zero | 0 | -0.027 | 0.204 | 0.030 | 0.100 | 1.187 to 1.516 | 0.387 to 0.470 | not read | not read |
 | 26 | as 22, port clock buffers clkbuf_16 | 0 | -0.050 | 0.205 | 0.015 | 0.095 | 1.202 to 1.550 | 0.395 to 0.485 | above -0.029 | above -0.029 |
 | 27 | as 23, port clock buffers clkbuf_16 | 0 | -0.019 | 0.242 | 0.025 | 0.099 | 1.192 to 1.518 | 0.392 to 0.475 | not read | not read |
+| 28 | as 22, a buf_2 beside each port register drives the register's loads inside the controller | 0 | -0.159 | 0.085 | 0.033 | 0.091 | 1.184 to 1.508 | 0.386 to 0.467 | -0.159 | 0.111 |
+| 29 | as 28 with buf_1 | 0 | -0.000 | 0.207 | 0.035 | 0.099 | 1.178 to 1.500 | 0.385 to 0.465 | 0.217 | 0.101 |
+| 30 | as 29, each port register placed at its own pin's x | 0 | -0.021 | 0.234 | 0.029 | 0.101 | 1.197 to 1.521 | 0.391 to 0.471 | 0.250 | 0.099 |
+| 31 | as 22, each port register placed at its own pin's x | 0 | -0.022 | 0.243 | 0.028 | 0.105 | 1.181 to 1.522 | 0.386 to 0.472 | 0.249 | 0.117 |
+
+Attempts 28 to 31 (2026-12-21, flow testbench in scratch trees, not committed) went after the last 0.014 ns of attempt 22, where only the output paths miss: the comparator paths keep 0.235 ns and the paths between registers 0.114 ns there. The worst output, dn_ch1[5], leaves a dfxtp_4 whose output carries 29 fF (its pin's 10 fF, an and2_1, a nor2_1 and their wire) and takes 0.947 ns from a clock edge that reaches it 0.565 ns late, 0.155 ns at the clk pin and 0.406 ns in its group's clkbuf_8. A buffer beside each port register for its inner loads left 25 fF on dn_ch2[6], because most of the rest is the wire to the pin, and its clock-to-output came to 1.500 ns (attempt 29). With buf_2 the buffer's larger input slowed a decision gate into a register of the comparator paths (attempt 28). Registers placed at their own pins' x instead of in columns at their group's centre still lay up to 24 um from their pins after legalisation and resizing, and missed by 0.02 ns (attempts 30, 31). What remains is structural: 1.5 ns at the slow corner holds the clock pin, one clock buffer and a register's clock-to-output into its pin, with about 0.02 ns either way from placement, so the committed flow stays that of attempt 22.
 
 In attempt 4 the worst path came from rst_n. Its hold delay at the slow corner (1.69 ns in one dlygate4sd3_1, against about 1.0 ns of clock latency at the other registers) ran into the reset logic of the estimator's steps, which is why the steps lost their reset.
 
-The last attempt is the flow as committed. Its port registers see 0.529 to 0.550 ns of clock latency at the slow corner and 0.184 to 0.193 ns at the fast corner, and the other registers up to 0.980 and 0.347 ns. Attempts 5 to 7 changed nothing at the port registers, and their port paths still moved by a few tens of picoseconds with the placement. lms_code, whose register also drives the delay decoder and the code's own update, read between -0.029 and 0.014 ns of slack at the slow corner, and -0.016 ns in attempt 7.
+In attempt 7, the flow as committed at the time, the port registers see 0.529 to 0.550 ns of clock latency at the slow corner and 0.184 to 0.193 ns at the fast corner, and the other registers up to 0.980 and 0.347 ns. Attempts 5 to 7 changed nothing at the port registers, and their port paths still moved by a few tens of picoseconds with the placement. lms_code, whose register also drives the delay decoder and the code's own update, read between -0.029 and 0.014 ns of slack at the slow corner, and -0.016 ns in attempt 7.
 
 Attempts 8 to 17 are on the new interface budget. In attempt 8 the comparator paths were 0.05 ns short and the rest of the misses lay in the estimator, which each later attempt moved to another of its paths: the code step (8), the 21-bit balance adder mapped as maj3 ripple chains (9), the distance's subtractors and wide ORs of up to 1.6 ns (10, 15, 16) and the clock-to-output of port registers that also fed the logic (11, 13, 17). Attempt 9's repair margin also left hold unrepaired on rst_n in attempt 10. From attempt 14 the constraints take comp's input delay at the driving cell's input, because the comparator testbench times the decision at comp into 50 fF, which already holds the comparator's own output inverter, and OpenSTA adds the driving cell's delay again. The inv_2's delay into 50 fF (0.352 ns rising and 0.121 ns falling at the slow corner, 0.124 and 0.057 ns at the fast corner, OpenSTA on the kit's Liberty with nothing but the cell) is taken off. In attempts 18 to 21 the decision gate drove both the DAC select's port register and the logic's copy, and the weakest o21ai took up to 0.86 ns into the two, so the copies were dropped again. Six port clock groups in place of four left global routing congested. From attempt 22 the misses are the clock-to-output of the dn registers, which drive their pin, the next decision's gate and the word, by 0.011 to 0.029 ns, and neither a repair margin nor stronger port clock buffers (attempts 24 to 27) brought them within t_logic. The committed flow is attempt 22.
 
