@@ -55,7 +55,7 @@ The converter gives 8 strobes a conversion on both channels at every corner. Aft
 
 bootstrap_stress holds each MOS's gate-to-source, gate-to-drain and drain-to-source voltage of the switch and its bootstrap to vdd. It reads 31 to 37 mV over vdd, as transients of tens of picoseconds where an edge couples into a node held through finite on-resistance, and three further attempts are recorded against it in signoff/pending and the design notes. flow_setup_slow misses by 0.014 ns on the clock-to-output of the dn registers at the slow corner (Controller flow, below).
 
-`make corners` was run once in a working tree, not a fresh clone, on 2026-12-20, before the clock buffer was extracted and the delay line's unit capacitor was shortened, and has not been run since. Over ten fixed-seed mismatch samples at tt, the delay sweep on the present extracted line (`signoff sim benches/corners.toml delay_line --corner tt`, run l7-2, 2026-12-20) gives a smallest step of 0.694 ps and a largest of 3.899 ps. The crossed corners are in doc/crossed_corners.md.
+`make corners` was run once in a working tree, not a fresh clone, on 2026-12-20, before the clock buffer was extracted and the delay line's unit capacitor was shortened, and has not been run since. Over ten fixed-seed mismatch samples at tt, the delay sweep on the present extracted line (`signoff sim benches/corners.toml delay_line --corner tt`, run l7-2, 2026-12-20, with the earlier sweep whose code came 0.35 cycle after the input's rise) gives a smallest step of 0.694 ps and a largest of 3.899 ps. The crossed corners are in doc/crossed_corners.md.
 
 ## Sign-off
 
