@@ -81,6 +81,8 @@ let from_period = t_start + period
 let from_move = t_start + 2*period
 let from_strobe = t_start + 2.5*period
 let t_stop = t_start + 4*period
+* a trim run needs only the strobe after the move, which comes at most t_sd after from_strobe
+let t_trim = t_start + 3*period
 let failures = 0
 
 * Trim the levels before the move
@@ -90,7 +92,7 @@ set level_high = $&rest_high
 set level_low = $&rest_low
 set pass = 1
 while $pass <= 2
-  tran 10p $&t_stop
+  tran 10p $&t_trim
   let probe_high_at = -1
   let probe_low_at = -1
   meas tran probe_high_at when v(strobe_high)=$&half rise=1 td=$&from_strobe

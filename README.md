@@ -184,7 +184,7 @@ The table gives the CPU time of each testbench at tt within the clean-clone CI r
 
 | Testbench | CPU time at tt | At every corner | Note |
 |---|---|---|---|
-| comparator | 1.7 min | 8.4 min | two trim runs and the decision run, each with the real DAC and switch |
+| comparator | 1.7 min | 8.4 min | two trim runs and the decision run, each with the real DAC and switch; the trim runs have since been cut to the strobe after the move (14% less CPU time at tt and ss_cold, figures unchanged, design notes) |
 | offset | 7.2 min | tt only | 30 fixed-seed samples |
 | sampler | 0.6 min | 2.8 min | 20 ps largest step |
 | delay_line | 4.4 min | 21.9 min | all 128 codes, reltol 1e-4, 1 ns largest step |

@@ -202,6 +202,8 @@ The clean-clone CI run of 5c08102 then took 173.5 CPU-minutes and 1,654 s on 8 c
 
 **Run time that follows the machine's speed.** Two later clean-clone runs of the same testbenches took longer. One of df9c307 ran while four flow runs of the controller (attempts 28 to 31, eight threads) shared the machine, and took 2,334 s and 198.6 CPU-minutes. One of 98f1637, with nothing else running, took 2,114 s and 217.3 CPU-minutes, with the specification rows at 1,602 s and the faults at 347 s. Its ngspice runs, read from /proc every 2 s as before, took 193.9 CPU-minutes against 155.0, every run 12% to 78% more than in the run of 5c08102 and the faults' runs the most, although those ran on a machine that was mostly idle. The delay sweep's deck run alone took 236 CPU-seconds right after that run, 203 s an hour later, and 189 s at 08:00 with six other runs going (runs spd and vC), so the machine's own speed moved by a quarter within the day. The budget holds at the first run's speed with about 15% of CPU time and 8% of wall time to spare, which is less than that spread, and the open items list it.
 
+**Comparator trim runs past their last measure.** The comparator testbench's two trim runs simulated to the end of the decision run's window, 26 ns, although each reads only the top plates at the strobe after the move, at most t_sd after 16.6 ns. They now stop at 19.75 ns. At tt and ss_cold every figure of the testbench is the same to the last digit printed, and the two corners took 225.3 CPU-seconds against 261.9 (runs trim_new and trim_old, side by side, 2026-12-21). The planted fault long_latch_tail reruns the same testbench, so it saves the same share.
+
 The settling deck now refers its error to the input itself, through the reference copy's ratio of preamplifier output to top plates at the same strobe, and the calibration testbench reads that figure instead of dividing by the noise run's small-signal gain, so that the row and the model hold one number. The ratio lies within 8% of that gain at every corner (6.02 against 6.54 at ss_hot), and the error reads 0.5356 against 0.5362 mV at tt and 1.337 against 1.230 mV at ss_hot (runs st_tt and st_all against the CI run of 1d5f3ce). The model's settle_tau_s at tt moved from 0.4637 to 0.4636 ns.
 
 ## Controller and co-simulation
