@@ -200,7 +200,7 @@ The 127 steps of the two sweeps differ by 0.10 ps rms and at most 0.26 ps, which
 
 The clean-clone CI run of 5c08102 then took 173.5 CPU-minutes and 1,654 s on 8 cores (`/usr/bin/time` around `.ci/run` with an empty HOME), of which its ngspice runs took 155.0 CPU-minutes (read from /proc every 2 s) and the planted faults 250 s of wall time, against 245 CPU-minutes, 2,529 s and 779 s for 1d5f3ce.
 
-**Run time that follows the machine's speed.** Two later clean-clone runs of the same testbenches took longer. One of df9c307 ran while four flow runs of the controller (attempts 28 to 31, eight threads) shared the machine, and took 2,334 s and 198.6 CPU-minutes. One of 98f1637, with nothing else running, took 2,114 s and 217.3 CPU-minutes, with the specification rows at 1,602 s and the faults at 347 s. Its ngspice runs, read from /proc every 2 s as before, took 193.9 CPU-minutes against 155.0, every run 12% to 78% more than in the run of 5c08102 and the faults' runs the most, although those ran on a machine that was mostly idle. The delay sweep's deck run alone took 236 CPU-seconds right after that run, 203 s an hour later, and 189 s at 08:00 with six other runs going (runs spd and vC), so the machine's own speed moved by a quarter within the day. The budget holds at the first run's speed with about 15% of CPU time and 8% of wall time to spare, which is less than that spread, and the open items list it.
+**Run time that follows the machine's speed.** Two later clean-clone runs of the same testbenches took longer. One of df9c307 ran while four flow runs of the controller (attempts 28 to 31, eight threads) shared the machine, and took 2,334 s and 198.6 CPU-minutes. One of 98f1637, with nothing else running, took 2,114 s and 217.3 CPU-minutes, with the specification rows at 1,602 s and the faults at 347 s. Its ngspice runs, read from /proc every 2 s as before, took 193.9 CPU-minutes against 155.0, every run 12% to 78% more than in the run of 5c08102 and the faults' runs the most, although those ran on a machine that was mostly idle. The delay sweep's deck run alone took 236 CPU-seconds right after that run, 203 s an hour later, and 189 s at 08:00 with six other runs going (runs spd and vC), so the machine's own speed moved by a quarter within the day. The budget holds at the first run's speed with about 15% of CPU time and 8% of wall time to spare, which is less than that spread, and the open items list it. A run of 899d8eb, with the comparator's shorter trim runs, took 1,937 s and 203.4 CPU-minutes about an hour later, its other testbenches 16% to 21% above the run of 5c08102.
 
 **Comparator trim runs past their last measure.** The comparator testbench's two trim runs simulated to the end of the decision run's window, 26 ns, although each reads only the top plates at the strobe after the move, at most t_sd after 16.6 ns. They now stop at 19.75 ns. At tt and ss_cold every figure of the testbench is the same to the last digit printed, and the two corners took 225.3 CPU-seconds against 261.9 (runs trim_new and trim_old, side by side, 2026-12-21). The planted fault long_latch_tail reruns the same testbench, so it saves the same share.
 
