@@ -121,8 +121,8 @@ meas tran pre_reference find pre_ref at=$&strobe_at
 
 * Settling error referred to the input
 * The moving copy's preamplifier output less the reference copy's, over the reference copy's own
-* ratio of preamplifier output to top plates at that strobe. A ratio below 1 means the reference
-* copy did not hold its level, and the error then reads -1, which no row passes.
+* ratio of preamplifier output to top plates at that strobe. A ratio of 1 or less leaves no gain
+* to refer the error through, and the error then reads -1, which no row passes.
 let gain_at_strobe = pre_reference / top_reference
 let settle_error_mv = -1
 if gain_at_strobe > 1
