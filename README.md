@@ -200,4 +200,4 @@ The planted faults rerun their rows at every corner: long_latch_tail the compara
 
 The whole CI run on a clean clone of 5c08102 (build, `make layout`, tests, and `signoff run` on both configurations at all five corners, with the planted faults) took 1,654 s of wall time on 8 cores and 173.5 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run` with an empty HOME on 2026-12-21. The ngspice runs took 155.0 of those CPU-minutes, the flow about 14 and the builds and tests about 3. The converter configuration spent 1,282 s on its specification rows and 250 s on its planted faults, while the clock core's configuration ran on one core beside it. On a machine with fewer than four cores `.ci/run` runs the two configurations one after the other; by its CPU time alone the run would take about an hour and a half on 2 cores, which was not run. The run before this one took 245 CPU-minutes and 2,529 s (commit 1d5f3ce), and the design notes give what changed between them.
 
-The same measurement on a clean clone of 98f1637, which differs from 5c08102 in `.ci/run`'s branch for fewer than four cores and in documents, took 2,114 s and 217.3 CPU-minutes on 2026-12-21, with the same verdicts. Every ngspice run took 12% to 78% more CPU time than its counterpart in the run of 5c08102, the planted faults' runs the most, and the machine itself was slower: the delay sweep's deck run alone took 236 CPU-seconds right after that run, against 189 s with six other runs going at 08:00 and 203 s at 10:30 the same day. A third, of 899d8eb with the comparator's shorter trim runs, took 1,937 s and 203.4 CPU-minutes an hour later, with the same verdicts; there the calibration, converter, delay-line, clock-skew and core testbenches took 16% to 21% more CPU time than in the run of 5c08102, and the comparator's runs the same. The budget of 200 CPU-minutes and 30 minutes is therefore met at the machine's speed of the first run and missed at that of the other two, and the open items list it.
+The same measurement on a clean clone of 98f1637, which differs from 5c08102 in `.ci/run`'s branch for fewer than four cores and in documents, took 2,114 s and 217.3 CPU-minutes on 2026-12-21, with the same verdicts. Every ngspice run took 12% to 78% more CPU time than its counterpart in the run of 5c08102, the planted faults' runs the most, and the machine itself was slower: the delay sweep's deck run alone took 236 CPU-seconds right after that run, against 189 s with six other runs going at 08:00 and 203 s at 10:30 the same day. A third, of 899d8eb with the comparator's shorter trim runs, took 1,937 s and 203.4 CPU-minutes an hour later, with the same verdicts; there the calibration, converter, delay-line, clock-skew and core testbenches took 16% to 21% more CPU time than in the run of 5c08102, and the comparator's runs the same. A last one, of c3e2015 (a comment in the settling deck and documents apart from 899d8eb), took 1,955 s and 206.4 CPU-minutes. The budget of 200 CPU-minutes and 30 minutes is therefore met at the machine's speed of the first run and missed at that of the other three, and the open items list it.
