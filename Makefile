@@ -44,7 +44,8 @@ test:
 signoff: all
 	signoff run $(CONFIG)
 
-# Every cell is drawn from its script, checked and extracted into build/layout.
+# Every cell is drawn from its script into build/layout. Sign-off checks the drawn clock core
+# (DRC, extraction, LVS) and extracts the leaves that the converter's benches simulate.
 LAYOUT_CELLS := delay_line bootstrap_switch clock_buffer clock_core
 
 layout:
@@ -53,9 +54,8 @@ layout:
 build/layout/clock_core.gds:
 	sh layout/build.sh $(LAYOUT_CELLS)
 
-# Drawing alone, for planted layout faults that the sign-off checks must catch
-layout-cells:
-	sh layout/build.sh --draw-only $(LAYOUT_CELLS)
+# The same drawing, under the name that the planted layout faults' build steps use
+layout-cells: layout
 
 # Every bench at every corner, with the comparators' and clock paths' mismatch runs and the
 # delay sweep over ten mismatch samples at tt, in one table.

@@ -20,27 +20,26 @@ RRP vrefp_wire vrefp 0.5
 RRN vrefn_wire vrefn 0.5
 
 * 160 MHz clock, 100 ohm driver
-.param tclk=6.25n tstop=460n
+.param tclk=6.25n tstop=397.5n
 .csparam vref_high = {vrefp}
 .csparam vref_low = {vrefn}
 VCLK clk_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {tclk/2-t_edge} {tclk})
 RCLK clk_src clk 100
 
 * staircase input, 50 ohm a side, 1 ns edges
-* Each channel takes four levels of its own across codes 16 to 241, and both take 66 and 189,
+* Each channel takes three levels of its own across codes 16 to 241, and both take 66 and 189,
 * the levels decided right after the 64 LSB step. The level changes midway between consecutive
 * samples, which alternate between channel 2 and channel 1 every 31.25 ns from 50 ns.
-* levels at (c - 127.5) x 6.25 mV: 16 31 66 66 106 121 166 181 189 189 226 241
+* levels at (c - 127.5) x 6.25 mV: 16 31 66 66 116 141 189 189 226 241
 VCM incm 0 {vcm}
-VINP vinp_src incm pwl(0n -0.348438 65.625n -0.348438 66.625n -0.301563 96.875n -0.301563 97.875n -0.192188
-+ 128.125n -0.192188 129.125n -0.192188 159.375n -0.192188 160.375n -0.0671875 190.625n -0.0671875
-+ 191.625n -0.0203125 221.875n -0.0203125 222.875n 0.120313 253.125n 0.120313 254.125n 0.167188 284.375n 0.167188
-+ 285.375n 0.192188 315.625n 0.192188 316.625n 0.192188 346.875n 0.192188 347.875n 0.307813 378.125n 0.307813
-+ 379.125n 0.354688)
-VINN vinn_src incm pwl(0n 0.348438 65.625n 0.348438 66.625n 0.301563 96.875n 0.301563 97.875n 0.192188
-+ 128.125n 0.192188 129.125n 0.192188 159.375n 0.192188 160.375n 0.0671875 190.625n 0.0671875 191.625n 0.0203125
-+ 221.875n 0.0203125 222.875n -0.120313 253.125n -0.120313 254.125n -0.167188 284.375n -0.167188 285.375n -0.192188
-+ 315.625n -0.192188 316.625n -0.192188 346.875n -0.192188 347.875n -0.307813 378.125n -0.307813 379.125n -0.354688)
+VINP vinp_src incm pwl(0n -0.3484375 65.625n -0.3484375 66.625n -0.3015625 96.875n -0.3015625 97.875n -0.1921875
++ 128.125n -0.1921875 129.125n -0.1921875 159.375n -0.1921875 160.375n -0.0359375
++ 190.625n -0.0359375 191.625n 0.0421875 221.875n 0.0421875 222.875n 0.1921875 253.125n 0.1921875
++ 254.125n 0.1921875 284.375n 0.1921875 285.375n 0.3078125 315.625n 0.3078125 316.625n 0.3546875)
+VINN vinn_src incm pwl(0n 0.3484375 65.625n 0.3484375 66.625n 0.3015625 96.875n 0.3015625 97.875n 0.1921875
++ 128.125n 0.1921875 129.125n 0.1921875 159.375n 0.1921875 160.375n 0.0359375 190.625n 0.0359375
++ 191.625n -0.0421875 221.875n -0.0421875 222.875n -0.1921875 253.125n -0.1921875
++ 254.125n -0.1921875 284.375n -0.1921875 285.375n -0.3078125 315.625n -0.3078125 316.625n -0.3546875)
 RSP vinp_src vinp 50
 RSN vinn_src vinn 50
 
@@ -121,15 +120,15 @@ RQV qvalid 0 1meg
 .control
 run
 
-* power over 6 whole frames from 50 ns, and the mean vrefp current
+* power over 5 whole frames from 50 ns, and the mean vrefp current
 let psupply = -1000 * (v(vdd_src) * i(VDD) + v(vrefp_src) * i(VRP) + v(vrefn_src) * i(VRN))
 let irefp = -1e6 * i(VRP)
-meas tran power_mw avg psupply from=50n to=425n
-meas tran iref_ua avg irefp from=50n to=425n
+meas tran power_mw avg psupply from=50n to=362.5n
+meas tran iref_ua avg irefp from=50n to=362.5n
 
 * lowest filtered references seen by the arrays, less their source levels
-meas tran vrp_low min v(xconv.xch1.xdac.vrp) from=50n to=425n
-meas tran vrn_high max v(xconv.xch1.xdac.vrn) from=50n to=425n
+meas tran vrp_low min v(xconv.xch1.xdac.vrp) from=50n to=362.5n
+meas tran vrn_high max v(xconv.xch1.xdac.vrn) from=50n to=362.5n
 let vrefp_droop_mv = (vref_high - vrp_low) * 1000
 let vrefn_rise_mv = (vrn_high - vref_low) * 1000
 echo "vrefp_droop_mv = $&vrefp_droop_mv"

@@ -69,10 +69,10 @@ You need ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Icaru
 
 | Command | What it does |
 |---|---|
-| `make all` | Builds the controller into build/rtl/invar_twin_cosim.so for d_cosim, the model (`make model`) and the drawn clock core (`make layout`) |
+| `make all` | Builds the controller into build/rtl/invar_twin_cosim.so for d_cosim, the model (`make model`) and the drawn clock core (`make layout`); the three are independent, so `make -j` builds them side by side |
 | `make model` | Builds the real-number model around the controller's RTL into build/model/invar_twin_model with Verilator |
 | `make cal` | Runs the model at tt and prints the code trajectory, the residual skew and the SNDR (see Model below) |
-| `make layout` | Draws the delay line, the clock buffer, the bootstrapped switch and the clock core from layout/*.tcl into build/layout, and runs Magic's DRC, the PDK's KLayout DRC deck, LVS with netgen and extraction of each cell (about 50 s) |
+| `make layout` | Draws the delay line, the clock buffer, the bootstrapped switch and the clock core from layout/*.tcl into build/layout (about 15 s); `signoff run signoff/clock_core.toml` checks the drawn core's DRC and LVS and extracts it |
 | `make typical` | Runs the whole converter on transistors at tt and prints both channels' codes against the ideal |
 | `make corners` | Runs every testbench at every corner, the comparators' and clock paths' mismatch runs, and the delay sweep over ten mismatch samples at tt (benches/corners.toml), and prints one table |
 | `make crossed` | Runs the comparator, sampler and delay-line testbenches at five crossed corners (benches/crossed_corners.toml); the results are in doc/crossed_corners.md |
@@ -149,7 +149,7 @@ A balanced clock tree over the controller's registers takes 0.9 to 1.0 ns at the
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a block: bootstrap_switch, cdac, comparator, delay_line, clock_buffer, and the levels above them, channel, converter and clock_core |
-| layout/ | Magic Tcl scripts of the drawn leaves and the clock core, and the build and check script that `make layout` runs |
+| layout/ | Magic Tcl scripts of the drawn leaves and the clock core, and the drawing script that `make layout` runs |
 | rtl/ | The controller in SystemVerilog and its d_cosim wrapper |
 | model/ | The real-number model of both channels around the controller, and the `make cal` script |
 | flow/ | The controller's OpenROAD flow script, its settings and constraints |

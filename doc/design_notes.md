@@ -204,6 +204,11 @@ The clean-clone CI run of 5c08102 then took 173.5 CPU-minutes and 1,654 s on 8 c
 
 **Comparator trim runs past their last measure.** The comparator testbench's two trim runs simulated to the end of the decision run's window, 26 ns, although each reads only the top plates at the strobe after the move, at most t_sd after 16.6 ns. They now stop at 19.75 ns. At tt and ss_cold every figure of the testbench is the same to the last digit printed, and the two corners took 225.3 CPU-seconds against 261.9 (runs trim_new and trim_old, side by side, 2026-12-21). The planted fault long_latch_tail reruns the same testbench, so it saves the same share.
 
+**Run time at the machine's slower speed.** The delay sweep's deck alone took 238.5 CPU-seconds at 13:05 on 2026-12-21 with nothing else running (run vC, again), against 189 s at 08:00, so the machine was then at the slower of the speeds above, and the budget needed a margin of its own. Three changes, tried at tt:
+- The converter testbench converts three levels of its own a channel instead of four, still with both 66 and 189, so each channel takes five levels in five frames (10 samples, 397.5 ns, power over five whole frames). The new middle levels are 116 on channel 2 and 141 on channel 1, so that each channel still has a level in every third of the range. The run took 11,917 time points against 14,008 (runs new_converter and conv_base, signoff sim, extracted switch, clock buffer and delay line). Every level kept from before decoded to the same code, and 116 and 141 to themselves. The largest raw error stayed at 2 LSB, the error after the fit went from 0.283 to 0.234 LSB, gains from 1.832 and 1.836% to 1.825 and 1.828%, offsets from -0.03 and 0.15 LSB to -0.11 and 0.09 LSB, because each channel now fits a different set of levels. Power went from 0.888 to 0.863 mW and the mean vrefp current from 41.3 to 28.7 uA, because both are averages over the codes converted, which changed; the droop of vrefp stayed at 18.9 mV.
+- The layout build draws the cells and no longer runs its own DRC, extraction and LVS, which sign-off runs on the drawn clock core and which held the leaves inside it. CI builds the controller, the model and the drawings side by side (`make -j`). The build took 19 s of wall time against 94 s on a clean clone (runs bt and bt.j).
+- ngspice's device bypass was tried and left out. In the delay sweep it cut the load time by a sixth, and the steps moved by 0.095 ps rms, while the sweep and a reference at reltol 2e-5 differ by 0.090 ps rms with and without it (runs A, B and R). In the clock-skew testbench one sample in ten moved by 1.55 ps with bypass, against 0.05 ps between reltol 1e-4 and 2e-5 without it (runs nb, bp, nbR and bpR of sample 3), and in the converter testbench it doubled the time points (28,931 against 14,008). Gear integration in the converter testbench took 795 against 612 CPU-seconds, a largest step of 1 ns changed nothing, and vntol 1e-5 with abstol 1e-10 saved 5% of the iterations (runs G, I, D and DI), so none of these was taken.
+
 The settling deck now refers its error to the input itself, through the reference copy's ratio of preamplifier output to top plates at the same strobe, and the calibration testbench reads that figure instead of dividing by the noise run's small-signal gain, so that the row and the model hold one number. The ratio lies within 8% of that gain at every corner (6.02 against 6.54 at ss_hot), and the error reads 0.5356 against 0.5362 mV at tt and 1.337 against 1.230 mV at ss_hot (runs st_tt and st_all against the CI run of 1d5f3ce). The model's settle_tau_s at tt moved from 0.4637 to 0.4636 ns. The deck still feeds vrefp and vrefn from an ideal source through 10 ohm into each DAC's own 20 ohm and 40 pF filter, and its three copies share those rails, so dac_settling leaves out the bond wire and package of the stated reference source; the converter testbench, which feeds the references through that model, is what judges their settling (function_linearity_corners at codes 66 and 189). Its formula is computed in the deck's control section, where no pytest reaches it; the calibration script's tests cover only what it does with the figure.
 
 ## Controller and co-simulation
@@ -308,13 +313,13 @@ Attempts 8 to 17 are on the new interface budget. In attempt 8 the comparator pa
 
 ## Layout
 
-The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one for the core, from the kit's device generators. `make layout` draws every cell into build/layout, checks it with Magic's full rules and the kit's KLayout deck, extracts it, and compares it with its schematic in netgen. The picture shows the core, with channel 1 left of the clock axis and channel 2 right of it.
+The clock core is drawn by the Magic Tcl scripts in layout/, one a leaf and one for the core, from the kit's device generators. `make layout` draws every cell into build/layout, and sign-off's configuration of the clock core checks the drawn core with Magic's and KLayout's rules, extracts it and compares it with its schematic. The picture shows the core, with channel 1 left of the clock axis and channel 2 right of it.
 
 ![Drawn clock core](clock_core.png)
 
 **Tap rails joined only through the substrate.** The metal 1 rail under each row of delay-line units stopped 1.3 um short of the rail of the row's inverters, so the units' vss reached the rest of vss only through the substrate taps. Magic joins such nets through the substrate, so netgen matched, but the sign-off LVS of clock_core reported every row as fed through the substrate. The inverter rail now runs on to the units' rail.
 
-**Netgen compared the inverters at their default sizes.** netgen took the subcircuit defaults (wn=1, wp=2) for all eight delay-line stages and reported property errors on every stage. The LVS step of `make layout` first flattens the schematic with each instance's parameters (layout/flat_schematic.py) and compares the flat netlist.
+**Netgen compared the inverters at their default sizes.** netgen took the subcircuit defaults (wn=1, wp=2) for all eight delay-line stages and reported property errors on every stage. The LVS step of `make layout` then flattened the schematic with each instance's parameters and compared the flat netlist. `make layout` has since left DRC, extraction and LVS to sign-off, whose LVS of the clock core matches these stages.
 
 **Guard-ring contacts overlapping at the corners.** A generated guard ring with its metal 1 row on two sides puts two rows of contacts on top of each other at the corner, which breaks the contact width and spacing rules. Every ring now has its metal 1 row on the left side only, and the rows of rings share a metal 1 rail that crosses the rings.
 
