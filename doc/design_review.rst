@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - L1
      - serious
      - The first CI run took 3,984 s on 8 cores, about 330 CPU-minutes, with the converter testbench at 40 to 46 minutes a corner and the delay sweep at 20. It could not land on a 2-core machine.
-     - The converter testbench uses KLU, a 200 ps step and trapezoidal integration, and each channel converts four levels of its own and the two after the 64 LSB step in 6 frames. The delay sweep steps one code a cycle on the line alone, with a 1 ns largest step. The clock-skew testbench takes each channel's first frame. The delay sweep and the clock-skew testbench integrate trapezoidally, and CI runs both configurations side by side. A whole CI run on a clean clone then took 1,755 s on 8 cores and 170 CPU-minutes with every leaf of the clock core extracted (2026-12-20). With the calibration, logic and flow testbenches added, the run took 2,339 s and 235 CPU-minutes (commit 9187531, 2026-12-21), which is open. The figures before and after each change are in the design notes.
+     - The converter testbench uses KLU, a 200 ps step and trapezoidal integration, and each channel converts four levels of its own and the two after the 64 LSB step in 6 frames (three of its own in 5 frames since 668f540). The delay sweep steps one code a cycle on the line alone, with a 1 ns largest step. The clock-skew testbench takes each channel's first frame. The delay sweep and the clock-skew testbench integrate trapezoidally, and CI runs both configurations side by side. A whole CI run on a clean clone then took 1,755 s on 8 cores and 170 CPU-minutes with every leaf of the clock core extracted (2026-12-20). With the calibration, logic and flow testbenches added, the run took 2,339 s and 235 CPU-minutes (commit 9187531, 2026-12-21), which is open. The figures before and after each change are in the design notes.
      - The README's run section: each testbench's CPU time at tt, the total CPU time and the wall time of a whole CI run on a clean clone.
    * - L2
      - serious
@@ -145,8 +145,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F6
      - serious
      - The clean-clone CI run took 235 CPU-minutes, too much for a 2-core machine.
-     - The clock-skew testbench samples each channel in a short frame of its own (12.6 against 17.9 CPU-minutes for ten samples, each sample within 0.19 ps, runs skew_new2 and skew_old), and the sampler testbench takes a 20 ps largest step (0.87 against 2.7 CPU-minutes a corner, runs samp_all and samp_tt5, and 0.1 mV and 0.1 MHz apart at tt against a 5 ps step). Looser tolerances in the calibration sweep moved its delays by up to 1.6 ps and were left out. CI no longer runs more simulations than cores: the clock core's configuration runs on one core beside the converter's, and the calibration testbench runs its decks one after another. The planted fault msb_driver_unit_size reruns the settling testbench of the new dac_settling row (2.6 CPU-minutes over five corners) instead of the calibration testbench (about 26), and the delay sweep's code arrives with the input's rise (11% fewer time points, steps within 0.1 ps rms).
-     - The README's run section. The clean-clone CI run of 5c08102 took 173.5 CPU-minutes and 1,654 s on 8 cores, against 200 CPU-minutes and 30 minutes, the same run of 98f1637 took 217.3 CPU-minutes and 2,114 s while the machine ran a quarter slower, and that of 899d8eb 203.4 CPU-minutes and 1,937 s, so the budget is still open.
+     - The clock-skew testbench samples each channel in a short frame of its own (12.6 against 17.9 CPU-minutes for ten samples, each sample within 0.19 ps, runs skew_new2 and skew_old), and the sampler testbench takes a 20 ps largest step (0.87 against 2.7 CPU-minutes a corner, runs samp_all and samp_tt5, and 0.1 mV and 0.1 MHz apart at tt against a 5 ps step). Looser tolerances in the calibration sweep moved its delays by up to 1.6 ps and were left out. CI no longer runs more simulations than cores: the clock core's configuration runs on one core beside the converter's, and the calibration testbench runs its decks one after another. The planted fault msb_driver_unit_size reruns the settling testbench of the new dac_settling row (2.6 CPU-minutes over five corners) instead of the calibration testbench (about 26), and the delay sweep's code arrives with the input's rise (11% fewer time points, steps within 0.1 ps rms). The converter testbench takes three levels of its own a channel instead of four (15% fewer time points at tt, the same codes at the levels kept), and the layout build draws the cells and leaves DRC, extraction and LVS to sign-off, with CI building side by side (19 s against 94 s).
+     - The README's run section. The clean-clone CI run of 668f540 took 174.3 CPU-minutes and 1,508 s on 8 cores, against 200 CPU-minutes and 30 minutes. Earlier runs at the machine's slower speeds took 203.4 to 217.3 CPU-minutes and 1,937 to 2,114 s (899d8eb, 98f1637, c3e2015), and the machine's speed moves by more than the margin left, which the README states.
    * - F7
      - minor
      - The datasheet copied the sign-off status, which reads "on the schematic" for the model's rows, and the README and the open items disagreed on an attempt count.

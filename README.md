@@ -16,7 +16,7 @@ The converter calibrates its own timing skew in the background with no reference
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (signoff 1.6c, commit 5c08102, 2026-12-21). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, the DAC and the comparator from their schematics, and the calibration rows come from the real-number model with the controller's RTL, built from block runs at the same corner. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons. doc/datasheet.md gives the same run's figures at each corner, with its curves and the source of each row.
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (signoff 1.6c, commit 668f540, 2026-12-21). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, the DAC and the comparator from their schematics, and the calibration rows come from the real-number model with the controller's RTL, built from block runs at the same corner. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons. doc/datasheet.md gives the same run's figures at each corner, with its curves and the source of each row.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -31,8 +31,8 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 | residual_skew_early | at most 8 ps | 1.99 ps | ss_cold | met (model) |
 | sndr | at least 43 dB | 45.00 dB | ff_hot | met (model) |
 | model_delay_agreement | at most 3 ps | 1.13 ps | ss_hot | met |
-| power | at most 1.5 mW | 0.888 mW | tt | met |
-| function_typical | at most 1.25 LSB | 0.283 LSB | tt | met |
+| power | at most 1.5 mW | 0.863 mW | tt | met |
+| function_typical | at most 1.25 LSB | 0.234 LSB | tt | met |
 | function_corners | at most 4 LSB | 2 LSB | every corner | met |
 | logic_bench, logic_bench_checks | 0 failures, at least 1000 checks | 0 failures of 108,837,397 checks | once | met |
 | logic_reset | 0 | 0 | once, Icarus | met |
@@ -44,14 +44,14 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 | sndr_stretch | at least 46 dB | 45.00 dB | ff_hot | missed (stretch, gates nothing) |
 | residual_skew_late_stretch, residual_skew_early_stretch | at most 4 ps | 1.85 and 1.99 ps | ss_hot, ss_cold | met (stretch) |
 | dac_settling (project row) | at most 1.5 mV | 1.34 mV | ss_hot | met |
-| function_linearity_corners | at most 1.25 LSB | 0.438 LSB | ss_cold | met |
+| function_linearity_corners | at most 1.25 LSB | 0.366 LSB | ss_cold | met |
 | clock_skew_mismatch | at most 80 ps | 24.7 ps | tt, 3 sigma of 10 samples | met |
 | bootstrap_stress | at most 0 mV | 37.4 mV | ff_cold | missed, open |
 | core_sampler_bandwidth (clock core) | at least 160 MHz | 178.8 MHz | ss_hot, whole core extracted | met |
 
 The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF OPEN, with its two failing rows in signoff/pending.
 
-The converter gives 8 strobes a conversion on both channels at every corner. After a 64 LSB move the DAC and preamplifier come within 0.22 to 1.34 mV of their final level, referred to the input, by the next strobe, against the plan's 1.5 mV (dac_settling, settling testbench). The gain error is 1.2% to 1.8% a channel, within the 2.5% top-plate budget, and the raw code error is 2 LSB at every corner. The comparator's top-plate share is 2.1% to 2.5% of the array (comparator testbench). The filtered references move by at most 19 mV (vrefp) and 59 mV (vrefn) over the run. The strobe delay's device loads raised the power from 0.54 to 0.89 mW at tt (design notes).
+The converter gives 8 strobes a conversion on both channels at every corner. After a 64 LSB move the DAC and preamplifier come within 0.22 to 1.34 mV of their final level, referred to the input, by the next strobe, against the plan's 1.5 mV (dac_settling, settling testbench). The gain error is 1.1% to 1.8% a channel, within the 2.5% top-plate budget, and the raw code error is 2 LSB at every corner. The comparator's top-plate share is 2.1% to 2.5% of the array (comparator testbench). The filtered references move by at most 19 mV (vrefp) and 59 mV (vrefn) over the run. The strobe delay's device loads raised the power from 0.54 to 0.89 mW at tt (design notes).
 
 bootstrap_stress holds each MOS's gate-to-source, gate-to-drain and drain-to-source voltage of the switch and its bootstrap to vdd. It reads 31 to 37 mV over vdd, as transients of tens of picoseconds where an edge couples into a node held through finite on-resistance, and three further attempts are recorded against it in signoff/pending and the design notes. flow_setup_slow misses by 0.014 ns on the clock-to-output of the dn registers at the slow corner (Controller flow, below).
 
@@ -134,7 +134,7 @@ The calibration testbench (scripts/calibration.py, with the delay-line testbench
 | comparator noise | .noise of the preamplifier over its gain, an estimate that leaves out the latch | 0.308 mV | 0.250 mV | 0.365 mV |
 | kT/C noise | array capacitance from an AC run and the corner's temperature | 0.052 mV | 0.042 mV | 0.062 mV |
 
-The figures come from the calibration testbench of the clean-clone CI run of 5c08102 (delay line, switch and clock buffer extracted, DAC and comparator schematic), which runs its decks one after another. In that run the model's delay curve agrees with the transistors' within 0.56 to 1.13 ps at every corner, and the residual skew is 1.0 to 2.0 ps from either sign with an SNDR of 45.0 to 45.1 dB (model).
+The figures come from the calibration testbench of the clean-clone CI run of 5c08102 (delay line, switch and clock buffer extracted, DAC and comparator schematic), which runs its decks one after another; the parameter files at tt, ss_cold and ff_hot of the run of 668f540 are the same to the last digit. In that run the model's delay curve agrees with the transistors' within 0.56 to 1.13 ps at every corner, and the residual skew is 1.0 to 2.0 ps from either sign with an SNDR of 45.0 to 45.1 dB (model).
 
 A tone locked at exactly 15.1 MHz gives each channel only 160 phases. `make cal F=15.1e6 PHASES=16` runs it from +80 ps over 16 start phases within one 2.25 degree step on the tt parameters, and gave a worst residual of 22.2 ps with an SNDR of at least 44.81 dB on the parameters of the clean-clone CI run of 1d5f3ce (model, `make datasheet`, 2026-12-21), and 5.9 to 19.6 ps on the parameters of 2026-12-20. The same sweep on the coherent bin gave at most 1.33 ps. The locked tone is shown, not held to a row.
 
@@ -180,24 +180,24 @@ Every comparator decision must reach comp within 1.0 ns of its strobe, the decis
 
 ## Run times
 
-The table gives the CPU time of each testbench at tt within the clean-clone CI run of 5c08102 (2026-12-21), where eight or nine runs shared the machine's 8 cores. Each ngspice run's CPU time was read from /proc every 2 s during that run, so a figure may be up to 2 s short a run. The logic and flow testbenches run no ngspice. The logic testbench took 25 s of wall time in that run, on one core. The flow took 593 s of wall time there on its two cores, and its CPU time comes from attempt 22 of the controller flow (design notes), the same flow timed on its own.
+The table gives the CPU time of each testbench at tt within the clean-clone CI run of 668f540 (2026-12-21), where eight or nine runs shared the machine's 8 cores. Each ngspice run's CPU time was read from /proc every 2 s during that run, so a figure may be up to 2 s short a run. The logic and flow testbenches run no ngspice. The logic testbench took 29 s of wall time in that run, on one core, and the flow 611 s of wall time on its two cores and 11.1 CPU-minutes, the sum of the CPU times that its OpenROAD-flow-scripts logs give.
 
 | Testbench | CPU time at tt | At every corner | Note |
 |---|---|---|---|
-| comparator | 1.7 min | 8.4 min | two trim runs and the decision run, each with the real DAC and switch; the trim runs have since been cut to the strobe after the move (14% less CPU time at tt and ss_cold, figures unchanged, design notes) |
-| offset | 7.2 min | tt only | 30 fixed-seed samples |
-| sampler | 0.6 min | 2.8 min | 20 ps largest step |
-| delay_line | 4.4 min | 21.9 min | all 128 codes, reltol 1e-4, 1 ns largest step |
-| settling | 0.6 min | 2.7 min | the calibration testbench's settling deck |
-| calibration | 4.7 min | 23.4 min | sweep, decision, noise and settling decks one after another; its two model runs (about 7 s at tt, run cal_tt) are not in the figure |
-| converter | 10.3 min | 50.3 min | both channels and the controller over 460 ns, six samples a channel |
-| clock_skew | 9.9 min | tt only | 10 fixed-seed samples, each channel sampling in its own short frame |
-| core_sampler (clock core) | 3.5 min | 16.7 min | both channels through the whole extracted core |
+| comparator | 1.1 min | 5.7 min | two trim runs, cut at the strobe after the move, and the decision run, each with the real DAC and switch |
+| offset | 5.5 min | tt only | 30 fixed-seed samples |
+| sampler | 0.5 min | 2.3 min | 20 ps largest step |
+| delay_line | 4.7 min | 24.5 min | all 128 codes, reltol 1e-4, 1 ns largest step |
+| settling | 0.7 min | 3.9 min | the calibration testbench's settling deck |
+| calibration | 5.5 min | 27.5 min | sweep, decision, noise and settling decks one after another; its two model runs (about 7 s at tt) are not in the figure |
+| converter | 9.9 min | 47.9 min | both channels and the controller over 397.5 ns, five samples a channel |
+| clock_skew | 10.1 min | tt only | 10 fixed-seed samples, each channel sampling in its own short frame |
+| core_sampler (clock core) | 3.3 min | 17.9 min | both channels through the whole extracted core |
 | logic | under 0.5 min | once | logic testbench and the reset test |
-| flow | 13.9 min, 10.2 min of wall time (attempt 22) | once | the controller's OpenROAD flow and its timing at two corners |
+| flow | 11.1 min, 611 s of wall time | once | the controller's OpenROAD flow and its timing at two corners |
 
-The planted faults rerun their rows at every corner: long_latch_tail the comparator testbench (6.9 min), small_bootstrap_cap the sampler testbench (2.1 min), msb_driver_unit_size the settling testbench (2.6 min), dout_valid_out_of_reset the logic testbench, and the clock core's fault its LVS.
+The planted faults rerun their rows at every corner: long_latch_tail the comparator testbench (6.2 min), small_bootstrap_cap the sampler testbench (2.0 min), msb_driver_unit_size the settling testbench (2.4 min), dout_valid_out_of_reset the logic testbench, and the clock core's fault its LVS.
 
-The whole CI run on a clean clone of 5c08102 (build, `make layout`, tests, and `signoff run` on both configurations at all five corners, with the planted faults) took 1,654 s of wall time on 8 cores and 173.5 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run` with an empty HOME on 2026-12-21. The ngspice runs took 155.0 of those CPU-minutes, the flow about 14 and the builds and tests about 3. The converter configuration spent 1,282 s on its specification rows and 250 s on its planted faults, while the clock core's configuration ran on one core beside it. On a machine with fewer than four cores `.ci/run` runs the two configurations one after the other; by its CPU time alone the run would take about an hour and a half on 2 cores, which was not run. The run before this one took 245 CPU-minutes and 2,529 s (commit 1d5f3ce), and the design notes give what changed between them.
+The whole CI run on a clean clone of 668f540 (build, tests, and `signoff run` on both configurations at all five corners, with the planted faults) took 1,508 s of wall time on 8 cores and 174.3 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run` with an empty HOME on 2026-12-21, against 30 minutes and 200 CPU-minutes. The ngspice runs took 155.9 of those CPU-minutes, the flow about 11 and the builds, tests and sign-off's own layout checks the rest. The converter configuration spent 1,254 s on its specification rows and 216 s on its planted faults, while the clock core's configuration ran on one core beside it, and the build and tests took about 40 s. On a machine with fewer than four cores `.ci/run` runs the two configurations one after the other; by its CPU time alone the run would take about an hour and a half on 2 cores, which was not run.
 
-The same measurement on a clean clone of 98f1637, which differs from 5c08102 in `.ci/run`'s branch for fewer than four cores and in documents, took 2,114 s and 217.3 CPU-minutes on 2026-12-21, with the same verdicts. Every ngspice run took 12% to 78% more CPU time than its counterpart in the run of 5c08102, the planted faults' runs the most, and the machine itself was slower: the delay sweep's deck run alone took 236 CPU-seconds right after that run, against 189 s with six other runs going at 08:00 and 203 s at 10:30 the same day. A third, of 899d8eb with the comparator's shorter trim runs, took 1,937 s and 203.4 CPU-minutes an hour later, with the same verdicts; there the calibration, converter, delay-line, clock-skew and core testbenches took 16% to 21% more CPU time than in the run of 5c08102, and the comparator's runs the same. A last one, of c3e2015 (a comment in the settling deck and documents apart from 899d8eb), took 1,955 s and 206.4 CPU-minutes. The budget of 200 CPU-minutes and 30 minutes is therefore met at the machine's speed of the first run and missed at that of the other three, and the open items list it.
+The machine's own speed moves within a day, so the same run takes more or less CPU time at different hours. The delay sweep's deck, run alone as a yardstick (run vC), took 189 CPU-seconds at 08:00 on one day, 236 s and 238.5 s at two later hours, and 172.5 s right after the run of 668f540. Over all corners, the testbenches that did not change took from 32% less (comparator, whose trim runs were cut since) and 24% less (offset) to 12% more (delay line) and 17% more (calibration) CPU time than in the clean-clone run of 5c08102 (173.5 CPU-minutes, 1,654 s). Runs of 98f1637, 899d8eb and c3e2015 at the slower speeds took 217.3, 203.4 and 206.4 CPU-minutes and 2,114, 1,937 and 1,955 s, before the converter testbench took five samples a channel instead of six and the layout build left its checks to sign-off. The budget is met in the run of 668f540 with 13% of its CPU time and 16% of its wall time to spare, which is less than the 38% between the yardstick's slowest and fastest readings, so a run at the slowest speed seen could come near or past 200 CPU-minutes. The design notes give each change with its figures before and after.

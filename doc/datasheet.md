@@ -1,6 +1,6 @@
 # invar-twin datasheet
 
-This file is written by `make datasheet` (scripts/datasheet.py) from the clean-clone CI run of commit 5c08102 (2026-12-21). Do not edit it by hand.
+This file is written by `make datasheet` (scripts/datasheet.py) from the clean-clone CI run of commit 668f540 (2026-12-21). Do not edit it by hand.
 
 invar-twin is a two-channel time-interleaved 8-bit SAR ADC on SKY130 that converts at 32 MS/s from 1.8 V. Each channel samples with a bootstrapped switch, converts in ten cycles of a 160 MHz clock with a split-capacitor DAC and a preamplified double-tail comparator, and takes its sampling clock through a 7-bit delay line. A background loop compares each channel 1 sample with its channel 2 neighbours and moves channel 1's delay code by sign-LMS until the two channels sample at equal spacing. No reference channel or test signal is needed.
 
@@ -13,12 +13,12 @@ A tone locked exactly at 15.1 MHz repeats every 320 samples, so each channel see
 | Resolution | 8 bit | | |
 | Sample rate | 32 MS/s | two channels of 16 MS/s | |
 | Supply | 1.8 V | 1.62 to 1.98 V, -40 to 85 C | |
-| Power | 0.888 mW | tt, analog blocks, clock paths and references | transistors, converter testbench |
+| Power | 0.863 mW | tt, analog blocks, clock paths and references | transistors, converter testbench |
 | SNDR after calibration | 45.00 dB | worst corner (ff_hot), 15.1055 MHz at -1 dBFS | model with the controller RTL, calibration testbench |
 | Residual skew from +80 ps | 1.85 ps | worst corner (ss_hot), mean over iterations 85 to 100 | model with the controller RTL |
 | Residual skew from -80 ps | 1.99 ps | worst corner (ss_cold) | model with the controller RTL |
 | Residual skew, tone locked at 15.1 MHz | 22.2 ps | worst of 16 start phases within one 2.25 degree step, from +80 ps, tt (SNDR at least 44.81 dB) | model with the controller RTL, `make cal F=15.1e6 PHASES=16` on the tt parameters of the run |
-| Walden figure of merit | 190.9 fJ a conversion step | P / (2^ENOB fs), worst-corner SNDR, tt power | model SNDR, transistor power |
+| Walden figure of merit | 185.6 fJ a conversion step | P / (2^ENOB fs), worst-corner SNDR, tt power | model SNDR, transistor power |
 
 ## Results against the specification
 
@@ -36,8 +36,8 @@ Every row of the specification and of the project's own rows, worst over the cor
 | mean residual skew over iterations 85 to 100, from -80 ps (model with RTL) | at most 8 | 1.9911 | ps | ss_cold | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic |
 | SNDR at -1 dBFS on the coherent bin nearest 15.1 MHz (15.1055 MHz) after calibration, channel offset difference 1.41 times 3 mV (model) | at least 43 | 45.003 | dB | ff_hot | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic |
 | largest difference between the model's delay curve and the transistors' over all 128 codes | at most 3 | 1.1349 | ps | ss_hot | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic |
-| analog blocks, clock paths and references, averaged over whole conversions (transistors) | at most 1.5 | 0.88771 | mW | tt | transistors: extracted delay line, bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
-| largest code error over the DC staircase after a least-squares gain and offset fit per channel (transistors) | at most 1.25 | 0.2834 | LSB | tt | transistors: extracted delay line, bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
+| analog blocks, clock paths and references, averaged over whole conversions (transistors) | at most 1.5 | 0.86299 | mW | tt | transistors: extracted delay line, bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
+| largest code error over the DC staircase after a least-squares gain and offset fit per channel (transistors) | at most 1.25 | 0.2336 | LSB | tt | transistors: extracted delay line, bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
 | largest code error against the ideal code over the DC staircase, both channels, at every corner (transistors) | at most 4 | 2 | LSB | tt | transistors: extracted delay line, bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | controller RTL in the model (Verilator) and in Icarus | met |
 | checks made by the self-checking bench | at least 1000 | 1.0884e+08 |  | tt | controller RTL in the model (Verilator) and in Icarus | met |
@@ -52,7 +52,7 @@ Every row of the specification and of the project's own rows, worst over the cor
 | residual_skew_early_stretch | at most 4 | 1.9911 | ps | ss_cold | model with the controller RTL, on block runs of the extracted delay line, bootstrapped switch and clock buffer and the schematic DAC and comparator | met on the schematic (stretch) |
 | decision time for a 1 mV input of either sign after a 64 LSB move, from the strobe to comp (outp) into the controller's 50 fF pin load, worse of the rising and falling edge, at every corner (schematic comparator, extracted clock buffer and switch) | at most 1 | 0.72921 | ns | ss_hot | schematic comparator and DAC, extracted bootstrapped switch and clock buffer | met on the schematic |
 | input-referred error of the DAC and preamplifier at the first strobe after a 64 LSB (0.4 V) move, against a copy that moved long before, at every corner (schematic DAC and comparator, extracted switch and clock buffer) | at most 1.5 | 1.3373 | mV | ss_hot | schematic DAC and comparator, extracted bootstrapped switch and clock buffer | met on the schematic |
-| largest code error over the DC staircase after a gain and offset fit per channel, at every corner (transistors) | at most 1.25 | 0.4381 | LSB | ss_cold | transistors: extracted delay line, bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
+| largest code error over the DC staircase after a gain and offset fit per channel, at every corner (transistors) | at most 1.25 | 0.3656 | LSB | ss_cold | transistors: extracted delay line, bootstrapped switch and clock buffer, schematic DAC and comparator | met on the schematic |
 | three sigma of channel 1's sampling instant less channel 2's over mismatch samples (schematic) | at most 80 | 24.678 | ps | tt, 3sigma of 10 samples | extracted delay line, bootstrapped switch and clock buffer with mismatch | met |
 | largest gate-to-source, gate-to-drain or drain-to-source voltage of any MOS of the switch and its bootstrap above vdd, over the run (extracted switch and clock buffer) | at most 0 | 37.428 | mV | ff_cold | extracted bootstrapped switch and clock buffer, schematic DAC and comparator | missed on the schematic |
 
@@ -73,13 +73,13 @@ Every row of the specification and of the project's own rows, worst over the cor
 | flow_setup_fast | 0.03 |  |  |  |  |
 | flow_setup_slow | -0.014 |  |  |  |  |
 | function_corners | 2 | 2 | 2 | 2 | 2 |
-| function_linearity_corners | 0.2834 | 0.4381 | 0.4381 | 0.2834 | 0.2834 |
-| function_typical | 0.2834 |  |  |  |  |
+| function_linearity_corners | 0.2336 | 0.3656 | 0.3656 | 0.2336 | 0.2336 |
+| function_typical | 0.2336 |  |  |  |  |
 | logic_bench | 0 |  |  |  |  |
 | logic_bench_checks | 1.088e+08 |  |  |  |  |
 | logic_reset | 0 |  |  |  |  |
 | model_delay_agreement | 0.9036 | 0.7421 | 1.135 | 0.5573 | 0.7149 |
-| power | 0.8877 |  |  |  |  |
+| power | 0.863 |  |  |  |  |
 | residual_skew_early | 1.001 | 1.991 | 1.846 | 1.111 | 1.409 |
 | residual_skew_early_stretch | 1.001 | 1.991 | 1.846 | 1.111 | 1.409 |
 | residual_skew_late | 1.268 | 1.564 | 1.853 | 1.158 | 1.453 |
@@ -92,19 +92,19 @@ Every row of the specification and of the project's own rows, worst over the cor
 
 ![Delay against code](delay_curves.png)
 
-Delay of the extracted delay line against its code at every corner, relative to code 0 (delay_line testbench, the clean-clone CI run of commit 5c08102 (2026-12-21)).
+Delay of the extracted delay line against its code at every corner, relative to code 0 (delay_line testbench, the clean-clone CI run of commit 668f540 (2026-12-21)).
 
 ![Skew trajectory](calibration_trajectory.png)
 
-Channel 1's skew against iteration from +80 ps and -80 ps at tt (model with the controller RTL and the tt block parameters, calibration testbench, the clean-clone CI run of commit 5c08102 (2026-12-21)).
+Channel 1's skew against iteration from +80 ps and -80 ps at tt (model with the controller RTL and the tt block parameters, calibration testbench, the clean-clone CI run of commit 668f540 (2026-12-21)).
 
 ![Output spectrum](spectrum.png)
 
-Spectrum of 8192 output samples after iteration 100 from +80 ps at tt (model, calibration testbench, the clean-clone CI run of commit 5c08102 (2026-12-21)).
+Spectrum of 8192 output samples after iteration 100 from +80 ps at tt (model, calibration testbench, the clean-clone CI run of commit 668f540 (2026-12-21)).
 
 ![Staircase](staircase.png)
 
-Code error of both channels over the DC staircase at tt (transistors with the extracted clock core leaves, converter testbench, the clean-clone CI run of commit 5c08102 (2026-12-21)).
+Code error of both channels over the DC staircase at tt (transistors with the extracted clock core leaves, converter testbench, the clean-clone CI run of commit 668f540 (2026-12-21)).
 
 ![Drawn clock core](clock_core.png)
 

@@ -200,7 +200,7 @@ The 127 steps of the two sweeps differ by 0.10 ps rms and at most 0.26 ps, which
 
 The clean-clone CI run of 5c08102 then took 173.5 CPU-minutes and 1,654 s on 8 cores (`/usr/bin/time` around `.ci/run` with an empty HOME), of which its ngspice runs took 155.0 CPU-minutes (read from /proc every 2 s) and the planted faults 250 s of wall time, against 245 CPU-minutes, 2,529 s and 779 s for 1d5f3ce.
 
-**Run time that follows the machine's speed.** Two later clean-clone runs of the same testbenches took longer. One of df9c307 ran while four flow runs of the controller (attempts 28 to 31, eight threads) shared the machine, and took 2,334 s and 198.6 CPU-minutes. One of 98f1637, with nothing else running, took 2,114 s and 217.3 CPU-minutes, with the specification rows at 1,602 s and the faults at 347 s. Its ngspice runs, read from /proc every 2 s as before, took 193.9 CPU-minutes against 155.0, every run 12% to 78% more than in the run of 5c08102 and the faults' runs the most, although those ran on a machine that was mostly idle. The delay sweep's deck run alone took 236 CPU-seconds right after that run, 203 s an hour later, and 189 s at 08:00 with six other runs going (runs spd and vC), so the machine's own speed moved by a quarter within the day. The budget holds at the first run's speed with about 15% of CPU time and 8% of wall time to spare, which is less than that spread, and the open items list it. A run of 899d8eb, with the comparator's shorter trim runs, took 1,937 s and 203.4 CPU-minutes about an hour later, its other testbenches 16% to 21% above the run of 5c08102.
+**Run time that follows the machine's speed.** Two later clean-clone runs of the same testbenches took longer. One of df9c307 ran while four flow runs of the controller (attempts 28 to 31, eight threads) shared the machine, and took 2,334 s and 198.6 CPU-minutes. One of 98f1637, with nothing else running, took 2,114 s and 217.3 CPU-minutes, with the specification rows at 1,602 s and the faults at 347 s. Its ngspice runs, read from /proc every 2 s as before, took 193.9 CPU-minutes against 155.0, every run 12% to 78% more than in the run of 5c08102 and the faults' runs the most, although those ran on a machine that was mostly idle. The delay sweep's deck run alone took 236 CPU-seconds right after that run, 203 s an hour later, and 189 s at 08:00 with six other runs going (runs spd and vC), so the machine's own speed moved by a quarter within the day. The budget holds at the first run's speed with about 15% of CPU time and 8% of wall time to spare, which is less than that spread, and the open items listed it until the run of 668f540 (below). A run of 899d8eb, with the comparator's shorter trim runs, took 1,937 s and 203.4 CPU-minutes about an hour later, its other testbenches 16% to 21% above the run of 5c08102.
 
 **Comparator trim runs past their last measure.** The comparator testbench's two trim runs simulated to the end of the decision run's window, 26 ns, although each reads only the top plates at the strobe after the move, at most t_sd after 16.6 ns. They now stop at 19.75 ns. At tt and ss_cold every figure of the testbench is the same to the last digit printed, and the two corners took 225.3 CPU-seconds against 261.9 (runs trim_new and trim_old, side by side, 2026-12-21). The planted fault long_latch_tail reruns the same testbench, so it saves the same share.
 
@@ -208,6 +208,8 @@ The clean-clone CI run of 5c08102 then took 173.5 CPU-minutes and 1,654 s on 8 c
 - The converter testbench converts three levels of its own a channel instead of four, still with both 66 and 189, so each channel takes five levels in five frames (10 samples, 397.5 ns, power over five whole frames). The new middle levels are 116 on channel 2 and 141 on channel 1, so that each channel still has a level in every third of the range. The run took 11,917 time points against 14,008 (runs new_converter and conv_base, signoff sim, extracted switch, clock buffer and delay line). Every level kept from before decoded to the same code, and 116 and 141 to themselves. The largest raw error stayed at 2 LSB, the error after the fit went from 0.283 to 0.234 LSB, gains from 1.832 and 1.836% to 1.825 and 1.828%, offsets from -0.03 and 0.15 LSB to -0.11 and 0.09 LSB, because each channel now fits a different set of levels. Power went from 0.888 to 0.863 mW and the mean vrefp current from 41.3 to 28.7 uA, because both are averages over the codes converted, which changed; the droop of vrefp stayed at 18.9 mV.
 - The layout build draws the cells and no longer runs its own DRC, extraction and LVS, which sign-off runs on the drawn clock core and which held the leaves inside it. CI builds the controller, the model and the drawings side by side (`make -j`). The build took 19 s of wall time against 94 s on a clean clone (runs bt and bt.j).
 - ngspice's device bypass was tried and left out. In the delay sweep it cut the load time by a sixth, and the steps moved by 0.095 ps rms, while the sweep and a reference at reltol 2e-5 differ by 0.090 ps rms with and without it (runs A, B and R). In the clock-skew testbench one sample in ten moved by 1.55 ps with bypass, against 0.05 ps between reltol 1e-4 and 2e-5 without it (runs nb, bp, nbR and bpR of sample 3), and in the converter testbench it doubled the time points (28,931 against 14,008). Gear integration in the converter testbench took 795 against 612 CPU-seconds, a largest step of 1 ns changed nothing, and vntol 1e-5 with abstol 1e-10 saved 5% of the iterations (runs G, I, D and DI), so none of these was taken.
+
+The clean-clone CI run of 668f540 with the first two changes took 174.3 CPU-minutes and 1,508 s on 8 cores (`/usr/bin/time` around `.ci/run` with an empty HOME), its ngspice runs 155.9 CPU-minutes (read from /proc every 2 s), its specification rows 1,254 s and its planted faults 216 s, with every verdict as before. The converter testbench took 47.9 CPU-minutes over its five corners against 50.3 in the run of 5c08102, while the testbenches that did not change took from 24% less (offset) to 17% more (calibration) than there, and the yardstick deck took 172.5 CPU-seconds right after the run. The budget is met in that run with 13% of CPU time and 16% of wall time to spare, less than the yardstick's spread of 38% over the day, so the README gives both.
 
 The settling deck now refers its error to the input itself, through the reference copy's ratio of preamplifier output to top plates at the same strobe, and the calibration testbench reads that figure instead of dividing by the noise run's small-signal gain, so that the row and the model hold one number. The ratio lies within 8% of that gain at every corner (6.02 against 6.54 at ss_hot), and the error reads 0.5356 against 0.5362 mV at tt and 1.337 against 1.230 mV at ss_hot (runs st_tt and st_all against the CI run of 1d5f3ce). The model's settle_tau_s at tt moved from 0.4637 to 0.4636 ns. The deck still feeds vrefp and vrefn from an ideal source through 10 ohm into each DAC's own 20 ohm and 40 pF filter, and its three copies share those rails, so dac_settling leaves out the bond wire and package of the stated reference source; the converter testbench, which feeds the references through that model, is what judges their settling (function_linearity_corners at codes 66 and 189). Its formula is computed in the deck's control section, where no pytest reaches it; the calibration script's tests cover only what it does with the figure.
 
