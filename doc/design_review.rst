@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The clean-clone CI run took 235 CPU-minutes, too much for a 2-core machine.
      - The clock-skew testbench samples each channel in a short frame of its own (12.6 against 17.9 CPU-minutes for ten samples, each sample within 0.19 ps, runs skew_new2 and skew_old), and the sampler testbench takes a 20 ps largest step (0.87 against 2.7 CPU-minutes a corner, runs samp_all and samp_tt5, and 0.1 mV and 0.1 MHz apart at tt against a 5 ps step). Looser tolerances in the calibration sweep moved its delays by up to 1.6 ps and were left out. CI no longer runs more simulations than cores: the clock core's configuration runs on one core beside the converter's, and the calibration testbench runs its decks one after another. The planted fault msb_driver_unit_size reruns the settling testbench of the new dac_settling row (2.6 CPU-minutes over five corners) instead of the calibration testbench (about 26), and the delay sweep's code arrives with the input's rise (11% fewer time points, steps within 0.1 ps rms). The converter testbench takes three levels of its own a channel instead of four (15% fewer time points at tt, the same codes at the levels kept), and the layout build draws the cells and leaves DRC, extraction and LVS to sign-off, with CI building side by side (19 s against 94 s).
-     - The README's run section. The clean-clone CI run of 668f540 took 174.3 CPU-minutes and 1,508 s on 8 cores, against 200 CPU-minutes and 30 minutes. Earlier runs at the machine's slower speeds took 203.4 to 217.3 CPU-minutes and 1,937 to 2,114 s (899d8eb, 98f1637, c3e2015), and the machine's speed moves by more than the margin left, which the README states.
+     - The README's run section. The clean-clone CI runs of 668f540 and 305228e took 174.3 and 182.5 CPU-minutes and 1,508 and 1,575 s on 8 cores, against 200 CPU-minutes and 30 minutes. Earlier runs at the machine's slower speeds took 203.4 to 217.3 CPU-minutes and 1,937 to 2,114 s (899d8eb, 98f1637, c3e2015), and the machine's speed moves by more than the margin left, which the README states.
    * - F7
      - minor
      - The datasheet copied the sign-off status, which reads "on the schematic" for the model's rows, and the README and the open items disagreed on an attempt count.

@@ -200,4 +200,4 @@ The planted faults rerun their rows at every corner: long_latch_tail the compara
 
 The whole CI run on a clean clone of 668f540 (build, tests, and `signoff run` on both configurations at all five corners, with the planted faults) took 1,508 s of wall time on 8 cores and 174.3 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run` with an empty HOME on 2026-12-21, against 30 minutes and 200 CPU-minutes. The ngspice runs took 155.9 of those CPU-minutes, the flow about 11 and the builds, tests and sign-off's own layout checks the rest. The converter configuration spent 1,254 s on its specification rows and 216 s on its planted faults, while the clock core's configuration ran on one core beside it, and the build and tests took about 40 s. On a machine with fewer than four cores `.ci/run` runs the two configurations one after the other; by its CPU time alone the run would take about an hour and a half on 2 cores, which was not run.
 
-The machine's own speed moves within a day, so the same run takes more or less CPU time at different hours. The delay sweep's deck, run alone as a yardstick (run vC), took 189 CPU-seconds at 08:00 on one day, 236 s and 238.5 s at two later hours, and 172.5 s right after the run of 668f540. Over all corners, the testbenches that did not change took from 32% less (comparator, whose trim runs were cut since) and 24% less (offset) to 12% more (delay line) and 17% more (calibration) CPU time than in the clean-clone run of 5c08102 (173.5 CPU-minutes, 1,654 s). Runs of 98f1637, 899d8eb and c3e2015 at the slower speeds took 217.3, 203.4 and 206.4 CPU-minutes and 2,114, 1,937 and 1,955 s, before the converter testbench took five samples a channel instead of six and the layout build left its checks to sign-off. The budget is met in the run of 668f540 with 13% of its CPU time and 16% of its wall time to spare, which is less than the 38% between the yardstick's slowest and fastest readings, so a run at the slowest speed seen could come near or past 200 CPU-minutes. The design notes give each change with its figures before and after.
+The machine's own speed moves within a day, so the same run takes more or less CPU time at different hours. The delay sweep's deck, run alone as a yardstick (run vC), took 189 CPU-seconds at 08:00 on one day, 236 s and 238.5 s at two later hours, and 172.5 s right after the run of 668f540. Over all corners, the testbenches that did not change took from 32% less (comparator, whose trim runs were cut since) and 24% less (offset) to 12% more (delay line) and 17% more (calibration) CPU time than in the clean-clone run of 5c08102 (173.5 CPU-minutes, 1,654 s). Runs of 98f1637, 899d8eb and c3e2015 at the slower speeds took 217.3, 203.4 and 206.4 CPU-minutes and 2,114, 1,937 and 1,955 s, before the converter testbench took five samples a channel instead of six and the layout build left its checks to sign-off. A second clean-clone run, of 305228e (these documents and the open items apart from 668f540), took 182.5 CPU-minutes and 1,575 s with the same verdicts, and the yardstick took 177.1 s after it; there the comparator, offset and sampler testbenches, which run first, took about 50% more CPU time than in the run of 668f540, and the calibration and settling testbenches 12% and 26% less. The budget is met in both runs, with 9% to 13% of its CPU time and 12% to 16% of its wall time to spare, which is less than the 38% between the yardstick's slowest and fastest readings, so a run at the slowest speed seen could come near or past 200 CPU-minutes. The design notes give each change with its figures before and after.

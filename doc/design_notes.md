@@ -209,7 +209,7 @@ The clean-clone CI run of 5c08102 then took 173.5 CPU-minutes and 1,654 s on 8 c
 - The layout build draws the cells and no longer runs its own DRC, extraction and LVS, which sign-off runs on the drawn clock core and which held the leaves inside it. CI builds the controller, the model and the drawings side by side (`make -j`). The build took 19 s of wall time against 94 s on a clean clone (runs bt and bt.j).
 - ngspice's device bypass was tried and left out. In the delay sweep it cut the load time by a sixth, and the steps moved by 0.095 ps rms, while the sweep and a reference at reltol 2e-5 differ by 0.090 ps rms with and without it (runs A, B and R). In the clock-skew testbench one sample in ten moved by 1.55 ps with bypass, against 0.05 ps between reltol 1e-4 and 2e-5 without it (runs nb, bp, nbR and bpR of sample 3), and in the converter testbench it doubled the time points (28,931 against 14,008). Gear integration in the converter testbench took 795 against 612 CPU-seconds, a largest step of 1 ns changed nothing, and vntol 1e-5 with abstol 1e-10 saved 5% of the iterations (runs G, I, D and DI), so none of these was taken.
 
-The clean-clone CI run of 668f540 with the first two changes took 174.3 CPU-minutes and 1,508 s on 8 cores (`/usr/bin/time` around `.ci/run` with an empty HOME), its ngspice runs 155.9 CPU-minutes (read from /proc every 2 s), its specification rows 1,254 s and its planted faults 216 s, with every verdict as before. The converter testbench took 47.9 CPU-minutes over its five corners against 50.3 in the run of 5c08102, while the testbenches that did not change took from 24% less (offset) to 17% more (calibration) than there, and the yardstick deck took 172.5 CPU-seconds right after the run. The budget is met in that run with 13% of CPU time and 16% of wall time to spare, less than the yardstick's spread of 38% over the day, so the README gives both.
+The clean-clone CI run of 668f540 with the first two changes took 174.3 CPU-minutes and 1,508 s on 8 cores (`/usr/bin/time` around `.ci/run` with an empty HOME), its ngspice runs 155.9 CPU-minutes (read from /proc every 2 s), its specification rows 1,254 s and its planted faults 216 s, with every verdict as before. The converter testbench took 47.9 CPU-minutes over its five corners against 50.3 in the run of 5c08102, while the testbenches that did not change took from 24% less (offset) to 17% more (calibration) than there, and the yardstick deck took 172.5 CPU-seconds right after the run. A second clean-clone run, of 305228e (documents and the open items apart), took 182.5 CPU-minutes and 1,575 s, its ngspice runs 162.6 CPU-minutes, with the testbenches that run first (comparator, offset and sampler) about 50% above the run of 668f540 and the yardstick at 177.1 s after it. The budget is met in both runs with 9% to 13% of CPU time and 12% to 16% of wall time to spare, less than the yardstick's spread of 38% over the day, so the README gives both.
 
 The settling deck now refers its error to the input itself, through the reference copy's ratio of preamplifier output to top plates at the same strobe, and the calibration testbench reads that figure instead of dividing by the noise run's small-signal gain, so that the row and the model hold one number. The ratio lies within 8% of that gain at every corner (6.02 against 6.54 at ss_hot), and the error reads 0.5356 against 0.5362 mV at tt and 1.337 against 1.230 mV at ss_hot (runs st_tt and st_all against the CI run of 1d5f3ce). The model's settle_tau_s at tt moved from 0.4637 to 0.4636 ns. The deck still feeds vrefp and vrefn from an ideal source through 10 ohm into each DAC's own 20 ohm and 40 pF filter, and its three copies share those rails, so dac_settling leaves out the bond wire and package of the stated reference source; the converter testbench, which feeds the references through that model, is what judges their settling (function_linearity_corners at codes 66 and 189). Its formula is computed in the deck's control section, where no pytest reaches it; the calibration script's tests cover only what it does with the figure.
 
