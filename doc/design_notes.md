@@ -204,7 +204,7 @@ The clean-clone CI run of 5c08102 then took 173.5 CPU-minutes and 1,654 s on 8 c
 
 **Comparator trim runs past their last measure.** The comparator testbench's two trim runs simulated to the end of the decision run's window, 26 ns, although each reads only the top plates at the strobe after the move, at most t_sd after 16.6 ns. They now stop at 19.75 ns. At tt and ss_cold every figure of the testbench is the same to the last digit printed, and the two corners took 225.3 CPU-seconds against 261.9 (runs trim_new and trim_old, side by side, 2026-12-21). The planted fault long_latch_tail reruns the same testbench, so it saves the same share.
 
-**Run time at the machine's slower speed.** The delay sweep's deck alone took 238.5 CPU-seconds at 13:05 on 2026-12-21 with nothing else running (run vC, again), against 189 s at 08:00, so the machine was then at the slower of the speeds above, and the budget needed a margin of its own. Three changes, tried at tt:
+**Run time at the machine's slower speed.** The delay sweep's deck alone took 238.5 CPU-seconds at 13:05 on 2026-12-21 with nothing else running (run vC, again), against 189 s at 08:00, so the machine was then at the slower of the speeds above, and the budget needed a margin of its own. Three changes were tried, the first and the third in runs at tt:
 - The converter testbench converts three levels of its own a channel instead of four, still with both 66 and 189, so each channel takes five levels in five frames (10 samples, 397.5 ns, power over five whole frames). The new middle levels are 116 on channel 2 and 141 on channel 1, so that each channel still has a level in every third of the range. The run took 11,917 time points against 14,008 (runs new_converter and conv_base, signoff sim, extracted switch, clock buffer and delay line). Every level kept from before decoded to the same code, and 116 and 141 to themselves. The largest raw error stayed at 2 LSB, the error after the fit went from 0.283 to 0.234 LSB, gains from 1.832 and 1.836% to 1.825 and 1.828%, offsets from -0.03 and 0.15 LSB to -0.11 and 0.09 LSB, because each channel now fits a different set of levels. Power went from 0.888 to 0.863 mW and the mean vrefp current from 41.3 to 28.7 uA, because both are averages over the codes converted, which changed; the droop of vrefp stayed at 18.9 mV.
 - The layout build draws the cells and no longer runs its own DRC, extraction and LVS, which sign-off runs on the drawn clock core and which held the leaves inside it. CI builds the controller, the model and the drawings side by side (`make -j`). The build took 19 s of wall time against 94 s on a clean clone (runs bt and bt.j).
 - ngspice's device bypass was tried and left out. In the delay sweep it cut the load time by a sixth, and the steps moved by 0.095 ps rms, while the sweep and a reference at reltol 2e-5 differ by 0.090 ps rms with and without it (runs A, B and R). In the clock-skew testbench one sample in ten moved by 1.55 ps with bypass, against 0.05 ps between reltol 1e-4 and 2e-5 without it (runs nb, bp, nbR and bpR of sample 3), and in the converter testbench it doubled the time points (28,931 against 14,008). Gear integration in the converter testbench took 795 against 612 CPU-seconds, a largest step of 1 ns changed nothing, and vntol 1e-5 with abstol 1e-10 saved 5% of the iterations (runs G, I, D and DI), so none of these was taken.
