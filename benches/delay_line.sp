@@ -26,7 +26,8 @@ Vin insrc 0 pulse({vdd} 0 {tstart} {t_edge} {t_edge} {tper/2 - t_edge} {tper})
 Rin insrc inb 100
 XDRV inb dl_in vdd 0 bench_inv wn=1.5 wp=1.5
 
-* Delay code, one step a cycle
+* Delay code, one step a cycle, through the controller's port registers
+.include controller_port.spice
 Vb0 b0src 0 pulse(0 {vdd} {tcode + tper} {t_edge} {t_edge} {tper - t_edge} {2*tper})
 Vb1 b1src 0 pulse(0 {vdd} {tcode + 2*tper} {t_edge} {t_edge} {2*tper - t_edge} {4*tper})
 Vb2 b2src 0 pulse(0 {vdd} {tcode + 4*tper} {t_edge} {t_edge} {4*tper - t_edge} {8*tper})
@@ -38,17 +39,28 @@ Vt3 t3src 0 pwl(0 0 {tcode + 64*tper} 0 {tcode + 64*tper + t_edge} {vdd})
 Vt4 t4src 0 pwl(0 0 {tcode + 80*tper} 0 {tcode + 80*tper + t_edge} {vdd})
 Vt5 t5src 0 pwl(0 0 {tcode + 96*tper} 0 {tcode + 96*tper + t_edge} {vdd})
 Vt6 t6src 0 pwl(0 0 {tcode + 112*tper} 0 {tcode + 112*tper + t_edge} {vdd})
-Rb0 b0src b0 {rdrv}
-Rb1 b1src b1 {rdrv}
-Rb2 b2src b2 {rdrv}
-Rb3 b3src b3 {rdrv}
-Rt0 t0src t0 {rdrv}
-Rt1 t1src t1 {rdrv}
-Rt2 t2src t2 {rdrv}
-Rt3 t3src t3 {rdrv}
-Rt4 t4src t4 {rdrv}
-Rt5 t5src t5 {rdrv}
-Rt6 t6src t6 {rdrv}
+Rb0 b0src b0d {rdrv}
+Rb1 b1src b1d {rdrv}
+Rb2 b2src b2d {rdrv}
+Rb3 b3src b3d {rdrv}
+Rt0 t0src t0d {rdrv}
+Rt1 t1src t1d {rdrv}
+Rt2 t2src t2d {rdrv}
+Rt3 t3src t3d {rdrv}
+Rt4 t4src t4d {rdrv}
+Rt5 t5src t5d {rdrv}
+Rt6 t6src t6d {rdrv}
+XPb0 b0d b0 vdd 0 controller_port
+XPb1 b1d b1 vdd 0 controller_port
+XPb2 b2d b2 vdd 0 controller_port
+XPb3 b3d b3 vdd 0 controller_port
+XPt0 t0d t0 vdd 0 controller_port
+XPt1 t1d t1 vdd 0 controller_port
+XPt2 t2d t2 vdd 0 controller_port
+XPt3 t3d t3 vdd 0 controller_port
+XPt4 t4d t4 vdd 0 controller_port
+XPt5 t5d t5 vdd 0 controller_port
+XPt6 t6d t6 vdd 0 controller_port
 
 * Line under test
 XDLY dl_in dl_out t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 b3 vdd 0 delay_line
@@ -59,8 +71,9 @@ XIB dlb dlt vdd 0 bench_inv wn=0.42 wp=0.84
 XIC dlb dlc vdd 0 bench_inv wn=0.84 wp=3
 
 * Tolerances
-* Default tolerances scatter the steps by several ps. These hold the scatter near 0.1 ps.
-.options reltol=1e-4 trtol=1 klu method=trap
+* Default tolerances scatter the steps by several ps, and reltol 1e-4 still by up to 0.9 ps at
+* sf_cold. At reltol 3e-5 no step moved by more than 0.14 ps against a 4 ps largest step.
+.options reltol=3e-5 trtol=1 klu method=trap
 .tran 1n {tstart + 129*tper}
 
 .control

@@ -4,13 +4,22 @@
 # t_sd is the comparator testbench's strobe delay on the extracted clock buffer, the later of
 # the cold and hot corner.
 set period 6.25
-array set logic_delay {slow 1.5 fast 0.5}
 array set strobe_delay {slow 1.470 fast 0.674}
 
-if {![info exists ::env(FLOW_CORNER)] || ![info exists logic_delay($::env(FLOW_CORNER))]} {
+if {![info exists ::env(FLOW_CORNER)] || ![info exists strobe_delay($::env(FLOW_CORNER))]} {
     error "constraint.sdc: set FLOW_CORNER to slow or fast"
 }
 set corner $::env(FLOW_CORNER)
+
+# Clock-to-output budget and output load
+# flow/run.sh reads t_logic from the locked corners, ss_cold for the slow Liberty and ff_cold
+# for the fast one, and the route estimate from the testbenches' port model.
+foreach setting {LOGIC_DELAY_SLOW_NS LOGIC_DELAY_FAST_NS PORT_ROUTE_LOAD_PF} {
+    if {![info exists ::env($setting)] || ![string is double -strict $::env($setting)]} {
+        error "constraint.sdc: $setting is not set to a number"
+    }
+}
+array set logic_delay [list slow $::env(LOGIC_DELAY_SLOW_NS) fast $::env(LOGIC_DELAY_FAST_NS)]
 
 # Decision budget
 # flow/run.sh reads it from the comparator_decision_budget row of the sign-off configuration.
@@ -26,7 +35,7 @@ set_timing_derate -late 1.05
 
 # Drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
-set_load 0.01 [all_outputs]
+set_load $::env(PORT_ROUTE_LOAD_PF) [all_outputs]
 
 # Comparator decisions
 # A decision can only change after the strobe that follows the falling edge. comp leaves the

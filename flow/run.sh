@@ -11,12 +11,25 @@ reports=$work/reports/$design
 kit_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # Take the comparator's decision budget from its row
-DECISION_BUDGET_NS=$(python3 scripts/decision_budget.py) || {
+DECISION_BUDGET_NS=$(python3 scripts/interface_budget.py decision) || {
     echo "flow: no decision budget in signoff/invar_twin.toml" >&2
     exit 1
 }
 export DECISION_BUDGET_NS
 echo "flow: comparator decisions due T/2 + t_sd + $DECISION_BUDGET_NS ns"
+
+# Take t_logic from the locked corners and the route load from the port model
+LOGIC_DELAY_SLOW_NS=$(python3 scripts/interface_budget.py t_logic ss_cold) &&
+    LOGIC_DELAY_FAST_NS=$(python3 scripts/interface_budget.py t_logic ff_cold) || {
+    echo "flow: no t_logic in signoff/corners.limits.toml" >&2
+    exit 1
+}
+PORT_ROUTE_LOAD_PF=$(python3 scripts/interface_budget.py route_load) || {
+    echo "flow: no route load in benches/controller_port.spice" >&2
+    exit 1
+}
+export LOGIC_DELAY_SLOW_NS LOGIC_DELAY_FAST_NS PORT_ROUTE_LOAD_PF
+echo "flow: outputs due within $LOGIC_DELAY_SLOW_NS ns (slow) and $LOGIC_DELAY_FAST_NS ns (fast) of the clock edge, into $PORT_ROUTE_LOAD_PF pF"
 
 # Place and route
 # The flow repairs both corners against the slow corner's constraints, whose comparator

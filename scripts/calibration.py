@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-import decision_budget
+import interface_budget
 import delay_fit
 import sampler_bandwidth
 import skew
@@ -86,13 +86,22 @@ def deck_body(name):
     if name != "delay_sweep":
         return (BODIES / f"{name}.sp").read_text()
 
-    # Loosen the sweep's trtol from 1 to 2
-    # The steps then scatter by about 0.2 ps rms, which the fit and its comparison share, and the
-    # sweep takes 3.4 CPU-minutes at tt instead of 4.7. A later .options line wins in ngspice.
+    # Point the testbench's own includes at benches/, since the deck runs in the run folder
     lines = (ROOT / "benches" / "delay_line.sp").read_text().splitlines()
     if lines[-1].strip().lower() != ".end":
         raise CalibrationError("benches/delay_line.sp does not end with .end")
-    return "\n".join(lines[1:-1] + [".options trtol=2", ".end"]) + "\n"
+    body = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith(("/", "$")):
+            line = f".include {ROOT / 'benches' / words[1]}"
+        body.append(line)
+
+    # Loosen the sweep to reltol 1e-4 and trtol 2
+    # The steps then scatter by about 0.2 ps rms, which the fit averages. At tt and sf_cold the
+    # fitted segment delays moved by at most 0.55 ps and the bit delays by 0.12 ps against a 4 ps
+    # largest step, and the sweep takes half the CPU time. A later .options line wins in ngspice.
+    return "\n".join(body + [".options reltol=1e-4 trtol=2", ".end"]) + "\n"
 
 
 def write_deck(folder, name, header, netlist):
@@ -334,8 +343,8 @@ def main():
         error, settle_window, settle_tau = settling_figures(results["settling"], setting["SIGNOFF_T_LOGIC"])
         t_sd = results["settling"]["t_sd_s"]
         try:
-            decision_window = decision_budget.decision_budget_ns() * 1e-9
-        except decision_budget.BudgetError as error:
+            decision_window = interface_budget.decision_budget_ns() * 1e-9
+        except interface_budget.BudgetError as error:
             raise CalibrationError(str(error)) from None
 
         parameters = {}

@@ -32,7 +32,7 @@ EXTRACTED_CORE = "extracted delay line, bootstrapped switch and clock buffer"
 SOURCES = {
     "comparator": f"schematic comparator and DAC, {EXTRACTED_CORE.replace('delay line, ', '')}",
     "offset": "schematic comparator with mismatch, extracted clock buffer",
-    "delay_line": "extracted delay line",
+    "delay_line": "extracted delay line, code lines from the port registers' output stage (kit buf_2)",
     "sampler": f"{EXTRACTED_CORE.replace('delay line, ', '')}, schematic DAC and comparator",
     "clock_skew": f"{EXTRACTED_CORE} with mismatch",
     "converter": f"transistors: {EXTRACTED_CORE}, schematic DAC and comparator",

@@ -186,9 +186,12 @@ def test_garbled_record_fails(tmp_path):
         calibration.record_sndr(path)
 
 
-def test_sweep_is_the_delay_line_testbench_with_trtol_2():
+def test_sweep_is_the_delay_line_testbench():
     print("delay sweep deck body")
     body = calibration.deck_body("delay_sweep").splitlines()
     project = (calibration.ROOT / "benches" / "delay_line.sp").read_text().splitlines()
-    assert body[:-2] == project[1:-1]
-    assert body[-2:] == [".options trtol=2", ".end"]
+    assert len(body) == len(project) and body[-2:] == [".options reltol=1e-4 trtol=2", ".end"]
+    changed = [(ours, theirs) for ours, theirs in zip(body, project[1:-1]) if ours != theirs]
+    assert changed == [(f".include {calibration.ROOT / 'benches' / 'controller_port.spice'}",
+                        ".include controller_port.spice")]
+    assert (calibration.ROOT / "benches" / "controller_port.spice").is_file()

@@ -119,7 +119,7 @@ def test_delay_curves_from_code_zero(tmp_path):
 def test_every_row_of_the_project_has_a_source():
     sources = datasheet.row_sources(datasheet.CONFIGS)
     assert sources["sndr"].startswith("model")
-    assert sources["delay_max_step"] == "extracted delay line"
+    assert sources["delay_max_step"].startswith("extracted delay line")
     assert sources["function_corners"].startswith("transistors")
     assert sources["core_sampler_bandwidth"] == "extracted clock core"
 
