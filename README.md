@@ -16,7 +16,7 @@ The converter calibrates its own timing skew in the background with no reference
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (signoff 1.6c, commit 668f540, 2026-12-21). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, the DAC and the comparator from their schematics, and the calibration rows come from the real-number model with the controller's RTL, built from block runs at the same corner. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons. doc/datasheet.md gives the same run's figures at each corner, with its curves and the source of each row.
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (signoff 1.6c, commit 668f540, 2026-12-21). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, the DAC and the comparator from their schematics, and the calibration rows come from the real-number model with the controller's RTL, built from block runs at the same corner. The converter rows come from five levels a channel between codes 16 and 241. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons. doc/datasheet.md gives the same run's figures at each corner, with its curves and the source of each row.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -51,11 +51,11 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 
 The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF OPEN, with its two failing rows in signoff/pending.
 
-The converter gives 8 strobes a conversion on both channels at every corner. After a 64 LSB move the DAC and preamplifier come within 0.22 to 1.34 mV of their final level, referred to the input, by the next strobe, against the plan's 1.5 mV (dac_settling, settling testbench). The gain error is 1.1% to 1.8% a channel, within the 2.5% top-plate budget, and the raw code error is 2 LSB at every corner. The comparator's top-plate share is 2.1% to 2.5% of the array (comparator testbench). The filtered references move by at most 19 mV (vrefp) and 59 mV (vrefn) over the run. The strobe delay's device loads raised the power from 0.54 to 0.89 mW at tt (design notes).
+The converter gives 8 strobes a conversion on both channels at every corner. After a 64 LSB move the DAC and preamplifier come within 0.22 to 1.34 mV of their final level, referred to the input, by the next strobe, against the plan's 1.5 mV (dac_settling, settling testbench). The gain error is 1.1% to 1.8% a channel, within the 2.5% top-plate budget, and the raw code error is 2 LSB at every corner over the testbench's levels (codes 16 to 241). The top codes can clip at ff_hot. The comparator's top-plate share is 2.1% to 2.5% of the array (comparator testbench). The filtered references move by at most 19 mV (vrefp) and 59 mV (vrefn) over the run. The strobe delay's device loads raised the power from 0.54 to 0.89 mW at tt (design notes).
 
 bootstrap_stress holds each MOS's gate-to-source, gate-to-drain and drain-to-source voltage of the switch and its bootstrap to vdd. It reads 31 to 37 mV over vdd, as transients of tens of picoseconds where an edge couples into a node held through finite on-resistance, and three further attempts are recorded against it in signoff/pending and the design notes. flow_setup_slow misses by 0.014 ns on the clock-to-output of the dn registers at the slow corner (Controller flow, below).
 
-`make corners` was run once in a working tree, not a fresh clone, on 2026-12-20, before the clock buffer was extracted and the delay line's unit capacitor was shortened, and has not been run since. Over ten fixed-seed mismatch samples at tt, the delay sweep on the present extracted line (`signoff sim benches/corners.toml delay_line --corner tt`, run l7-2, 2026-12-20, with the earlier sweep whose code came 0.35 cycle after the input's rise) gives a smallest step of 0.694 ps and a largest of 3.899 ps. The crossed corners are in doc/crossed_corners.md.
+`make corners` was run once in a working tree, not a fresh clone, on 2026-12-20, before the clock buffer was extracted and the delay line's unit capacitor was shortened, and has not been run whole since. Over ten fixed-seed mismatch samples at tt, the delay sweep on the present extracted line with its code lines driven by the port registers' output stage (`signoff sim benches/corners.toml delay_line --corner tt`, run dl_mm, 2026-12-22) gives a smallest step of 0.996 ps and a largest of 5.285 ps (sample 10, code 15 to 16), above the 5 ps limit, with 3.03 to 4.60 ps in the other nine samples. That miss stands in the open items. The crossed corners are in doc/crossed_corners.md.
 
 ## Sign-off
 
@@ -140,7 +140,7 @@ A tone locked at exactly 15.1 MHz gives each channel only 160 phases. `make cal 
 
 ## Controller flow
 
-flow/run.sh takes the controller (rtl/ without the d_cosim wrapper) through OpenROAD-flow-scripts on sky130_fd_sc_hd and times the routed design with OpenSTA at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5% derate. flow/constraint.sdc holds the interface that the converter relies on. Comparator decisions arrive T/2 + t_sd + 1.0 ns after the rising clock edge, with the 1.0 ns read from the comparator_decision_budget row and t_sd the comparator testbench's strobe delay on the extracted clock buffer (1.470 ns slow, 0.674 ns fast). comp is driven by an inv_2, like the comparator's own output inverter, and the input delay is taken at that cell's input because the budget already holds the inverter's delay into 50 fF. Every output must reach its port within t_logic of the edge at the clk port (1.5 ns slow, 0.5 ns fast). The lower bound on the outputs is the clock edge itself, because strobe enable passes a latch that is transparent only between strobes, and t_sd exceeds t_logic at tt and at the fast corners.
+flow/run.sh takes the controller (rtl/ without the d_cosim wrapper) through OpenROAD-flow-scripts on sky130_fd_sc_hd and times the routed design with OpenSTA at the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners, one at a time, with a 5% derate. flow/constraint.sdc holds the interface that the converter relies on. Comparator decisions arrive T/2 + t_sd + 1.0 ns after the rising clock edge, with the 1.0 ns read from the comparator_decision_budget row and t_sd the comparator testbench's strobe delay on the extracted clock buffer (1.470 ns slow, 0.674 ns fast). comp is driven by an inv_2, like the comparator's own output inverter, and the input delay is taken at that cell's input because the budget already holds the inverter's delay into 50 fF. Every output must reach its port within t_logic of the edge at the clk port, taken from the locked corners (1.6 ns from ss_cold for the slow Liberty, 0.5 ns from ff_cold for the fast one), into the route estimate of the testbenches' port model (10 fF, benches/controller_port.spice). The lower bound on the outputs is the clock edge itself, because strobe enable passes a latch that is transparent only between strobes, and t_sd exceeds t_logic at tt and at the fast corners.
 
 A balanced clock tree over the controller's registers takes 0.9 to 1.0 ns at the slow corner, which alone leaves no room in t_logic, so the 71 registers that drive outputs sit beside their pins on four clock buffers fed straight from clk, at twice the kit's smallest drive or more (the flow's timing repair takes some to four times) (flow/pre_cts.tcl and flow/post_cts.tcl). Synthesis maps with the slow Liberty and leaves out the kit's wide ORs, majority gates and cells of strength 0, which are slow there. Each comparator decision passes one gate before its register, and the eighth goes to an internal register before dout. The skew estimator registers both differences of each word, adds one operand a cycle into sums split at the step's width, and decides its code step a cycle before the code and the delay lines load it. The attempts that led here, and the slack of each, are in the design notes.
 
@@ -153,8 +153,8 @@ A balanced clock tree over the controller's registers takes 0.9 to 1.0 ns at the
 | rtl/ | The controller in SystemVerilog and its d_cosim wrapper |
 | model/ | The real-number model of both channels around the controller, and the `make cal` script |
 | flow/ | The controller's OpenROAD flow script, its settings and constraints |
-| benches/ | ngspice testbenches, one a figure group, the configurations that `make corners` and `make crossed` run, and the logic testbench in benches/logic |
-| scripts/ | Measurement scripts (delay steps and fit, sampler bandwidth, staircase check, SNDR and skew of a record), the calibration testbench, the logic testbench command, the reset test and the datasheet writer |
+| benches/ | ngspice testbenches, one a figure group, the model of the controller's output port that the delay-line testbench drives its code lines with, the configurations that `make corners` and `make crossed` run, and the logic testbench in benches/logic |
+| scripts/ | Measurement scripts (delay steps and fit, sampler bandwidth, staircase check, SNDR and skew of a record), the calibration testbench, the reader of the interface budgets that the flow takes, the logic testbench command, the reset test and the datasheet writer |
 | tests/ | pytest tests of the scripts, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configurations, the copies of the locked limits, and the open items |
 | doc/ | The datasheet with its plots, the design review table, the design notes, the crossed-corner results and the picture of the drawn core |
@@ -175,6 +175,8 @@ A balanced clock tree over the controller's registers takes 0.9 to 1.0 ns at the
 | lms_code | out | 7 | channel 1's delay code, as loaded into the delay lines |
 
 The eighth decision is registered at the start of the channel's cycle 0 and the word is presented on dout in cycle 1, so no decision reaches a port register in the cycle in which it arrives. The skew estimator reads the registered word, sums |e1| - |e2| over 4096 complete pairs an iteration in a 21-bit signed register, and steps channel 1's code down when the sum is positive and up when it is negative. It also sums |e1| + |e2| and holds the code when that sum is below 65536 (a mean distance of 8 LSB), so that the code does not wander while no signal is present. The step is decided in channel 1's cycle 8, and the code, the delay lines and lms_code all change at the start of cycle 9.
+
+The controller runs from the converter's own vdd, so its outputs speed up with the supply as the strobe delay does. With the controller at 1.62 V and the converter at 1.98 V, the comparator fails the 1 mV decision after a 64 LSB move on slow transistors at -40 C.
 
 Every comparator decision must reach comp within 1.0 ns of its strobe, the decision budget held by the project row comparator_decision_budget. flow/run.sh reads it from signoff/invar_twin.toml for the constraints, the calibration testbench for the model's decision window, and a pytest test checks that the converter testbench captures each decision at the same time.
 

@@ -92,6 +92,10 @@ What the schematic still misses is mostly the wiring of the short nodes between 
 
 The largest step at every corner is one where b3 turns on, and at sf_cold those steps average 0.37 ps above the mean step, while the steps where a segment turns on are the smallest. The capacitor cannot shrink further, so more margin at sf_cold would have to come from that mismatch between the b3 units and the segments.
 
+**Code lines driven harder than the controller drives them.** The delay-line testbench fed each code line from an ideal pulse through 300 ohm, which holds a high line at vdd. When the taps rise, the gates of the connected unit switches couple into their own code line. Behind a register's output stage a line that carries 8 or 16 gates then rises above vdd for the length of the edge, so its switches conduct harder and its units load the taps more than a binary unit does. The testbench never saw it, and the model's segment delays came from the same sweep. Each code line is now driven through the output stage of the flow's weakest port register into the route estimate of the controller's constraints (benches/controller_port.spice, whose route load flow/run.sh also hands to the constraints). The port register is a dfxtp_2, and its output stage is a buf_2's, device for device. The kit's buf_2 stands in for the whole register, because a sweep with eleven dfxtp_2 cells at tt took 249 CPU-seconds against 128 s with buf_2 cells, and its steps differed from the buf_2 sweep's by 0.10 ps rms and 0.31 ps at most, the solver scatter at that tolerance (working runs, 2026-12-22, extracted line). The steps where b3 or a segment turns on grew by 0.5 to 0.7 ps, the range by 2 to 3%, and the largest step at ss_cold went from 3.84 to 4.42 ps (runs dl_all, 2026-12-22, at the tolerance below). At the crossed corner sf_cold the largest step is above the 5 ps limit (doc/crossed_corners.md), and sf_cold binds no row. Over ten fixed-seed mismatch samples at tt the largest step is now 5.285 ps, in one sample where segment t0 replaces the binary units (run dl_mm), against 3.899 ps with the earlier drive and sweep. Those are not the same draws, because the testbench now holds more devices, and the miss stands in the open items.
+
+**Solver scatter at sf_cold.** With reltol 1e-4 the steps still scattered by up to 0.9 ps at sf_cold against a sweep with a 4 ps largest time step (0.22 ps rms), and by up to 0.49 ps at ss_cold against an 8 ps largest step. A smaller largest step alone did not settle it at tt, where 20 ps and 8 ps still differed by 0.10 ps rms, because there the truncation-error tolerance sets the step during the edges. The testbench now runs at reltol 3e-5 with a 1 ns largest step. Against the 4 ps sweep no step moves by more than 0.14 ps at sf_cold and 0.09 ps at tt, and halving reltol to 1.5e-5 moves no step by more than 0.136 ps at sf_cold and 0.074 ps at tt (0.046 and 0.027 ps rms). At tt the sweep takes 188 CPU-seconds against 128 s at reltol 1e-4 and 489 s with the 4 ps step (working runs, 2026-12-22, one run a core). The calibration testbench's sweep keeps reltol 1e-4 and trtol 2, because its fit averages the scatter: at tt and sf_cold its segment delays differ from the tight sweep's by at most 0.55 ps and its bit delays by 0.12 ps.
+
 **Strobe delay loads raised the power.** With the strobe delay set by device loads, the converter testbench at tt reads 0.888 mW against 0.541 mW before (run t_conv, 2026-12-21, leaves extracted). The loads on sd1 and sd2 come to about 310 fF a buffer by hand (30.4 um2 of MOS gate on sd1, 18.8 um2 and a 31 um2 MIM on sd2, the MOS gates counted at about 60% of their oxide capacitance over the swing). They charge once a clock cycle, which is about 0.16 mW a buffer at 1.8 V and 160 MHz, so about 0.32 mW of the 0.35 mW rise. The power row (1.5 mW) still holds. A smaller share of MOS load and more MIM, or a longer chain of small long-channel stages, would save most of it, and was not tried.
 
 ## Comparator
@@ -290,6 +294,8 @@ In attempt 7, the flow as committed at the time, the port registers see 0.529 to
 Attempts 8 to 17 are on the new interface budget. In attempt 8 the comparator paths were 0.05 ns short and the rest of the misses lay in the estimator, which each later attempt moved to another of its paths: the code step (8), the 21-bit balance adder mapped as maj3 ripple chains (9), the distance's subtractors and wide ORs of up to 1.6 ns (10, 15, 16) and the clock-to-output of port registers that also fed the logic (11, 13, 17). Attempt 9's repair margin also left hold unrepaired on rst_n in attempt 10. From attempt 14 the constraints take comp's input delay at the driving cell's input, because the comparator testbench times the decision at comp into 50 fF, which already holds the comparator's own output inverter, and OpenSTA adds the driving cell's delay again. The inv_2's delay into 50 fF (0.352 ns rising and 0.121 ns falling at the slow corner, 0.124 and 0.057 ns at the fast corner, OpenSTA on the kit's Liberty with nothing but the cell) is taken off. In attempts 18 to 21 the decision gate drove both the DAC select's port register and the logic's copy, and the weakest o21ai took up to 0.86 ns into the two, so the copies were dropped again. Six port clock groups in place of four left global routing congested. From attempt 22 the misses are the clock-to-output of the dn registers, which drive their pin, the next decision's gate and the word, by 0.011 to 0.029 ns, and neither a repair margin nor stronger port clock buffers (attempts 24 to 27) brought them within t_logic. The committed flow is attempt 22.
 
 **Comparator decisions still late at the slow corner.** After the attempts above, the paths from comp_ch1 and comp_ch2 still miss at the slow corner, so flow_setup_slow is out of reach with its best figure of -0.511 ns (attempt 6). The fast corner meets every row. The worst path is dout[0]. A falling decision reaches the pin at 6.16 ns, the a221o_1 that takes it into dout[0] needs 0.81 ns and the register's setup 0.35 ns, while the capturing edge reaches the register 0.48 ns after the clock (with the early derate), so the register would have to be clocked 0.58 ns later. Its clock-to-output would then miss instead, because dout[0] leaves only 0.085 ns. The up and dn registers miss by up to 0.28 ns. A rising decision takes 0.30 ns at the pin with its 16 loads, the o21ai 0.30 ns and the register's setup 0.37 ns. What is left to try is a last gate of two levels for dout[0] (nand2 into nand3, about 0.4 ns), which ABC maps to an a221o unless each level is a kept module of its own, and fewer loads on each comp pin. These attempts held the comparator to the specification's 1.5 ns. The cause was in the project's own budget, and attempts 8 onwards replace this conclusion.
+
+**t_logic typed into the constraints.** The constraints held t_logic as 1.5 and 0.5 ns of their own while every testbench took it from the locked corners, so the two could part, and they did when the locked corners moved t_logic at ss_cold from 1.5 to 1.6 ns and at ss_hot from 1.35 to 1.45 ns. flow/run.sh now reads t_logic from the locked corners (ss_cold for the slow Liberty, ff_cold for the fast one) and the output load from the testbenches' port model, as it reads the decision budget from its row. With the flow of attempt 22 otherwise unchanged, the flow testbench gives 0 route violations, setup slack of 0.046 ns and hold slack of 0.199 ns at the slow corner, and 0.017 and 0.095 ns at the fast corner (two runs, 2026-12-22, the second after the load was moved to the port model). The constraints still give clk a buf_4 driving cell, which adds clock latency that no testbench has, and still load each output with the route estimate alone rather than with the gates behind it as well. At the slow corner the two are each worth about 0.09 ns, in opposite directions, and neither was changed here. The later DAC moves at the slow corners leave the settling testbench at 1.302 mV at ss_cold and 1.438 mV at ss_hot against 1.5 mV, the comparator testbench at 0.721 and 0.730 ns, and the converter testbench at 2 LSB raw and 0.366 LSB after the fit at both (runs settling, comparator and converter at ss_cold and ss_hot, 2026-12-22).
 
 ## Measurement scripts
 
