@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numeric models of the estimator. A second reading of the plan and the specification added cases S1 to S4, a reading of the first whole converter added L1 to L7, and a reading of the whole build added F1 to F8. The table keeps each finding, its severity, the fix, and the testbench or run that covers it. "Waits" means the part that covers it is not built yet and the case stands in the open-items list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numeric models of the estimator. A second reading of the plan and the specification added cases S1 to S4, a reading of the first whole converter added L1 to L7, a reading of the whole build added F1 to F8, and faults found in the built design later added D1 and D2. The table keeps each finding, its severity, the fix, and the testbench or run that covers it. "Waits" means the part that covers it is not built yet and the case stands in the open-items list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The controller's constraints gave the comparator the whole 1.5 ns of the specification's decision row, so a decision was due 6.03 ns after the edge at the slow corner and flow_setup_slow failed by construction. The eighth decision also passed a gate into the dout register in the cycle it arrived.
      - One interface budget a corner. The project row comparator_decision_budget holds the decision at comp to 1.0 ns at every corner, and the flow, the model and the converter testbench take that number from the row. The eighth decision is staged in an internal register and reaches dout a cycle later, the skew loop reads the stage, and lms_code has a port register of its own. The estimator's sums and its code step were split so that no path depends on a long carry.
-     - Flow testbench (flow_setup_slow and the other flow rows) and comparator_decision_budget at every corner. In the clean-clone CI run of 5c08102 the comparator paths keep about 0.2 ns at the slow corner and flow_setup_slow misses by 0.014 ns on the clock-to-output of the dn registers, open after twenty-four attempts on the new budget (design notes). Every other flow row is met.
+     - Flow testbench (flow_setup_slow and the other flow rows) and comparator_decision_budget at every corner. flow_setup_slow missed by 0.014 ns after twenty-four attempts on the new budget, with t_logic at 1.5 ns typed into the constraints. Once the constraints took t_logic from the locked corners (1.6 ns at ss_cold), every flow row was met, with 0.046 ns of setup slack at the slow corner in the clean-clone CI run of 31a6701 (design notes).
    * - F2
      - moderate
      - The comparator's decision was timed on outn for the negative input and into 12 fF, while the controller reads only outp (comp) with about 16 gate inputs on it, and the constraints drove comp from a buf_4.
@@ -157,4 +157,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - function_corners was met with no margin (4 LSB at ff_cold) from a gain error of up to 3.4% against the 2.5% top-plate budget.
      - The comparator's input pair has half its area (offset sigma 2.68 mV against the 3 mV row) with smaller neutralising devices, so the top-plate share is 2.11 to 2.46% over the corners. The sampler's bandwidth at ss_hot is 179.6 MHz.
      - Comparator testbench (top_share_rising_pct and top_share_falling_pct) and converter testbench at every corner (function_corners, gain error printed a channel). In the clean-clone CI run of 1d5f3ce the gain error is 1.2 to 1.8% a channel and the raw code error 2 LSB at every corner.
-
+   * - D1
+     - moderate
+     - Code lines fed through 300 ohm from ideal sources understated segment steps by about 0.6 ps.
+     - The port register's output stage and route estimate drive each line, swept at reltol 3e-5.
+     - Delay-line testbench, every corner.
+   * - D2
+     - minor
+     - The README's staircase figures named no levels, and the controller's supply was not stated.
+     - The levels (codes 16 to 241) and the shared vdd are stated.
+     - README results and controller interface.

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-import interface_budget
 import delay_fit
+import interface_budget
 import sampler_bandwidth
 import skew
 import sndr

@@ -16,44 +16,44 @@ The converter calibrates its own timing skew in the background with no reference
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (signoff 1.6c, commit 668f540, 2026-12-21). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, the DAC and the comparator from their schematics, and the calibration rows come from the real-number model with the controller's RTL, built from block runs at the same corner. The converter rows come from five levels a channel between codes 16 and 241. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons. doc/datasheet.md gives the same run's figures at each corner, with its curves and the source of each row.
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (signoff 1.6c, commit 31a6701, 2026-12-22). The delay line, the bootstrapped switch and the clock buffer were simulated from their extracted layouts, the DAC and the comparator from their schematics, and the calibration rows come from the real-number model with the controller's RTL, built from block runs at the same corner. The converter rows come from five levels a channel between codes 16 and 241. "Where" gives the corner of the worst figure. Rows marked open stand in signoff/pending with their reasons. doc/datasheet.md gives the same run's figures at each corner, with its curves and the source of each row.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| comparator_decision | at most 1.5 ns | 0.729 ns | ss_hot | met |
-| comparator_decision_budget (project row) | at most 1.0 ns | 0.729 ns | ss_hot | met |
+| comparator_decision | at most 1.5 ns | 0.730 ns | ss_hot | met |
+| comparator_decision_budget (project row) | at most 1.0 ns | 0.730 ns | ss_hot | met |
 | comparator_offset_sigma | at most 3 mV | 2.27 mV | tt, sigma of 30 samples | met |
-| delay_monotonic | at least 0 ps | 1.864 ps | ff_cold | met |
-| delay_max_step | at most 5 ps | 3.840 ps | ss_cold | met |
-| delay_range | at least 200 ps | 275.2 ps | ff_cold | met |
+| delay_monotonic | at least 0 ps | 2.057 ps | ff_cold | met |
+| delay_max_step | at most 5 ps | 4.420 ps | ss_cold | met |
+| delay_range | at least 200 ps | 280.0 ps | ff_cold | met |
 | sampler_bandwidth | at least 160 MHz | 179.6 MHz | ss_hot | met |
-| residual_skew_late | at most 8 ps | 1.85 ps | ss_hot | met (model) |
-| residual_skew_early | at most 8 ps | 1.99 ps | ss_cold | met (model) |
+| residual_skew_late | at most 8 ps | 2.26 ps | ss_cold | met (model) |
+| residual_skew_early | at most 8 ps | 2.47 ps | ss_cold | met (model) |
 | sndr | at least 43 dB | 45.00 dB | ff_hot | met (model) |
-| model_delay_agreement | at most 3 ps | 1.13 ps | ss_hot | met |
+| model_delay_agreement | at most 3 ps | 0.90 ps | ss_hot | met |
 | power | at most 1.5 mW | 0.863 mW | tt | met |
 | function_typical | at most 1.25 LSB | 0.234 LSB | tt | met |
 | function_corners | at most 4 LSB | 2 LSB | every corner | met |
 | logic_bench, logic_bench_checks | 0 failures, at least 1000 checks | 0 failures of 108,837,397 checks | once | met |
 | logic_reset | 0 | 0 | once, Icarus | met |
 | flow_route | 0 | 0 | once | met |
-| flow_setup_slow | at least 0 ns | -0.014 ns | ss_n40C_1v60 | missed, open |
-| flow_hold_slow | at least 0 ns | 0.145 ns | ss_n40C_1v60 | met |
-| flow_setup_fast | at least 0 ns | 0.030 ns | ff_n40C_1v95 | met |
-| flow_hold_fast | at least 0 ns | 0.077 ns | ff_n40C_1v95 | met |
+| flow_setup_slow | at least 0 ns | 0.046 ns | ss_n40C_1v60 | met |
+| flow_hold_slow | at least 0 ns | 0.199 ns | ss_n40C_1v60 | met |
+| flow_setup_fast | at least 0 ns | 0.017 ns | ff_n40C_1v95 | met |
+| flow_hold_fast | at least 0 ns | 0.095 ns | ff_n40C_1v95 | met |
 | sndr_stretch | at least 46 dB | 45.00 dB | ff_hot | missed (stretch, gates nothing) |
-| residual_skew_late_stretch, residual_skew_early_stretch | at most 4 ps | 1.85 and 1.99 ps | ss_hot, ss_cold | met (stretch) |
-| dac_settling (project row) | at most 1.5 mV | 1.34 mV | ss_hot | met |
+| residual_skew_late_stretch, residual_skew_early_stretch | at most 4 ps | 2.26 and 2.47 ps | ss_cold | met (stretch) |
+| dac_settling (project row) | at most 1.5 mV | 1.44 mV | ss_hot | met |
 | function_linearity_corners | at most 1.25 LSB | 0.366 LSB | ss_cold | met |
 | clock_skew_mismatch | at most 80 ps | 24.7 ps | tt, 3 sigma of 10 samples | met |
 | bootstrap_stress | at most 0 mV | 37.4 mV | ff_cold | missed, open |
 | core_sampler_bandwidth (clock core) | at least 160 MHz | 178.8 MHz | ss_hot, whole core extracted | met |
 
-The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF OPEN, with its two failing rows in signoff/pending.
+The clock core's own configuration ended in SIGNOFF PASS: zero DRC errors in Magic and the PDK's KLayout deck, an LVS match, and the planted layout fault caught by LVS. The converter configuration ended in SIGNOFF OPEN, with its one failing row, bootstrap_stress, in signoff/pending, and all four of its planted faults caught.
 
-The converter gives 8 strobes a conversion on both channels at every corner. After a 64 LSB move the DAC and preamplifier come within 0.22 to 1.34 mV of their final level, referred to the input, by the next strobe, against the plan's 1.5 mV (dac_settling, settling testbench). The gain error is 1.1% to 1.8% a channel, within the 2.5% top-plate budget, and the raw code error is 2 LSB at every corner over the testbench's levels (codes 16 to 241). The top codes can clip at ff_hot. The comparator's top-plate share is 2.1% to 2.5% of the array (comparator testbench). The filtered references move by at most 19 mV (vrefp) and 59 mV (vrefn) over the run. The strobe delay's device loads raised the power from 0.54 to 0.89 mW at tt (design notes).
+The converter gives 8 strobes a conversion on both channels at every corner. After a 64 LSB move the DAC and preamplifier come within 0.22 to 1.44 mV of their final level, referred to the input, by the next strobe, against the plan's 1.5 mV (dac_settling, settling testbench). The gain error is 1.1% to 1.8% a channel, within the 2.5% top-plate budget, and the raw code error is 2 LSB at every corner over the testbench's levels (codes 16 to 241). The top codes can clip at ff_hot. The comparator's top-plate share is 2.1% to 2.5% of the array (comparator testbench). The filtered references move by at most 19 mV (vrefp) and 59 mV (vrefn) over the run. The strobe delay's device loads raised the power from 0.54 to 0.89 mW at tt (design notes).
 
-bootstrap_stress holds each MOS's gate-to-source, gate-to-drain and drain-to-source voltage of the switch and its bootstrap to vdd. It reads 31 to 37 mV over vdd, as transients of tens of picoseconds where an edge couples into a node held through finite on-resistance, and three further attempts are recorded against it in signoff/pending and the design notes. flow_setup_slow misses by 0.014 ns on the clock-to-output of the dn registers at the slow corner (Controller flow, below).
+bootstrap_stress holds each MOS's gate-to-source, gate-to-drain and drain-to-source voltage of the switch and its bootstrap to vdd. It reads 31 to 37 mV over vdd, as transients of tens of picoseconds where an edge couples into a node held through finite on-resistance, and three further attempts are recorded against it in signoff/pending and the design notes.
 
 `make corners` was run once in a working tree, not a fresh clone, on 2026-12-20, before the clock buffer was extracted and the delay line's unit capacitor was shortened, and has not been run whole since. Over ten fixed-seed mismatch samples at tt, the delay sweep on the present extracted line with its code lines driven by the port registers' output stage (`signoff sim benches/corners.toml delay_line --corner tt`, run dl_mm, 2026-12-22) gives a smallest step of 0.996 ps and a largest of 5.285 ps (sample 10, code 15 to 16), above the 5 ps limit, with 3.03 to 4.60 ps in the other nine samples. That miss stands in the open items. The crossed corners are in doc/crossed_corners.md.
 
@@ -124,19 +124,19 @@ The calibration testbench (scripts/calibration.py, with the delay-line testbench
 
 | Parameter | Taken from | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| segment delays | 128-code sweep of the extracted delay line, least-squares fit | 40.2 to 41.9 ps | 52.4 to 53.9 ps | 34.3 to 36.0 ps |
-| bit delays (1, 2, 4, 8 units) | the same fit | 2.49, 5.09, 10.15, 20.71 ps | 3.31, 6.69, 13.33, 27.04 ps | 2.16, 4.36, 8.72, 17.78 ps |
+| segment delays | 128-code sweep of the extracted delay line with the port registers' output stage on its code lines, least-squares fit | 41.8 to 42.6 ps | 54.8 to 55.7 ps | 35.0 to 36.1 ps |
+| bit delays (1, 2, 4, 8 units) | the same fit | 2.48, 5.13, 10.25, 21.14 ps | 3.36, 6.73, 13.38, 27.88 ps | 2.15, 4.38, 8.77, 17.87 ps |
 | sampler bandwidth | extracted switch and clock buffer tracking into the DAC, one 20 mV step | 315.4 MHz | 213.2 MHz | 388.9 MHz |
-| settle_tau_s | DAC and preamplifier after a 64 LSB move, driven at t_logic and t_edge, from the settling deck's input-referred error (the dac_settling row's figure) | 0.464 ns | 0.498 ns | 0.430 ns |
-| t_sd and settling window | strobe delay of the extracted clock buffer | 0.892, 3.067 ns | 1.469, 2.894 ns | 0.673, 3.098 ns |
+| settle_tau_s | DAC and preamplifier after a 64 LSB move, driven at t_logic and t_edge, from the settling deck's input-referred error (the dac_settling row's figure) | 0.464 ns | 0.488 ns | 0.430 ns |
+| t_sd and settling window | strobe delay of the extracted clock buffer | 0.892, 3.067 ns | 1.469, 2.794 ns | 0.673, 3.098 ns |
 | decision window | the comparator_decision_budget row | 1.0 ns | 1.0 ns | 1.0 ns |
 | decision time at 1 mV, regeneration tau | comparator decisions at comp into 50 fF at 1 mV and 10 uV, worse edge | 0.495 ns, 22.4 ps | 0.684 ns, 127.1 ps | 0.409 ns, 11.7 ps |
 | comparator noise | .noise of the preamplifier over its gain, an estimate that leaves out the latch | 0.308 mV | 0.250 mV | 0.365 mV |
 | kT/C noise | array capacitance from an AC run and the corner's temperature | 0.052 mV | 0.042 mV | 0.062 mV |
 
-The figures come from the calibration testbench of the clean-clone CI run of 5c08102 (delay line, switch and clock buffer extracted, DAC and comparator schematic), which runs its decks one after another; the parameter files at tt, ss_cold and ff_hot of the run of 668f540 are the same to the last digit. In that run the model's delay curve agrees with the transistors' within 0.56 to 1.13 ps at every corner, and the residual skew is 1.0 to 2.0 ps from either sign with an SNDR of 45.0 to 45.1 dB (model).
+The figures come from the calibration testbench of the clean-clone CI run of 31a6701 (delay line, switch and clock buffer extracted, DAC and comparator schematic), which runs its decks one after another. Its sweep is the delay-line testbench's own deck at reltol 1e-4 and trtol 2, because the fit averages the scatter that this looser tolerance leaves (design notes). In that run the model's delay curve agrees with the transistors' within 0.35 to 0.90 ps at every corner, and the residual skew is 1.2 to 2.5 ps from either sign with an SNDR of 45.0 to 45.1 dB (model).
 
-A tone locked at exactly 15.1 MHz gives each channel only 160 phases. `make cal F=15.1e6 PHASES=16` runs it from +80 ps over 16 start phases within one 2.25 degree step on the tt parameters, and gave a worst residual of 22.2 ps with an SNDR of at least 44.81 dB on the parameters of the clean-clone CI run of 1d5f3ce (model, `make datasheet`, 2026-12-21), and 5.9 to 19.6 ps on the parameters of 2026-12-20. The same sweep on the coherent bin gave at most 1.33 ps. The locked tone is shown, not held to a row.
+A tone locked at exactly 15.1 MHz gives each channel only 160 phases. `make cal F=15.1e6 PHASES=16` runs it from +80 ps over 16 start phases within one 2.25 degree step on the tt parameters, and gave a worst residual of 22.9 ps with an SNDR of at least 44.80 dB on the parameters of the clean-clone CI run of 31a6701 (model, `make datasheet`, 2026-12-22), against 22.2 ps on those of 1d5f3ce. The same sweep on the coherent bin gave at most 1.33 ps. The locked tone is shown, not held to a row.
 
 ## Controller flow
 
@@ -182,24 +182,24 @@ Every comparator decision must reach comp within 1.0 ns of its strobe, the decis
 
 ## Run times
 
-The table gives the CPU time of each testbench at tt within the clean-clone CI run of 668f540 (2026-12-21), where eight or nine runs shared the machine's 8 cores. Each ngspice run's CPU time was read from /proc every 2 s during that run, so a figure may be up to 2 s short a run. The logic and flow testbenches run no ngspice. The logic testbench took 29 s of wall time in that run, on one core, and the flow 611 s of wall time on its two cores and 11.1 CPU-minutes, the sum of the CPU times that its OpenROAD-flow-scripts logs give.
+The table gives the CPU time of each testbench within the clean-clone CI run of 31a6701 (2026-12-22), where eight or nine runs shared the machine's 8 cores. Each ngspice run's CPU time was read from /proc every 2 s during that run, so a figure may be up to 2 s short a run. The logic and flow testbenches run no ngspice. The logic testbench took 19 s of wall time in that run, on one core, and the flow 315 s of wall time on its two cores and 5.4 CPU-minutes, the sum of the CPU times that its OpenROAD-flow-scripts logs give.
 
 | Testbench | CPU time at tt | At every corner | Note |
 |---|---|---|---|
-| comparator | 1.1 min | 5.7 min | two trim runs, cut at the strobe after the move, and the decision run, each with the real DAC and switch |
-| offset | 5.5 min | tt only | 30 fixed-seed samples |
-| sampler | 0.5 min | 2.3 min | 20 ps largest step |
-| delay_line | 4.7 min | 24.5 min | all 128 codes, reltol 1e-4, 1 ns largest step |
-| settling | 0.7 min | 3.9 min | the calibration testbench's settling deck |
-| calibration | 5.5 min | 27.5 min | sweep, decision, noise and settling decks one after another; its two model runs (about 7 s at tt) are not in the figure |
-| converter | 9.9 min | 47.9 min | both channels and the controller over 397.5 ns, five samples a channel |
-| clock_skew | 10.1 min | tt only | 10 fixed-seed samples, each channel sampling in its own short frame |
-| core_sampler (clock core) | 3.3 min | 17.9 min | both channels through the whole extracted core |
+| comparator | 0.6 min | 2.8 min | two trim runs, cut at the strobe after the move, and the decision run, each with the real DAC and switch |
+| offset | 3.1 min | tt only | 30 fixed-seed samples |
+| sampler | 0.2 min | 1.0 min | 20 ps largest step |
+| delay_line | 3.3 min | 16.8 min | all 128 codes through the port registers' output stage, reltol 3e-5, 1 ns largest step |
+| settling | 0.3 min | 1.4 min | the calibration testbench's settling deck |
+| calibration | 2.4 min | 12.7 min | sweep at reltol 1e-4 and trtol 2, decision, noise and settling decks one after another; its two model runs (about 5 s at tt) are not in the figure |
+| converter | 5.3 min | 25.8 min | both channels and the controller over 397.5 ns, five samples a channel |
+| clock_skew | 4.7 min | tt only | 10 fixed-seed samples, each channel sampling in its own short frame |
+| core_sampler (clock core) | 2.1 min | 9.4 min | both channels through the whole extracted core |
 | logic | under 0.5 min | once | logic testbench and the reset test |
-| flow | 11.1 min, 611 s of wall time | once | the controller's OpenROAD flow and its timing at two corners |
+| flow | 5.4 min, 315 s of wall time | once | the controller's OpenROAD flow and its timing at two corners |
 
-The planted faults rerun their rows at every corner: long_latch_tail the comparator testbench (6.2 min), small_bootstrap_cap the sampler testbench (2.0 min), msb_driver_unit_size the settling testbench (2.4 min), dout_valid_out_of_reset the logic testbench, and the clock core's fault its LVS.
+The planted faults rerun their rows at every corner: long_latch_tail the comparator testbench (3.1 min), small_bootstrap_cap the sampler testbench (1.2 min), msb_driver_unit_size the settling testbench (1.4 min), dout_valid_out_of_reset the logic testbench, and the clock core's fault its LVS.
 
-The whole CI run on a clean clone of 668f540 (build, tests, and `signoff run` on both configurations at all five corners, with the planted faults) took 1,508 s of wall time on 8 cores and 174.3 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run` with an empty HOME on 2026-12-21, against 30 minutes and 200 CPU-minutes. The ngspice runs took 155.9 of those CPU-minutes, the flow about 11 and the builds, tests and sign-off's own layout checks the rest. The converter configuration spent 1,254 s on its specification rows and 216 s on its planted faults, while the clock core's configuration ran on one core beside it, and the build and tests took about 40 s. On a machine with fewer than four cores `.ci/run` runs the two configurations one after the other; by its CPU time alone the run would take about an hour and a half on 2 cores, which was not run.
+The whole CI run on a clean clone of 31a6701 (build, tests, and `signoff run` on both configurations at all five corners, with the planted faults) took 841 s of wall time on 8 cores and 94.0 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run` with an empty HOME on 2026-12-22, against 30 minutes and 200 CPU-minutes. The ngspice runs took 83.4 of those CPU-minutes, the flow 5.4, and the builds, tests, logic testbench and sign-off's own layout checks the rest. The converter configuration spent 702 s on its specification rows and 115 s on its planted faults, while the clock core's configuration ran on one core beside it (662 s on its row, 120 s on DRC).
 
-The machine's own speed moves within a day, so the same run takes more or less CPU time at different hours. The delay sweep's deck, run alone as a yardstick (run vC), took 189 CPU-seconds at 08:00 on one day, 236 s and 238.5 s at two later hours, and 172.5 s right after the run of 668f540. Over all corners, the testbenches that did not change took from 32% less (comparator, whose trim runs were cut since) and 24% less (offset) to 12% more (delay line) and 17% more (calibration) CPU time than in the clean-clone run of 5c08102 (173.5 CPU-minutes, 1,654 s). Runs of 98f1637, 899d8eb and c3e2015 at the slower speeds took 217.3, 203.4 and 206.4 CPU-minutes and 2,114, 1,937 and 1,955 s, before the converter testbench took five samples a channel instead of six and the layout build left its checks to sign-off. A second clean-clone run, of 305228e (these documents and the open items apart from 668f540), took 182.5 CPU-minutes and 1,575 s with the same verdicts, and the yardstick took 177.1 s after it; there the comparator, offset and sampler testbenches, which run first, took about 50% more CPU time than in the run of 668f540, and the calibration and settling testbenches 12% and 26% less. The budget is met in both runs, with 9% to 13% of its CPU time and 12% to 16% of its wall time to spare, which is less than the 38% between the yardstick's slowest and fastest readings, so a run at the slowest speed seen could come near or past 200 CPU-minutes. The design notes give each change with its figures before and after.
+The machine's own speed moves from day to day. The delay sweep's deck as it stood before this run's change, run alone at tt as a yardstick, took 96 CPU-seconds on 2026-12-22 against 172.5 to 238.5 s at different hours of 2026-12-21, when clean-clone runs took 174.3 to 217.3 CPU-minutes. Scaled by the yardstick, the run of 31a6701 would take about 170 CPU-minutes at the usual speed of 2026-12-21 and about 235 at its slowest, which would miss the budget, and about 85 to 118 minutes of wall time on a 2-core machine, which was not run. The code lines driven through the port registers' output stage and the sweep's tighter tolerance about double the delay-line testbench's CPU time (188 against 96 CPU-seconds at tt, each deck run alone), about 8 of the run's 94 CPU-minutes, and the calibration testbench's sweep with the new drive adds about 2 more (design notes).
