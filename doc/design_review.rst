@@ -159,7 +159,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Comparator testbench (top_share_rising_pct and top_share_falling_pct) and converter testbench at every corner (function_corners, gain error printed a channel). In the clean-clone CI run of 1d5f3ce the gain error is 1.2 to 1.8% a channel and the raw code error 2 LSB at every corner.
    * - D1
      - moderate
-     - Code lines fed through 300 ohm from ideal sources understated segment steps by about 0.6 ps.
+     - Code lines fed through 300 ohm from ideal sources understated segment steps by up to 0.8 ps.
      - The port register's output stage and route estimate drive each line, swept at reltol 3e-5.
      - Delay-line testbench, every corner.
    * - D2

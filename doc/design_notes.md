@@ -92,7 +92,7 @@ What the schematic still misses is mostly the wiring of the short nodes between 
 
 The largest step at every corner is one where b3 turns on, and at sf_cold those steps average 0.37 ps above the mean step, while the steps where a segment turns on are the smallest. The capacitor cannot shrink further, so more margin at sf_cold would have to come from that mismatch between the b3 units and the segments.
 
-**Code lines driven harder than the controller drives them.** The delay-line testbench fed each code line from an ideal pulse through 300 ohm, which holds a high line at vdd. When the taps rise, the gates of the connected unit switches couple into their own code line. Behind a register's output stage a line that carries 8 or 16 gates then rises above vdd for the length of the edge, so its switches conduct harder and its units load the taps more than a binary unit does. The testbench never saw it, and the model's segment delays came from the same sweep. Each code line is now driven through the output stage of the flow's weakest port register into the route estimate of the controller's constraints (benches/controller_port.spice, whose route load flow/run.sh also hands to the constraints). The port register is a dfxtp_2, and its output stage is a buf_2's, device for device. The kit's buf_2 stands in for the whole register, because a sweep with eleven dfxtp_2 cells at tt took 249 CPU-seconds against 128 s with buf_2 cells, and its steps differed from the buf_2 sweep's by 0.10 ps rms and 0.31 ps at most, the solver scatter at that tolerance (working runs, 2026-12-22, extracted line). The steps where b3 or a segment turns on grew by 0.5 to 0.7 ps, the range by 2 to 3%, and the largest step at ss_cold went from 3.84 to 4.42 ps (runs dl_all, 2026-12-22, at the tolerance below). At the crossed corner sf_cold the largest step is above the 5 ps limit (doc/crossed_corners.md), and sf_cold binds no row. Over ten fixed-seed mismatch samples at tt the largest step is now 5.285 ps, in one sample where segment t0 replaces the binary units (run dl_mm), against 3.899 ps with the earlier drive and sweep. Those are not the same draws, because the testbench now holds more devices, and the miss stands in the open items.
+**Code lines driven harder than the controller drives them.** The delay-line testbench fed each code line from an ideal pulse through 300 ohm, which holds a high line at vdd. When the taps rise, the gates of the connected unit switches couple into their own code line. Behind a register's output stage a line that carries 8 or 16 gates then rises above vdd for the length of the edge, so its switches conduct harder and its units load the taps more than a binary unit does. The testbench never saw it, and the model's segment delays came from the same sweep. Each code line is now driven through the output stage of the flow's weakest port register into the route estimate of the controller's constraints (benches/controller_port.spice, whose route load flow/run.sh also hands to the constraints). The port register is a dfxtp_2, and its output stage is a buf_2's, device for device. The kit's cell netlist gives its devices no junction areas, so the buf_2 leaves out a few fF of output diffusion beside the 10 fF route estimate, which makes the line slightly softer than the real one. The kit's buf_2 stands in for the whole register, because a sweep with eleven dfxtp_2 cells at tt took 249 CPU-seconds against 128 s with buf_2 cells, and its steps differed from the buf_2 sweep's by 0.10 ps rms and 0.31 ps at most, the solver scatter at that tolerance (working runs, 2026-12-22, extracted line). At tt the steps where a segment turns on grew by 0.34 to 0.77 ps and those where b3 turns on by 0.21 to 0.47 ps, against the earlier sweep with its own scatter, while the other steps moved by 0.01 ps on average. The range grew by 2 to 3%, and the largest step at ss_cold went from 3.84 to 4.42 ps (runs dl_all, 2026-12-22, at the tolerance below). At the crossed corner sf_cold the largest step is above the 5 ps limit (doc/crossed_corners.md), and sf_cold binds no row. Over ten fixed-seed mismatch samples at tt the largest step is now 5.285 ps, in one sample where segment t0 replaces the binary units (run dl_mm), against 3.899 ps with the earlier drive and sweep. Those are not the same draws, because the testbench now holds more devices, and the miss stands in the open items.
 
 **Solver scatter at sf_cold.** With reltol 1e-4 the steps still scattered by up to 0.9 ps at sf_cold against a sweep with a 4 ps largest time step (0.22 ps rms), and by up to 0.49 ps at ss_cold against an 8 ps largest step. A smaller largest step alone did not settle it at tt, where 20 ps and 8 ps still differed by 0.10 ps rms, because there the truncation-error tolerance sets the step during the edges. The testbench now runs at reltol 3e-5 with a 1 ns largest step. Against the 4 ps sweep no step moves by more than 0.14 ps at sf_cold and 0.09 ps at tt, and halving reltol to 1.5e-5 moves no step by more than 0.136 ps at sf_cold and 0.074 ps at tt (0.046 and 0.027 ps rms). At tt the sweep takes 188 CPU-seconds against 128 s at reltol 1e-4, 489 s with the 4 ps step and 96 s for the earlier deck with 300 ohm lines (working runs, 2026-12-22, one run a core). The calibration testbench's looser sweep with the new drive took 96 s, about 40% more than its earlier 0.72 of the testbench's time. The calibration testbench's sweep keeps reltol 1e-4 and trtol 2, because its fit averages the scatter: at tt and sf_cold its segment delays differ from the tight sweep's by at most 0.55 ps and its bit delays by 0.12 ps.
 
